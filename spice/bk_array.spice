@@ -1,7 +1,6 @@
 * bk_array: 16 by 16 PUF cells (written by spice/gen_array.py, do not edit)
 .subckt bk_array VDDA VNW VSS WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 
-* cells
 Xcell_0_0 VDDA VNW VSS WL0 BL0 bk_cell
 Xcell_0_1 VDDA VNW VSS WL0 BL1 bk_cell
 Xcell_0_2 VDDA VNW VSS WL0 BL2 bk_cell

@@ -1,36 +1,81 @@
 #!/usr/bin/env python3
-"""Write spice/bk_array.spice, the 16 by 16 cell array with its wordline and bitline wire loads."""
+"""Write the 16 by 16 array netlists: the full array and the reduced arrays that the benches use."""
 
 from pathlib import Path
 
 ROWS = 16
 COLUMNS = 16
+LOAD_CELLS = 16
 
 # Wire loads per line, from a cell pitch of about 6.5 um and 0.2 fF/um for met1 and met2 over the array
 WORDLINE_WIRE_FF = 21
 BITLINE_WIRE_FF = 21
 
+HERE = Path(__file__).resolve().parent
 
-def array():
+
+def load_value(row, column):
+    """Data of a read-port stand-in: a checkerboard, so that 0 and 1 both appear on every line."""
+    return (row + column) % 2
+
+
+def header(name, text):
     wordlines = " ".join(f"WL{row}" for row in range(ROWS))
     bitlines = " ".join(f"BL{column}" for column in range(COLUMNS))
-    lines = [
-        "* bk_array: 16 by 16 PUF cells (written by spice/gen_array.py, do not edit)",
-        f".subckt bk_array VDDA VNW VSS {wordlines} {bitlines}",
-        "",
-        "* cells",
-    ]
+    return [f"* {name}: {text} (written by spice/gen_array.py, do not edit)",
+            f".subckt {name} VDDA VNW VSS {wordlines} {bitlines}", ""]
+
+
+def wires():
+    lines = ["", "* wire loads"]
+    lines += [f"Cwire_wl{row} WL{row} VSS {WORDLINE_WIRE_FF}f" for row in range(ROWS)]
+    lines += [f"Cwire_bl{column} BL{column} VSS {BITLINE_WIRE_FF}f" for column in range(COLUMNS)]
+    return lines
+
+
+def array(name, text, is_cell, port_gate):
+    """One array: a cell where is_cell(row, column), else a read port whose G is port_gate(row, column)."""
+    lines = header(name, text)
+    missing = 0
     for row in range(ROWS):
         for column in range(COLUMNS):
-            lines.append(f"Xcell_{row}_{column} VDDA VNW VSS WL{row} BL{column} bk_cell")
-    lines += ["", "* wire loads"]
-    for row in range(ROWS):
-        lines.append(f"Cwire_wl{row} WL{row} VSS {WORDLINE_WIRE_FF}f")
-    for column in range(COLUMNS):
-        lines.append(f"Cwire_bl{column} BL{column} VSS {BITLINE_WIRE_FF}f")
-    lines += [".ends bk_array", ""]
+            if is_cell(row, column):
+                lines.append(f"Xcell_{row}_{column} VDDA VNW VSS WL{row} BL{column} bk_cell")
+            else:
+                gate = port_gate(row, column)
+                lines.append(f"Xport_{row}_{column} {gate} WL{row} BL{column} VSS bk_port")
+                missing += 1
+    if missing:
+        lines += ["", f"* static current of the {missing} cells left out"]
+        lines += [f"Xload{index} VDDA VSS bk_load" for index in range(round(missing / LOAD_CELLS))]
+    lines += wires()
+    lines += [f".ends {name}", ""]
     return "\n".join(lines)
 
 
+def checkerboard(row, column):
+    return "VDDA" if load_value(row, column) else "VSS"
+
+
+CROSS_ROW = 15
+CROSS_COLUMN = 15
+WAKE_ROW = 15
+POWER_ROW = 15
+
+
+def arrays():
+    full = array("bk_array", "16 by 16 PUF cells", lambda row, column: True, None)
+    cross = array("bk_array_cross", f"cells on row {CROSS_ROW} and column {CROSS_COLUMN}, read ports elsewhere",
+                  lambda row, column: row == CROSS_ROW or column == CROSS_COLUMN, checkerboard)
+    wake = array("bk_array_row", f"cells on row {WAKE_ROW}, read ports elsewhere",
+                  lambda row, column: row == WAKE_ROW, checkerboard)
+    ones = array("bk_array_ones", f"read ports only, row {POWER_ROW} holding ones",
+                 lambda row, column: False,
+                 lambda row, column: "VDDA" if row == POWER_ROW else "VSS")
+    return full, "\n".join([cross, wake, ones])
+
+
 if __name__ == "__main__":
-    Path(__file__).with_name("bk_array.spice").write_text(array())
+    full, reduced = arrays()
+    (HERE / "bk_array.spice").write_text(full)
+    (HERE / "bk_array_bench.spice").write_text(reduced)

@@ -1,0 +1,57 @@
+bobkey wake: one row from a long sleep, read every 100 us
+.include $ROOT/spice/bk_periph.spice
+.include $ROOT/spice/bk_array_bench.spice
+.include $ROOT/bench/tb_io.spice
+
+* EN at 2 us, a single read of row 15 every 100 us, run on well past the 10 ms limit
+.param tedge=100p
+.param tgap=100u
+.param tstop=50m
+.csparam tstop={tstop}
+
+* supplies
+VDD vdd 0 {vdd}
+VDDD vddd 0 {vddd}
+
+* macro: periphery and the reduced array, row 15 as cells
+Xperiph vdd 0 en clk re ra0 ra1 ra2 ra3
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ vdda wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 bk_periph
+Xarray vdda vdd 0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 bk_array_row
+
+* controller side: RE high and RA at 15 throughout
+.param en0=0
+Ven en_s 0 PWL(0 {en0*vddd} 2u {en0*vddd} {2u + tedge} {vddd})
+Vclk clk_s 0 PULSE(0 {vddd} {tgap} {tedge} {tedge} {10n - tedge} {tgap})
+Vre re_s 0 {vddd}
+Vra0 ra0_s 0 {vddd}
+Vra1 ra1_s 0 {vddd}
+Vra2 ra2_s 0 {vddd}
+Vra3 ra3_s 0 {vddd}
+Xio vddd en_s clk_s re_s ra0_s ra1_s ra2_s ra3_s en clk re ra0 ra1 ra2 ra3
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tb_io
+
+.control
+set num_threads=1
+set filetype=ascii
+set wr_vecnames
+set wr_singlescale
+
+* DC-resolved cell outputs, macro awake
+alterparam en0=1
+reset
+op
+write dc.raw
+destroy all
+
+* from sleep
+alterparam en0=0
+reset
+save en clk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdda
+tran 10u $&tstop
+wrdata tran.txt v(en) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
++ v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(vdda)
+.endc
+.end

@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases through it
+by hand. Each finding below keeps its identifier. The last column names the test or run that covers it, or the
+part of the project that will, where that part is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - A 16-bit wake counter waits at most 1.31 ms at 50 MHz, while the cells need several ms at ss_1v40_0c, so all
+       five votes agree on an unsettled bit. The gap counter has the same ceiling.
+     - serious
+     - wake_cycles is 20 bits (21 ms) and gap_cycles 18 bits (5 ms).
+     - controller bench (not built yet, listed in signoff/pending)
+   * - DR-2
+     - RA decoded combinationally while the controller changed it on the same edge, so with no gap the fifth read
+       of row r read row r+1.
+     - serious
+     - bk_timing latches RE and RA on the rising CLK; the controller launches them on the falling edge.
+     - macro bench reads all 16 rows back to back with RA moving on the falling CLK; controller bench (not built)
+   * - DR-3
+     - No bench used the controller's supply, so the crossing between VDDD and VDD was never simulated.
+     - serious
+     - EN, CLK, RE and RA come through kit buffers on a VDDD source at each corner's vddd.
+     - macro, wake, power and read benches (bench/tb_io.spice)
+   * - DR-4
+     - One REF fed 16 latches whose inner nodes loaded it, so a 0 was read with 24 mV against a 13 mV latch offset.
+     - serious
+     - Latch inputs are gates, and the REF port is sized for REF's real load of 16 latch inputs.
+     - read bench prints BL and REF at SAE for a 0 and a 1
+   * - DR-5
+     - Nothing limited the bitline swing, so full-swing bitlines alone cost 38 uA of the 60 uA.
+     - serious
+     - A replica bitline trips DONE after 200 to 300 mV, and DONE fires SAE and drops the wordlines.
+     - read bench (BL and REF at SAE), power bench (lowest bitline voltage of each cycle)
+   * - DR-6
+     - The read was budgeted at ss_1v40_0c only, but the kit's fs section is slow NMOS, where the NMOS phases take
+       1.44 times as long.
+     - serious
+     - Each phase is budgeted at its own slowest corner, and SAE is timed by the NMOS replica.
+     - read bench at all five corners, printing each phase
+   * - DR-7
+     - The read bench ran on an ideal VDDP, hiding the header's on-resistance and the decap droop at ss_1v40_0c.
+     - serious
+     - The read bench includes the header and decap and reads back to back; the periphery leg is sized at ss.
+     - read bench (read_ns of the last of 20 reads)
+   * - DR-8
+     - A bitline under the first node couples 0.2 fF into 61 fF, so each read moves neighbouring first nodes.
+     - serious
+     - First node on the MIM top plate, the lower plate carrying the return as a shield.
+     - the drawn tile's extracted coupling (tile not drawn yet, listed in signoff/pending)
+   * - DR-9
+     - A pair current floor at ss_1v40_0c and a ceiling at ff_1v95_70c cannot both hold, because the lvt leak rises
+       by hundreds of times between them.
+     - serious
+     - The ff ceiling is dropped and wake-up at ss_1v40_0c is treated as the principal risk.
+     - chain bench (pair current at every corner), wake bench (wake_ms at every corner)
+   * - DR-10
+     - At minimum size the pair does not bias, and ngspice's default gmin hid the real pair current at ss.
+     - serious
+     - gmin is 1e-15 in every run, and the sizes keep 200 mV on every chain device at every corner.
+     - chain bench (smallest drain-source voltage and pair current at every corner)
+   * - DR-11
+     - A noise ratio of 0.012 needs more first-node capacitance than a MIM over the cell holds, and the first
+       stage's output and flicker noise were not budgeted.
+     - minor
+     - The target is 0.015, split between the first node, the first stage output and flicker noise.
+     - noise bench (each node's share, with and without the capacitor, at two lower frequency limits)
+   * - DR-12
+     - gmin across 2,560 junctions adds 4.5 nA in the sleep bench, the hvt legs leak 2 nA per um at ff_1v95_70c,
+       and a transient that starts awake reads low.
+     - minor
+     - gmin is 1e-15, the legs get length or stacking, and the idle current is taken at the end of a transient
+       from sleep.
+     - sleep bench at every corner, and once at ff_1v95_70c with gmin 1e-12
+   * - DR-13
+     - 8% flips measured on 200 samples exceeds 8% almost half the time when the true rate is 7.8%.
+     - minor
+     - The offset shift is designed to stay under 0.16 of the offset spread, and the systematic offset under 0.05.
+     - chain bench (offset shift of every sample)
+   * - DR-14
+     - The CI estimate left out the faults, the power and sleep benches, and a free-running clock through a
+       millisecond wake.
+     - minor
+     - CLK is held still during the wake, the wake bench reads every 100 us, and the faults are counted.
+     - CI wall time and bench times in the README
+   * - DR-15
+     - The plan had VDDD's range reversed and named sf and fs by the library's header.
+     - minor
+     - Wording corrected.
+     - none needed
+   * - AL-1
+     - The array header leg was sized at ss_1v40_0c, where 256 cells draw under 1 nA, while the array draws its
+       most at ff_1v95_70c. No bench drew the whole array's current, so a weak leg would collapse VDDA when hot
+       with every bench passing.
+     - serious
+     - The array leg is sized for 256 cells at ff_1v95_70c, and every bench that includes the header loads VDDA
+       with bk_load stand-ins for the cells it leaves out.
+     - macro, wake and power benches (bk_load), header sizing
