@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "spice"))
 import gen_array  # noqa: E402
 
-CELL = re.compile(r"^xarray\.xcell_(\d+)_(\d+)\.out$")
+CELL = re.compile(r"^xarray\.xcell_(\d+)_(\d+)\.n4$")
 SAMPLE_BEFORE_EDGE = 0.3e-9
 READ_PERIOD = 20e-9
 

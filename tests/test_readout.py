@@ -65,7 +65,7 @@ def full_cells(value):
 def op_from(cells):
     op = {"vdda": SUPPLY}
     for (row, column), bit in cells.items():
-        op[f"xarray.xcell_{row}_{column}.out"] = SUPPLY * bit
+        op[f"xarray.xcell_{row}_{column}.n4"] = SUPPLY * bit
     return op
 
 
