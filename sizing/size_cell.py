@@ -15,10 +15,10 @@ from sizing.tables import OUTPUT, junction
 BOLTZMANN_OVER_Q = 8.617e-5
 
 # chosen sizes, um
-NMOS_WIDTH = 1.5
-NMOS_LENGTH = 0.15
+NMOS_WIDTH = 3.0
+NMOS_LENGTH = 0.5
 PMOS_WIDTH = 0.42
-PMOS_LENGTH = 1.0
+PMOS_LENGTH = 0.7
 
 # first-node MIM capacitor, um, and its area capacitance in F/um2 at the typical corner
 MIM_SIDE = 2.0

@@ -1,0 +1,53 @@
+noise: chain noise referred to the first node, balanced chain
+
+Vdda vdda 0 {vdd}
+Vnw vnw 0 {vdd}
+Vddd vddd 0 {vddd}
+Vwl_in wl_in 0 0
+Xwl_drv wl_in 0 0 vddd vddd wl sky130_fd_sc_hd__buf_1
+Vbl bl_rail 0 {vdd}
+Rbl bl_rail bl 20k
+Cbl bl 0 25f
+Xcell vdda vnw 0 wl bl bk_cell
+
+* noise input: a probe current into the first node, zero at the operating point
+Iprobe 0 xcell.n0 dc 0 ac 1
+
+.control
+set num_threads=1
+option abstol=1e-17
+
+* Offset sigma of the chain at tt_1v80_27c, from the chain bench over 80 samples. Benches share no
+* results, so the figure is typed in here and must follow the chain bench when the sizes change.
+set sigma = 15.0m
+
+* The first stage integrates above a few tens of hertz, so its output noise is compared with the
+* DC gain times the offset, which is what the second stage decides on.
+set tag = mim
+let pass = 0
+while pass lt 2
+  if pass = 1
+    alter @c.xcell.xc0.c1[capacitance] = 1e-21
+    set tag = bare
+  end
+  op
+  ac lin 1 0.1 0.1
+  let gain = mag(v(xcell.n1)) / mag(v(xcell.n0))
+  set gain = "$&gain"
+
+  noise v(xcell.n1) Iprobe dec 20 1 25meg
+  let noise_1hz_uv = 1e6 * onoise_total / $gain
+  let ratio_1hz = 1e-6 * noise_1hz_uv / $sigma
+  echo "noise_1hz_uv_$tag = $&noise_1hz_uv"
+  echo "ratio_1hz_$tag = $&ratio_1hz"
+
+  noise v(xcell.n1) Iprobe dec 20 1k 25meg
+  let noise_1khz_uv = 1e6 * onoise_total / $gain
+  let ratio_1khz = 1e-6 * noise_1khz_uv / $sigma
+  echo "noise_1khz_uv_$tag = $&noise_1khz_uv"
+  echo "ratio_1khz_$tag = $&ratio_1khz"
+  echo "stage_gain_$tag = $gain"
+  let pass = pass + 1
+end
+.endc
+.end
