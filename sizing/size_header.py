@@ -28,7 +28,7 @@ def diffusion(width):
     return f"ad={width * 0.29:.4g} as={width * 0.29:.4g} pd={2 * width + 0.58:.4g} ps={2 * width + 0.58:.4g}"
 
 
-def device_deck(widths=FINGER_WIDTHS, lengths=LENGTHS):
+def device_deck(widths=FINGER_WIDTHS, lengths=LENGTHS, cell_width=3.0, cell_length=0.5):
     """One deck body that measures every hvt finger off (Vgs = 0) and fully on at a small drop."""
     lines = ["Vsupply s 0 {vdd}"]
     names = []
@@ -44,7 +44,7 @@ def device_deck(widths=FINGER_WIDTHS, lengths=LENGTHS):
                 f"Xon{name} don{name} 0 son{name} son{name} sky130_fd_pr__pfet_01v8_hvt {size}",
                 f"Vdrop{name} don{name} 0 {{vdd-{DROP_PROBE}}}",
             ]
-    lines += ["Vcell sc 0 {vdd}", f"Xcell sc 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 {diffusion(1.0)}"]
+    lines += ["Vcell sc 0 {vdd}", f"Xcell sc 0 0 0 sky130_fd_pr__nfet_01v8_lvt w={cell_width} l={cell_length} {diffusion(cell_width)}"]
     lines += [".control", "set num_threads=1", "op"]
     for name, _, _ in names:
         lines += [f'echo "off_{name} = $&i(Voff{name})"', f'echo "on_{name} = $&i(Von{name})"']
@@ -78,22 +78,23 @@ def read_current(vdd):
     return READ_CURRENT_TT * max(1.0, vdd / 1.8)
 
 
-def array_current(leak_per_um, cell_width_um, cells=CELLS, pairs=PAIRS_PER_CELL):
-    """Static current of the whole array from the lvt leak of every pair."""
-    if leak_per_um < 0 or cell_width_um <= 0:
-        raise ValueError("cell leak and width must be positive")
-    return cells * pairs * leak_per_um * cell_width_um
+def array_current(pair_leak, cells=CELLS, pairs=PAIRS_PER_CELL):
+    """Static current of the whole array, every pair leaking as its lvt does at Vgs = 0 and full Vds."""
+    if pair_leak <= 0:
+        raise ValueError(f"pair leak {pair_leak} A must be positive")
+    return cells * pairs * pair_leak
 
 
-def header_deck(array_load, periphery_load):
-    """Header sleeping with both rails at ground, then awake with each leg loaded."""
+def header_deck(array_load, periphery_load, vddd):
+    """Header sleeping with both rails at ground, then awake on the controller's EN level with each leg loaded."""
     return "\n".join([
         f".include {kit.ROOT / 'spice' / 'bk_header.spice'}",
         "Vsupply vdd 0 {vdd}",
         "Ven en 0 0",
         "Xsleep vdd en 0 0 0 bk_header",
         "Vsupply_on vddon 0 {vdd}",
-        "Xawake vddon vddon vdda vddp 0 bk_header",
+        f"Ven_awake enon 0 {vddd}",
+        "Xawake vddon enon vdda vddp 0 bk_header",
         f"Iarray vdda 0 {array_load}",
         f"Iperiphery vddp 0 {periphery_load}",
         ".control",
@@ -104,6 +105,28 @@ def header_deck(array_load, periphery_load):
         'let periphery_drop = v(vddon) - v(vddp)',
         'echo "array_drop = $&array_drop"',
         'echo "periphery_drop = $&periphery_drop"',
+        ".endc",
+    ])
+
+
+def ripple_deck(average, vddd, burst_ns=2.0, period_ns=20.0):
+    """Periphery leg and decap under one burst of read charge every cycle, at the given average."""
+    peak = average * period_ns / burst_ns
+    return "\n".join([
+        f".include {kit.ROOT / 'spice' / 'bk_header.spice'}",
+        "Vsupply vdd 0 {vdd}",
+        f"Ven en 0 {vddd}",
+        "Xheader vdd en vdda vddp 0 bk_header",
+        f"Iread vddp 0 pulse(0 {peak:.6g} 0 0.2n 0.2n {burst_ns - 0.2:.6g}n {period_ns:.6g}n)",
+        ".control",
+        "set num_threads=1",
+        f"tran 0.05n {40 * period_ns}n",
+        f"meas tran vmean avg v(vddp) from={20 * period_ns}n to={40 * period_ns}n",
+        f"meas tran vlow min v(vddp) from={20 * period_ns}n to={40 * period_ns}n",
+        "let mean_drop = v(vdd)[0] - vmean",
+        "let worst_drop = v(vdd)[0] - vlow",
+        'echo "mean_drop = $&mean_drop"',
+        'echo "worst_drop = $&worst_drop"',
         ".endc",
     ])
 
@@ -121,6 +144,39 @@ def header_row(figures, corner, array_load, periphery_load):
         "periphery_ua": periphery_load * 1e6,
         "periphery_drop_mv": figures["periphery_drop"] * 1e3,
     }
+
+
+def load_deck(cells=16):
+    """Sixteen cells against one bk_load, from a transient long enough for the chains to settle.
+
+    A transient is used because the operating point of many high-impedance chains at gmin = 1e-15
+    can fall back to a transient one that has not settled.
+    """
+    spice = kit.ROOT / "spice"
+    lines = [f".include {spice / name}" for name in ("bk_port.spice", "bk_cell.spice", "bk_load.spice")]
+    lines += ["Vsupply vdd 0 {vdd}", "Vcells vdd vcells 0", "Vload vdd vload 0", "Xload vload 0 bk_load"]
+    lines += [f"Xcell{i} vcells vdd 0 0 0 bk_cell" for i in range(cells)]
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "tran 10u 20m",
+        "meas tran cells avg i(Vcells) from=18m to=20m",
+        "meas tran load avg i(Vload) from=18m to=20m",
+        'echo "cells = $&cells"',
+        'echo "load = $&load"',
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def load_ratio(figures):
+    """bk_load current over that of the cells it stands for."""
+    cells, load = figures.get("cells"), figures.get("load")
+    if cells is None or load is None:
+        raise ValueError("load run printed no cell or load current")
+    if cells <= 0 or load <= 0:
+        raise ValueError(f"cell current {cells} A and load current {load} A must both be positive")
+    return load / cells
 
 
 def worst(rows, key):
@@ -147,35 +203,53 @@ def write_csv(path, rows):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--cell-width", type=float, default=1.0, help="the cell's NMOS width in um")
+    parser.add_argument("--cell-width", type=float, default=3.0, help="the cell's NMOS width in um")
+    parser.add_argument("--cell-length", type=float, default=0.5, help="the cell's NMOS length in um")
+    parser.add_argument("--load", action="store_true", help="compare bk_load with 16 cells at tt and ff")
     parser.add_argument("--out", type=Path, default=kit.ROOT / "build" / "sizing")
     args = parser.parse_args(argv)
 
     corners = kit.corners()
-    deck, names = device_deck()
-    devices, headers = [], []
+    if args.load:
+        if not (kit.ROOT / "spice" / "bk_cell.spice").exists():
+            print("FAIL no spice/bk_cell.spice to compare bk_load with")
+            return 1
+        for name in ("tt_1v80_27c", "ff_1v95_70c"):
+            figures = kit.run(load_deck(), corners[name])
+            print(f"{name:12s} 16 cells {figures['cells'] * 1e9:8.3f} nA  bk_load ratio {load_ratio(figures):.2f}")
+        return 0
+
+    deck, names = device_deck(cell_width=args.cell_width, cell_length=args.cell_length)
+    devices, headers, ripples = [], [], {}
     for name, corner in corners.items():
         figures = kit.run(deck, corner)
         devices += device_rows(figures, names, name)
 
         leak = -figures["cell_leak"]
-        array_load = array_current(leak, args.cell_width)
+        array_load = array_current(leak)
         periphery_load = read_current(corner["vdd"])
-        figures = kit.run(header_deck(array_load, periphery_load), corner)
+        vddd = corner["params"]["vddd"]
+        figures = kit.run(header_deck(array_load, periphery_load, vddd), corner)
         headers.append(header_row(figures, name, array_load, periphery_load))
 
+        if name in ("ss_1v40_0c", "ff_1v95_70c"):
+            ripple = kit.run(ripple_deck(periphery_load, vddd), corner)
+            ripples[name] = (ripple["mean_drop"] * 1e3, ripple["worst_drop"] * 1e3)
+
         if name == "ff_1v95_70c":
-            review = kit.run(header_deck(REVIEW_ARRAY_CURRENT, periphery_load), corner)
+            review = kit.run(header_deck(REVIEW_ARRAY_CURRENT, periphery_load, vddd), corner)
             review_drop = review["array_drop"] * 1e3
 
     write_csv(args.out / "header_devices.csv", devices)
     write_csv(args.out / "header_corners.csv", headers)
 
-    print(f"cell NMOS width {args.cell_width} um")
+    print(f"cell NMOS {args.cell_width}/{args.cell_length} um")
     for row in headers:
-        print(f"{row['corner']:12s} sleep {row['sleep_na']:8.3f} nA  array {row['array_ua']:8.3f} uA "
-              f"drop {row['array_drop_mv']:7.3f} mV  periphery {row['periphery_ua']:5.1f} uA "
+        print(f"{row['corner']:12s} sleep {row['sleep_na']:9.3g} nA  array {row['array_ua']:9.3g} uA "
+              f"drop {row['array_drop_mv']:9.3g} mV  periphery {row['periphery_ua']:5.1f} uA "
               f"drop {row['periphery_drop_mv']:6.2f} mV")
+    for name, (mean, low) in ripples.items():
+        print(f"{name:12s} periphery in 2 ns bursts at 50 MHz: mean drop {mean:.2f} mV, deepest {low:.1f} mV")
     print(f"array leg at {REVIEW_ARRAY_CURRENT * 1e6:.0f} uA, ff_1v95_70c: drop {review_drop:.2f} mV")
 
     failures = []
@@ -185,6 +259,9 @@ def main(argv=None):
     periphery = worst(headers, "periphery_drop_mv")
     if periphery["periphery_drop_mv"] > DROP_LIMIT * 1e3:
         failures.append(f"periphery leg drops {periphery['periphery_drop_mv']:.1f} mV at {periphery['corner']}")
+    for name, (mean, _) in ripples.items():
+        if mean > DROP_LIMIT * 1e3:
+            failures.append(f"periphery leg drops {mean:.1f} mV on average in bursts at {name}")
     if review_drop > DROP_LIMIT * 1e3:
         failures.append(f"array leg drops {review_drop:.1f} mV at {REVIEW_ARRAY_CURRENT * 1e6:.0f} uA")
     for failure in failures:

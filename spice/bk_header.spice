@@ -7,7 +7,7 @@ XMDP gate EN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.12 as=0.12 pd=1
 XMDN gate EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * array leg
-* two 5 um fingers carry 30 uA of cell current at ff_1v95_70c with under 15 mV of drop
+* two 5 um fingers would carry 30 uA of cell current at ff_1v95_70c with under 15 mV of drop
 * l=0.25 keeps each finger out of the minimum-length leakage and bin spread
 XMA0 VDDA gate VDD VDD sky130_fd_pr__pfet_01v8_hvt w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMA1 VDDA gate VDD VDD sky130_fd_pr__pfet_01v8_hvt w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -24,7 +24,7 @@ XMP6 VDDP gate VDD VDD sky130_fd_pr__pfet_01v8_hvt w=5 l=0.25 ad=1.45 as=1.45 pd
 XMP7 VDDP gate VDD VDD sky130_fd_pr__pfet_01v8_hvt w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * periphery decoupling
-* 9 pF, so that one cycle's precharge and latch charge moves VDDP by tens of mV
+* 9 pF. A whole cycle's read charge drawn in 2 ns dips VDDP by about 70 mV at ss_1v40_0c.
 XC0 VDDP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC1 VDDP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC2 VDDP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
