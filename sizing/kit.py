@@ -53,7 +53,9 @@ def run(deck, corner, workdir=None, timeout=600):
         result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
                                 timeout=timeout, cwd=folder)
     log = result.stdout + result.stderr
-    if result.returncode != 0 or re.search(r"^Error|singular matrix|simulation\(s\) aborted", log, re.M | re.I):
+    # a failed operating point silently becomes a transient one, whose figures are wrong
+    failed = r"^Error|singular matrix|simulation\(s\) aborted|Transient op started|stepping failed"
+    if result.returncode != 0 or re.search(failed, log, re.M | re.I):
         raise RuntimeError(f"ngspice failed at {corner['name']}:\n{log[-2000:]}")
     figures = parse(log)
     if not figures:

@@ -154,7 +154,7 @@ def load_deck(cells=16):
     """
     spice = kit.ROOT / "spice"
     lines = [f".include {spice / name}" for name in ("bk_port.spice", "bk_cell.spice", "bk_load.spice")]
-    lines += ["Vsupply vdd 0 {vdd}", "Vcells vdd vcells 0", "Vload vdd vload 0", "Xload vload 0 bk_load"]
+    lines += ["Vsupply vdd 0 {vdd}", "Vcells vdd vcells 0", "Vload vdd vload 0", "Xload vload vdd 0 bk_load"]
     lines += [f"Xcell{i} vcells vdd 0 0 0 bk_cell" for i in range(cells)]
     lines += [
         ".control",

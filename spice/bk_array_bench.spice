@@ -259,20 +259,20 @@ Xcell_15_14 VDDA VNW VSS WL15 BL14 bk_cell
 Xcell_15_15 VDDA VNW VSS WL15 BL15 bk_cell
 
 * static current of the 225 cells left out
-Xload0 VDDA VSS bk_load
-Xload1 VDDA VSS bk_load
-Xload2 VDDA VSS bk_load
-Xload3 VDDA VSS bk_load
-Xload4 VDDA VSS bk_load
-Xload5 VDDA VSS bk_load
-Xload6 VDDA VSS bk_load
-Xload7 VDDA VSS bk_load
-Xload8 VDDA VSS bk_load
-Xload9 VDDA VSS bk_load
-Xload10 VDDA VSS bk_load
-Xload11 VDDA VSS bk_load
-Xload12 VDDA VSS bk_load
-Xload13 VDDA VSS bk_load
+Xload0 VDDA VNW VSS bk_load
+Xload1 VDDA VNW VSS bk_load
+Xload2 VDDA VNW VSS bk_load
+Xload3 VDDA VNW VSS bk_load
+Xload4 VDDA VNW VSS bk_load
+Xload5 VDDA VNW VSS bk_load
+Xload6 VDDA VNW VSS bk_load
+Xload7 VDDA VNW VSS bk_load
+Xload8 VDDA VNW VSS bk_load
+Xload9 VDDA VNW VSS bk_load
+Xload10 VDDA VNW VSS bk_load
+Xload11 VDDA VNW VSS bk_load
+Xload12 VDDA VNW VSS bk_load
+Xload13 VDDA VNW VSS bk_load
 
 * wire loads
 Cwire_wl0 WL0 VSS 21f
@@ -570,21 +570,21 @@ Xcell_15_14 VDDA VNW VSS WL15 BL14 bk_cell
 Xcell_15_15 VDDA VNW VSS WL15 BL15 bk_cell
 
 * static current of the 240 cells left out
-Xload0 VDDA VSS bk_load
-Xload1 VDDA VSS bk_load
-Xload2 VDDA VSS bk_load
-Xload3 VDDA VSS bk_load
-Xload4 VDDA VSS bk_load
-Xload5 VDDA VSS bk_load
-Xload6 VDDA VSS bk_load
-Xload7 VDDA VSS bk_load
-Xload8 VDDA VSS bk_load
-Xload9 VDDA VSS bk_load
-Xload10 VDDA VSS bk_load
-Xload11 VDDA VSS bk_load
-Xload12 VDDA VSS bk_load
-Xload13 VDDA VSS bk_load
-Xload14 VDDA VSS bk_load
+Xload0 VDDA VNW VSS bk_load
+Xload1 VDDA VNW VSS bk_load
+Xload2 VDDA VNW VSS bk_load
+Xload3 VDDA VNW VSS bk_load
+Xload4 VDDA VNW VSS bk_load
+Xload5 VDDA VNW VSS bk_load
+Xload6 VDDA VNW VSS bk_load
+Xload7 VDDA VNW VSS bk_load
+Xload8 VDDA VNW VSS bk_load
+Xload9 VDDA VNW VSS bk_load
+Xload10 VDDA VNW VSS bk_load
+Xload11 VDDA VNW VSS bk_load
+Xload12 VDDA VNW VSS bk_load
+Xload13 VDDA VNW VSS bk_load
+Xload14 VDDA VNW VSS bk_load
 
 * wire loads
 Cwire_wl0 WL0 VSS 21f
@@ -882,22 +882,22 @@ Xport_15_14 VDDA WL15 BL14 VSS bk_port
 Xport_15_15 VDDA WL15 BL15 VSS bk_port
 
 * static current of the 256 cells left out
-Xload0 VDDA VSS bk_load
-Xload1 VDDA VSS bk_load
-Xload2 VDDA VSS bk_load
-Xload3 VDDA VSS bk_load
-Xload4 VDDA VSS bk_load
-Xload5 VDDA VSS bk_load
-Xload6 VDDA VSS bk_load
-Xload7 VDDA VSS bk_load
-Xload8 VDDA VSS bk_load
-Xload9 VDDA VSS bk_load
-Xload10 VDDA VSS bk_load
-Xload11 VDDA VSS bk_load
-Xload12 VDDA VSS bk_load
-Xload13 VDDA VSS bk_load
-Xload14 VDDA VSS bk_load
-Xload15 VDDA VSS bk_load
+Xload0 VDDA VNW VSS bk_load
+Xload1 VDDA VNW VSS bk_load
+Xload2 VDDA VNW VSS bk_load
+Xload3 VDDA VNW VSS bk_load
+Xload4 VDDA VNW VSS bk_load
+Xload5 VDDA VNW VSS bk_load
+Xload6 VDDA VNW VSS bk_load
+Xload7 VDDA VNW VSS bk_load
+Xload8 VDDA VNW VSS bk_load
+Xload9 VDDA VNW VSS bk_load
+Xload10 VDDA VNW VSS bk_load
+Xload11 VDDA VNW VSS bk_load
+Xload12 VDDA VNW VSS bk_load
+Xload13 VDDA VNW VSS bk_load
+Xload14 VDDA VNW VSS bk_load
+Xload15 VDDA VNW VSS bk_load
 
 * wire loads
 Cwire_wl0 WL0 VSS 21f

@@ -47,7 +47,7 @@ def array(name, text, is_cell, port_gate):
                 missing += 1
     if missing:
         lines += ["", f"* static current of the {missing} cells left out"]
-        lines += [f"Xload{index} VDDA VSS bk_load" for index in range(round(missing / LOAD_CELLS))]
+        lines += [f"Xload{index} VDDA VNW VSS bk_load" for index in range(round(missing / LOAD_CELLS))]
     lines += wires()
     lines += [f".ends {name}", ""]
     return "\n".join(lines)
