@@ -35,3 +35,31 @@ Local reruns of a sample draw other mismatch
 
 Rerunning a sample's `run.sp` with plain ngspice gave a different mismatch draw from the sign-off run, even with the
 same seed option, so a sample can only be debugged through `signoff sim`.
+
+Header driver model out of range at ss
+--------------------------------------
+
+A pfet_01v8_hvt of 0.42/0.5 um as the driver's pull-up failed the simulator's parameter check at ss_1v40_0c
+(negative Dsub and Pclm in that bin). The pull-up is now 1 um long, which also keeps it off when EN is 0.35 V below
+VDD.
+
+Operating point of many chains fell back silently
+-------------------------------------------------
+
+Comparing 16 chains with one bk_load in a single operating point at gmin = 1e-15 failed every stepping method and
+fell back silently to a transient operating point, whose pair currents were about 200 times too high. The
+comparison now runs a 20 ms transient, and sizing/kit.py rejects any log in which the operating point fell back.
+
+The load stand-in tracked a different model bin
+-----------------------------------------------
+
+With a narrow stand-in pair (lvt 1/0.15 um), a device 80 times as wide leaked 3 to 4.4 times the current of the
+cells it stood for, because narrow and wide devices sit in different model bins. On the cell's own 3 um NMOS the
+80-fold device tracks within 0.94 to 1.4 over the corners, so bk_load keeps the plain width multiple of the real
+cell, and must be rechecked (`python3 -m sizing.size_header --load`) whenever the cell changes.
+
+VDDA does not fall to ground in sleep
+-------------------------------------
+
+The sleep bench shows VDDA floating at 0.3 to 0.56 V, held up by n-well junction leakage against cells whose PMOS
+are cut off by body bias. The header sizing therefore bounds the legs' leakage at their full drain voltage.
