@@ -19,16 +19,12 @@ Xcell vdda vnw 0 wl bl bk_cell
 * Offset probe. A bench current forced into the first node moves it along the generator's own
 * diode curve, so the first-node voltage at which the output crosses mid-rail, less its voltage
 * with no current, is the chain's input-referred offset. Positive offset reads as a 1.
-* The supply current averages the generator with stages sitting at the rails, so the sweep runs
-* past the generator's own current and lets the first node leave its diode curve if it must.
+* The sweep runs well past the generator's own current and lets the first node leave its diode
+* curve if it must.
 Iprobe 0 xcell.n0 0
 
 .control
 set num_threads=1
-
-* The default abstol of 1 pA is the size of the pair current itself, so an operating point
-* can converge on a wrong bit. Tighten it well below the subthreshold currents.
-option abstol=1e-17
 
 * Each analysis opens a new plot and vectors stay behind in the old one, so figures
 * cross from one analysis to the next as variables.
@@ -47,12 +43,24 @@ while condition lt 2
   let supply = v(vdda)
   let node = v(xcell.n0)
   let out = v(xcell.n4)
-  let pair = -i(Vdda) / 5
+  let pair = @m.xcell.xp0.msky130_fd_pr__pfet_01v8[id]
+  let leak = 1e-15 * node
   let headroom = node
   if supply - node lt headroom
     let headroom = supply - node
   end
   let resolved = out gt supply / 2
+
+  * An operating point that fell back to a transient one can leave the chain between the rails
+  * or the generator without current. Stop rather than print its figures.
+  if pair le 0
+    echo "chain: the generator carries no current"
+    quit 1
+  end
+  if out gt 0.1 * supply and out lt 0.9 * supply
+    echo "chain: the output did not resolve to a rail"
+    quit 1
+  end
   let half = supply / 2
   let low = -50 * pair
   let high = 3 * pair
@@ -61,6 +69,7 @@ while condition lt 2
   set node = "$&node"
   set out = "$&out"
   set pair = "$&pair"
+  set leak = "$&leak"
   set headroom = "$&headroom"
   set resolved = "$&resolved"
   set half = "$&half"
@@ -116,6 +125,7 @@ while condition lt 2
     set corner_out = "$out"
     set corner_headroom = "$headroom"
     set corner_pair = "$pair"
+    set corner_leak = "$leak"
     set corner_supply = "$supply"
   else
     set nominal_offset = "$&offset"
@@ -131,7 +141,8 @@ let vout_v = $corner_out
 let vds_min_mv = 1000 * $corner_headroom
 let vds_min_nominal_mv = 1000 * $nominal_headroom
 let pair_pa = 1e12 * $corner_pair
-let gmin_ratio = $corner_pair / (1e-15 * $corner_supply)
+let gmin_pa = 1e12 * $corner_leak
+let gmin_ratio = $corner_pair / $corner_leak
 let gain = $corner_gain
 let offset_mv = 1000 * $corner_offset
 let offset_nominal_mv = 1000 * $nominal_offset
@@ -142,6 +153,7 @@ echo "vout_v = $&vout_v"
 echo "vds_min_mv = $&vds_min_mv"
 echo "vds_min_nominal_mv = $&vds_min_nominal_mv"
 echo "pair_pa = $&pair_pa"
+echo "gmin_pa = $&gmin_pa"
 echo "gmin_ratio = $&gmin_ratio"
 echo "gain = $&gain"
 echo "offset_mv = $&offset_mv"

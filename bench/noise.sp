@@ -15,14 +15,16 @@ Iprobe 0 xcell.n0 dc 0 ac 1
 
 .control
 set num_threads=1
-option abstol=1e-17
+set filetype=ascii
 
-* Offset sigma of the chain at tt_1v80_27c, from the chain bench over 80 samples. Benches share no
-* results, so the figure is typed in here and must follow the chain bench when the sizes change.
-set sigma = 15.0m
+* Offset sigma of the chain at tt_1v80_27c, from the chain bench. Benches share no results, so
+* the figure is typed in here and must follow the chain bench when the sizes change.
+set sigma = 16.1m
 
 * The first stage integrates above a few tens of hertz, so its output noise is compared with the
 * DC gain times the offset, which is what the second stage decides on.
+* Each integrated noise plot is written whole for bench/noise_shares.py, because ngspice can't
+* name the per-device vectors in an expression.
 set tag = mim
 let pass = 0
 while pass lt 2
@@ -35,13 +37,15 @@ while pass lt 2
   let gain = mag(v(xcell.n1)) / mag(v(xcell.n0))
   set gain = "$&gain"
 
-  noise v(xcell.n1) Iprobe dec 20 1 25meg
+  noise v(xcell.n1) Iprobe dec 20 1 25meg 1000
+  write noise_1hz_$tag
   let noise_1hz_uv = 1e6 * onoise_total / $gain
   let ratio_1hz = 1e-6 * noise_1hz_uv / $sigma
   echo "noise_1hz_uv_$tag = $&noise_1hz_uv"
   echo "ratio_1hz_$tag = $&ratio_1hz"
 
-  noise v(xcell.n1) Iprobe dec 20 1k 25meg
+  noise v(xcell.n1) Iprobe dec 20 1k 25meg 1000
+  write noise_1khz_$tag
   let noise_1khz_uv = 1e6 * onoise_total / $gain
   let ratio_1khz = 1e-6 * noise_1khz_uv / $sigma
   echo "noise_1khz_uv_$tag = $&noise_1khz_uv"

@@ -67,9 +67,6 @@ Xcell15 vdda vnw 0 wl bl15 bk_cell
 
 .control
 set num_threads=1
-
-* The default abstol of 1 pA is the pair current itself, so tighten it well below.
-option abstol=1e-17
 tran 10u 40m 0 50u
 let supply = v(vdda)[length(v(vdda)) - 1]
 let high = 0.9 * supply

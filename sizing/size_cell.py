@@ -14,19 +14,24 @@ from sizing.tables import OUTPUT, junction
 
 BOLTZMANN_OVER_Q = 8.617e-5
 
-# chosen sizes, um
+# chosen sizes, um; the NMOS is drawn as fingers of this width
 NMOS_WIDTH = 3.0
 NMOS_LENGTH = 0.5
+NMOS_FINGERS = 4
 PMOS_WIDTH = 0.42
-PMOS_LENGTH = 0.7
+PMOS_LENGTH = 0.6
+
+# A shared drain carries half the junction area of an end drain, which is about 0.37 fF of the
+# 2.1 fF that a 3 um finger shows alone.
+SHARED_DRAIN = 0.82
 
 # first-node MIM capacitor, um, and its area capacitance in F/um2 at the typical corner
-MIM_SIDE = 2.0
+MIM_SIDE = 1.0
 MIM_DELTA = 0.15
 MIM_AREA_CAP = 2e-15
 
 # internal wire of one stage output, F
-STAGE_WIRE = 0.1e-15
+STAGE_WIRE = 0.5e-15
 
 # slope factor of the weak-inversion PMOS, used for the first node settling
 SLOPE = 1.3
@@ -53,6 +58,17 @@ class Table:
             return float(np.exp(np.interp(drain, self.drains, along_gate)))
         slope = (along_gate[-1] - along_gate[-2]) / (self.drains[-1] - self.drains[-2])
         return float(np.exp(along_gate[-1] + slope * (drain - self.drains[-1])))
+
+
+class Scaled:
+    """A table of one finger standing for several fingers in parallel."""
+
+    def __init__(self, table, fingers):
+        self.table = table
+        self.fingers = fingers
+
+    def current(self, gate, drain):
+        return self.fingers * self.table.current(gate, drain)
 
 
 @functools.lru_cache(maxsize=None)
@@ -138,11 +154,14 @@ def corner_report(corner, sizes, folder=OUTPUT):
     nmos, pmos = currents[nmos_key], currents[pmos_key]
     vdd = corner["vdd"]
 
+    fingers = sizes.get("fingers", 1)
+    nmos = Scaled(nmos, fingers)
     node = balance(nmos, pmos, vdd)
     current = nmos.current(0.0, node)
     gain = stage_gain(nmos, pmos, vdd, node)
 
-    nmos_drain = caps[nmos_key + (0.0,)][0]
+    sharing = SHARED_DRAIN if fingers > 1 else 1.0
+    nmos_drain = fingers * sharing * caps[nmos_key + (0.0,)][0]
     pmos_drain, pmos_gate = caps[pmos_key + (0.5,)]
     output = nmos_drain + pmos_drain + pmos_gate + STAGE_WIRE
     first = output + sizes["mim"]
@@ -205,8 +224,8 @@ def main():
         return 0
 
     sizes = dict(nmos_width=NMOS_WIDTH, nmos_length=NMOS_LENGTH, pmos_width=PMOS_WIDTH,
-                 pmos_length=PMOS_LENGTH, mim=mim_capacitance())
-    print(f"nfet_01v8_lvt w={NMOS_WIDTH} l={NMOS_LENGTH}, pfet_01v8 w={PMOS_WIDTH} l={PMOS_LENGTH}, "
+                 pmos_length=PMOS_LENGTH, mim=mim_capacitance(), fingers=NMOS_FINGERS)
+    print(f"nfet_01v8_lvt {NMOS_FINGERS} x w={NMOS_WIDTH} l={NMOS_LENGTH}, pfet_01v8 w={PMOS_WIDTH} l={PMOS_LENGTH}, "
           f"MIM {MIM_SIDE} x {MIM_SIDE} um ({sizes['mim'] * 1e15:.1f} fF)")
     columns = ("corner", "pmos_vds", "nmos_vds", "current_pa", "gmin_ratio", "gain",
                "output_ff", "first_ff", "fall_ms", "settle_ms", "wake_ms")

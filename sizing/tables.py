@@ -15,7 +15,7 @@ PMOS = "sky130_fd_pr__pfet_01v8"
 NMOS_WIDTHS = (0.42, 0.84, 1.5, 3.0)
 NMOS_LENGTHS = (0.15, 0.25, 0.5, 1.0, 2.0)
 PMOS_WIDTHS = (0.42, 0.84, 1.5)
-PMOS_LENGTHS = (0.15, 0.35, 0.5, 0.7, 1.0, 2.0, 4.0)
+PMOS_LENGTHS = (0.15, 0.35, 0.5, 0.6, 0.7, 1.0, 2.0, 4.0)
 
 DRAIN_VOLTAGES = (0.05, 0.1, 0.2, 0.3, 0.5, 0.8, 1.1, 1.4)
 GATE_STEP = 0.01

@@ -2,42 +2,54 @@
 .subckt bk_cell VDDA VNW VSS WL BL
 
 * generator
-* 0.42/0.7 keeps 240 mV across the PMOS at fs_1v40_70c with the shortest gate that does
-XP0 n0 n0 VDDA VNW sky130_fd_pr__pfet_01v8 w=0.42 l=0.7 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* 3/0.5 leaks the most per fF of drain among the lengths that give a stage gain above 50
-XN0 n0 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 0.42/0.6 keeps about 270 mV across the PMOS at fs_1v40_70c and loads the previous node less than 0.7
+XP0 n0 n0 VDDA VNW sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Four 3/0.5 fingers in S D S D S, two drains shared. The Vgs = 0 leak per um peaks near
+* L = 0.5 and 3 um fingers, and sharing the drains halves the junction area per um of leak.
+XN0a n0 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.87 ps=6.58 pd=3.28
+XN0b n0 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.42 ps=3.28 pd=3.28
+XN0c n0 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.42 ps=3.28 pd=3.28
+XN0d n0 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.87 ps=6.58 pd=3.28
 
 * first stage, drawn like the generator beside it
-* same sizes as the generator so that only mismatch sets the bit
-XP1 n1 n0 VDDA VNW sky130_fd_pr__pfet_01v8 w=0.42 l=0.7 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* same sizes as the generator
-XN1 n1 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XP1 n1 n0 VDDA VNW sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XN1a n1 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.87 ps=6.58 pd=3.28
+XN1b n1 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.42 ps=3.28 pd=3.28
+XN1c n1 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.42 ps=3.28 pd=3.28
+XN1d n1 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.87 ps=6.58 pd=3.28
 
-* stages 2 to 4
-* identical pairs, so every stage switches at the generator's voltage
-XP2 n2 n1 VDDA VNW sky130_fd_pr__pfet_01v8 w=0.42 l=0.7 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* identical pair
-XN2 n2 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* identical pair
-XP3 n3 n2 VDDA VNW sky130_fd_pr__pfet_01v8 w=0.42 l=0.7 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* identical pair
-XN3 n3 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* identical pair
-XP4 n4 n3 VDDA VNW sky130_fd_pr__pfet_01v8 w=0.42 l=0.7 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* identical pair
-XN4 n4 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* stage 2
+XP2 n2 n1 VDDA VNW sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XN2a n2 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.87 ps=6.58 pd=3.28
+XN2b n2 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.42 ps=3.28 pd=3.28
+XN2c n2 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.42 ps=3.28 pd=3.28
+XN2d n2 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.87 ps=6.58 pd=3.28
+
+* stage 3
+XP3 n3 n2 VDDA VNW sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XN3a n3 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.87 ps=6.58 pd=3.28
+XN3b n3 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.42 ps=3.28 pd=3.28
+XN3c n3 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.42 ps=3.28 pd=3.28
+XN3d n3 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.87 ps=6.58 pd=3.28
+
+* stage 4
+XP4 n4 n3 VDDA VNW sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XN4a n4 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.87 ps=6.58 pd=3.28
+XN4b n4 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.42 ps=3.28 pd=3.28
+XN4c n4 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.42 ps=3.28 pd=3.28
+XN4d n4 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.87 ps=6.58 pd=3.28
 
 * first-node capacitor, top plate on n0
-* The return is VSS so that at wake-up the diode-connected generator charges n0 from below with its
-* full PMOS current. Returned to VDDA, n0 would jump with the supply and fall back at the leak current.
-XC0 n0 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* The smallest MIM is kept for its lower plate, which shields n0 from the bitline. The return is VSS
+* so that at wake-up the diode-connected generator charges n0 from below with its full PMOS current.
+XC0 n0 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
 * wire loads
-Cwire_n0 n0 VSS 0.3f
-Cwire_n1 n1 VSS 0.2f
-Cwire_n2 n2 VSS 0.2f
-Cwire_n3 n3 VSS 0.2f
-Cwire_n4 n4 VSS 0.3f
+Cwire_n0 n0 VSS 0.6f
+Cwire_n1 n1 VSS 0.5f
+Cwire_n2 n2 VSS 0.5f
+Cwire_n3 n3 VSS 0.5f
+Cwire_n4 n4 VSS 0.6f
 
 * read port
 Xport n4 WL BL VSS bk_port
