@@ -26,3 +26,83 @@ The sizing estimate (each output fall costing C times the drop over the pair cur
 ss_1v40_0c, so it is optimistic. A cell whose output ends high falls twice, and near balance the first stage's
 output moves only at gm times the offset. Each stage then acts as an integrator whose gain-bandwidth is gm over the
 node capacitance, about 0.1 pA over a few fF at ss_1v40_0c, and this sets the wake-up.
+
+Attempt 2
+---------
+
+Wider NMOS with shared drains, a shorter PMOS and the smallest MIM were each measured on the settle bench (3
+samples of 16 cells a corner). Headroom is the smallest drain-source voltage at fs_1v40_70c from the chain bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - NMOS
+     - PMOS
+     - MIM
+     - Headroom at fs (mV)
+     - Slowest at ss (ms)
+     - Slowest at tt (ms)
+     - Verdict
+   * - D
+     - 1 x 3/0.5
+     - 0.42/0.7
+     - 1 x 1
+     -
+     - 30.7 to 37.1
+     - 12.0
+     - rejected
+   * - A
+     - 2 x 3/0.5, shared drain
+     - 0.42/0.7
+     - 1 x 1
+     - 261 to 291
+     - 32.2 to 36.0
+     - 2.3 to 6.6
+     - rejected
+   * - B
+     - 4 x 3/0.5, shared drains
+     - 0.42/0.7
+     - 1 x 1
+     -
+     - 21.4 to 34.9
+     - 3.4 to 6.2
+     - rejected
+   * - C
+     - 2 x 3/0.5
+     - 0.42/0.5
+     - 1 x 1
+     - 219 to 253
+     - 28.7 to 29.6
+     - 2.1 to 6.9
+     - rejected, headroom too tight
+   * - I
+     - 2 x 3/0.5
+     - 0.42/0.6
+     - 1 x 1
+     - 243 to 275
+     - 30.9 to 32.4
+     - 2.3 to 10.0
+     - rejected
+   * - E, F, G
+     - 2 x 3/0.5
+     - 0.42/0.35, 0.25, 0.18
+     - 1 x 1
+     - 120 to 158, or no crossing
+     -
+     -
+     - fails the 200 mV headroom
+   * - H
+     - 4 x 3/0.5, drains shared (S D S D S)
+     - 0.42/0.6
+     - 1 x 1
+     - 263 over 20 samples
+     - 19.9 to 39.5
+     - 1.5 to 4.5
+     - kept
+
+Variant H quadruples the pair current at ss_1v40_0c (0.65 to 0.81 pA) and brings tt_1v80_27c well inside the limit,
+but the slowest cell at ss_1v40_0c still takes 20 to 40 ms. A cell near balance whose first-stage output starts on
+the wrong rail can only leave it at gm times its offset, and a stage near its switching point settles with a time
+constant of its gain times C over gm (about 30 ms there). Neither depends much on the large-signal fall time that
+the wider NMOS shortens.
