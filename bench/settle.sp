@@ -1,8 +1,10 @@
 settle: a row of cells waking from VDDA at 0 V
 
 * supplies; the n-wells stay on VDD while the array leg ramps as the header would drive it
+.param ramp_time=10u
+.csparam supply_nominal={vdd}
 Vnw vnw 0 {vdd}
-Vramp ramp 0 pwl(0 0 100u 0 110u {vdd})
+Vramp ramp 0 pwl(0 0 100u 0 {100u + ramp_time} {vdd})
 Rheader ramp vdda 2k
 Cdecap vdda 0 2p
 Vddd vddd 0 {vddd}
@@ -65,435 +67,101 @@ Xcell13 vdda vnw 0 wl bl13 bk_cell
 Xcell14 vdda vnw 0 wl bl14 bk_cell
 Xcell15 vdda vnw 0 wl bl15 bk_cell
 
+* Read-port replica on a raised wordline and a precharged bitline. REF falls at half the rate of a
+* bitline read as 1, so a cell reads correctly once its port passes more or less than half of the
+* full-on current. The gate voltage where that happens is the port threshold.
+Vport_gate port_gate 0 0
+Vport_wl port_wl 0 {vdd}
+Vport_bl port_bl 0 {vdd}
+Xport_probe port_gate port_wl port_bl 0 bk_port
+
 .control
 set num_threads=1
+
+* port threshold from a DC sweep of the replica's gate
+dc Vport_gate 0 $&supply_nominal 2m
+let port_current = -i(Vport_bl)
+let full = port_current[length(port_current) - 1]
+if full le 0
+  echo "settle: the port replica carries no current"
+  quit 1
+end
+let half_current = full / 2
+let threshold = -1
+meas dc threshold when port_current=$&half_current
+if threshold lt 0
+  echo "settle: the port threshold was not measured"
+  quit 1
+end
+set threshold = "$&threshold"
+echo "port_threshold_v = $threshold"
+
 tran 10u 40m 0 50u
 let supply = v(vdda)[length(v(vdda)) - 1]
 let high = 0.9 * supply
 let low = 0.1 * supply
+set supply = "$&supply"
+set high = "$&high"
+set low = "$&low"
+let start = 100u
+set start = "$&start"
+
+
+* Settled is within 10% of a rail. Read is on the correct side of the port threshold for good,
+* where the side is taken from the settled rail.
 let slowest = 0
+let slowest_read = 0
 let unsettled = 0
 let ones = 0
-let final = v(xcell0.n4)[length(v(xcell0.n4)) - 1]
-if final gt high
-  let ones = ones + 1
+foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let wave = v(xcell{$cell}.n4)
+  let final = wave[length(wave) - 1]
   let settle = -1
-  meas tran settle when v(xcell0.n4)=$&high cross=last
-else
-  if final lt low
-    let settle = 100u
-    if maximum(v(xcell0.n4)) gt low
-      let settle = -1
-      meas tran settle when v(xcell0.n4)=$&low cross=last
-    end
+  let read = -1
+  if final gt $high
+    let ones = ones + 1
+    meas tran settle when v(xcell{$cell}.n4)=$high cross=last
+    meas tran read when v(xcell{$cell}.n4)=$threshold cross=last
   else
-    let unsettled = unsettled + 1
-    let settle = 40m
+    if final lt $low
+      let settle = $start
+      let read = $start
+      if maximum(wave) gt $low
+        let settle = -1
+        meas tran settle when v(xcell{$cell}.n4)=$low cross=last
+      end
+      if maximum(wave) gt $threshold
+        let read = -1
+        meas tran read when v(xcell{$cell}.n4)=$threshold cross=last
+      end
+    else
+      let unsettled = unsettled + 1
+      let settle = 40m
+      let read = 40m
+    end
+  end
+  if settle lt 0 or read lt 0
+    echo "settle: a crossing was not measured"
+    quit 1
+  end
+  let settle_ms = 1000 * (settle - $start)
+  let read_ms = 1000 * (read - $start)
+  echo "settle_ms_$cell = $&settle_ms"
+  echo "read_ms_$cell = $&read_ms"
+  if settle gt slowest
+    let slowest = settle
+  end
+  if read gt slowest_read
+    let slowest_read = read
   end
 end
-if settle lt 0
-  echo "settle: a crossing was not measured"
-  quit 1
-end
-let settle_ms = 1000 * (settle - 100u)
-echo "settle_ms_0 = $&settle_ms"
-if settle gt slowest
-  let slowest = settle
-end
-let final = v(xcell1.n4)[length(v(xcell1.n4)) - 1]
-if final gt high
-  let ones = ones + 1
-  let settle = -1
-  meas tran settle when v(xcell1.n4)=$&high cross=last
-else
-  if final lt low
-    let settle = 100u
-    if maximum(v(xcell1.n4)) gt low
-      let settle = -1
-      meas tran settle when v(xcell1.n4)=$&low cross=last
-    end
-  else
-    let unsettled = unsettled + 1
-    let settle = 40m
-  end
-end
-if settle lt 0
-  echo "settle: a crossing was not measured"
-  quit 1
-end
-let settle_ms = 1000 * (settle - 100u)
-echo "settle_ms_1 = $&settle_ms"
-if settle gt slowest
-  let slowest = settle
-end
-let final = v(xcell2.n4)[length(v(xcell2.n4)) - 1]
-if final gt high
-  let ones = ones + 1
-  let settle = -1
-  meas tran settle when v(xcell2.n4)=$&high cross=last
-else
-  if final lt low
-    let settle = 100u
-    if maximum(v(xcell2.n4)) gt low
-      let settle = -1
-      meas tran settle when v(xcell2.n4)=$&low cross=last
-    end
-  else
-    let unsettled = unsettled + 1
-    let settle = 40m
-  end
-end
-if settle lt 0
-  echo "settle: a crossing was not measured"
-  quit 1
-end
-let settle_ms = 1000 * (settle - 100u)
-echo "settle_ms_2 = $&settle_ms"
-if settle gt slowest
-  let slowest = settle
-end
-let final = v(xcell3.n4)[length(v(xcell3.n4)) - 1]
-if final gt high
-  let ones = ones + 1
-  let settle = -1
-  meas tran settle when v(xcell3.n4)=$&high cross=last
-else
-  if final lt low
-    let settle = 100u
-    if maximum(v(xcell3.n4)) gt low
-      let settle = -1
-      meas tran settle when v(xcell3.n4)=$&low cross=last
-    end
-  else
-    let unsettled = unsettled + 1
-    let settle = 40m
-  end
-end
-if settle lt 0
-  echo "settle: a crossing was not measured"
-  quit 1
-end
-let settle_ms = 1000 * (settle - 100u)
-echo "settle_ms_3 = $&settle_ms"
-if settle gt slowest
-  let slowest = settle
-end
-let final = v(xcell4.n4)[length(v(xcell4.n4)) - 1]
-if final gt high
-  let ones = ones + 1
-  let settle = -1
-  meas tran settle when v(xcell4.n4)=$&high cross=last
-else
-  if final lt low
-    let settle = 100u
-    if maximum(v(xcell4.n4)) gt low
-      let settle = -1
-      meas tran settle when v(xcell4.n4)=$&low cross=last
-    end
-  else
-    let unsettled = unsettled + 1
-    let settle = 40m
-  end
-end
-if settle lt 0
-  echo "settle: a crossing was not measured"
-  quit 1
-end
-let settle_ms = 1000 * (settle - 100u)
-echo "settle_ms_4 = $&settle_ms"
-if settle gt slowest
-  let slowest = settle
-end
-let final = v(xcell5.n4)[length(v(xcell5.n4)) - 1]
-if final gt high
-  let ones = ones + 1
-  let settle = -1
-  meas tran settle when v(xcell5.n4)=$&high cross=last
-else
-  if final lt low
-    let settle = 100u
-    if maximum(v(xcell5.n4)) gt low
-      let settle = -1
-      meas tran settle when v(xcell5.n4)=$&low cross=last
-    end
-  else
-    let unsettled = unsettled + 1
-    let settle = 40m
-  end
-end
-if settle lt 0
-  echo "settle: a crossing was not measured"
-  quit 1
-end
-let settle_ms = 1000 * (settle - 100u)
-echo "settle_ms_5 = $&settle_ms"
-if settle gt slowest
-  let slowest = settle
-end
-let final = v(xcell6.n4)[length(v(xcell6.n4)) - 1]
-if final gt high
-  let ones = ones + 1
-  let settle = -1
-  meas tran settle when v(xcell6.n4)=$&high cross=last
-else
-  if final lt low
-    let settle = 100u
-    if maximum(v(xcell6.n4)) gt low
-      let settle = -1
-      meas tran settle when v(xcell6.n4)=$&low cross=last
-    end
-  else
-    let unsettled = unsettled + 1
-    let settle = 40m
-  end
-end
-if settle lt 0
-  echo "settle: a crossing was not measured"
-  quit 1
-end
-let settle_ms = 1000 * (settle - 100u)
-echo "settle_ms_6 = $&settle_ms"
-if settle gt slowest
-  let slowest = settle
-end
-let final = v(xcell7.n4)[length(v(xcell7.n4)) - 1]
-if final gt high
-  let ones = ones + 1
-  let settle = -1
-  meas tran settle when v(xcell7.n4)=$&high cross=last
-else
-  if final lt low
-    let settle = 100u
-    if maximum(v(xcell7.n4)) gt low
-      let settle = -1
-      meas tran settle when v(xcell7.n4)=$&low cross=last
-    end
-  else
-    let unsettled = unsettled + 1
-    let settle = 40m
-  end
-end
-if settle lt 0
-  echo "settle: a crossing was not measured"
-  quit 1
-end
-let settle_ms = 1000 * (settle - 100u)
-echo "settle_ms_7 = $&settle_ms"
-if settle gt slowest
-  let slowest = settle
-end
-let final = v(xcell8.n4)[length(v(xcell8.n4)) - 1]
-if final gt high
-  let ones = ones + 1
-  let settle = -1
-  meas tran settle when v(xcell8.n4)=$&high cross=last
-else
-  if final lt low
-    let settle = 100u
-    if maximum(v(xcell8.n4)) gt low
-      let settle = -1
-      meas tran settle when v(xcell8.n4)=$&low cross=last
-    end
-  else
-    let unsettled = unsettled + 1
-    let settle = 40m
-  end
-end
-if settle lt 0
-  echo "settle: a crossing was not measured"
-  quit 1
-end
-let settle_ms = 1000 * (settle - 100u)
-echo "settle_ms_8 = $&settle_ms"
-if settle gt slowest
-  let slowest = settle
-end
-let final = v(xcell9.n4)[length(v(xcell9.n4)) - 1]
-if final gt high
-  let ones = ones + 1
-  let settle = -1
-  meas tran settle when v(xcell9.n4)=$&high cross=last
-else
-  if final lt low
-    let settle = 100u
-    if maximum(v(xcell9.n4)) gt low
-      let settle = -1
-      meas tran settle when v(xcell9.n4)=$&low cross=last
-    end
-  else
-    let unsettled = unsettled + 1
-    let settle = 40m
-  end
-end
-if settle lt 0
-  echo "settle: a crossing was not measured"
-  quit 1
-end
-let settle_ms = 1000 * (settle - 100u)
-echo "settle_ms_9 = $&settle_ms"
-if settle gt slowest
-  let slowest = settle
-end
-let final = v(xcell10.n4)[length(v(xcell10.n4)) - 1]
-if final gt high
-  let ones = ones + 1
-  let settle = -1
-  meas tran settle when v(xcell10.n4)=$&high cross=last
-else
-  if final lt low
-    let settle = 100u
-    if maximum(v(xcell10.n4)) gt low
-      let settle = -1
-      meas tran settle when v(xcell10.n4)=$&low cross=last
-    end
-  else
-    let unsettled = unsettled + 1
-    let settle = 40m
-  end
-end
-if settle lt 0
-  echo "settle: a crossing was not measured"
-  quit 1
-end
-let settle_ms = 1000 * (settle - 100u)
-echo "settle_ms_10 = $&settle_ms"
-if settle gt slowest
-  let slowest = settle
-end
-let final = v(xcell11.n4)[length(v(xcell11.n4)) - 1]
-if final gt high
-  let ones = ones + 1
-  let settle = -1
-  meas tran settle when v(xcell11.n4)=$&high cross=last
-else
-  if final lt low
-    let settle = 100u
-    if maximum(v(xcell11.n4)) gt low
-      let settle = -1
-      meas tran settle when v(xcell11.n4)=$&low cross=last
-    end
-  else
-    let unsettled = unsettled + 1
-    let settle = 40m
-  end
-end
-if settle lt 0
-  echo "settle: a crossing was not measured"
-  quit 1
-end
-let settle_ms = 1000 * (settle - 100u)
-echo "settle_ms_11 = $&settle_ms"
-if settle gt slowest
-  let slowest = settle
-end
-let final = v(xcell12.n4)[length(v(xcell12.n4)) - 1]
-if final gt high
-  let ones = ones + 1
-  let settle = -1
-  meas tran settle when v(xcell12.n4)=$&high cross=last
-else
-  if final lt low
-    let settle = 100u
-    if maximum(v(xcell12.n4)) gt low
-      let settle = -1
-      meas tran settle when v(xcell12.n4)=$&low cross=last
-    end
-  else
-    let unsettled = unsettled + 1
-    let settle = 40m
-  end
-end
-if settle lt 0
-  echo "settle: a crossing was not measured"
-  quit 1
-end
-let settle_ms = 1000 * (settle - 100u)
-echo "settle_ms_12 = $&settle_ms"
-if settle gt slowest
-  let slowest = settle
-end
-let final = v(xcell13.n4)[length(v(xcell13.n4)) - 1]
-if final gt high
-  let ones = ones + 1
-  let settle = -1
-  meas tran settle when v(xcell13.n4)=$&high cross=last
-else
-  if final lt low
-    let settle = 100u
-    if maximum(v(xcell13.n4)) gt low
-      let settle = -1
-      meas tran settle when v(xcell13.n4)=$&low cross=last
-    end
-  else
-    let unsettled = unsettled + 1
-    let settle = 40m
-  end
-end
-if settle lt 0
-  echo "settle: a crossing was not measured"
-  quit 1
-end
-let settle_ms = 1000 * (settle - 100u)
-echo "settle_ms_13 = $&settle_ms"
-if settle gt slowest
-  let slowest = settle
-end
-let final = v(xcell14.n4)[length(v(xcell14.n4)) - 1]
-if final gt high
-  let ones = ones + 1
-  let settle = -1
-  meas tran settle when v(xcell14.n4)=$&high cross=last
-else
-  if final lt low
-    let settle = 100u
-    if maximum(v(xcell14.n4)) gt low
-      let settle = -1
-      meas tran settle when v(xcell14.n4)=$&low cross=last
-    end
-  else
-    let unsettled = unsettled + 1
-    let settle = 40m
-  end
-end
-if settle lt 0
-  echo "settle: a crossing was not measured"
-  quit 1
-end
-let settle_ms = 1000 * (settle - 100u)
-echo "settle_ms_14 = $&settle_ms"
-if settle gt slowest
-  let slowest = settle
-end
-let final = v(xcell15.n4)[length(v(xcell15.n4)) - 1]
-if final gt high
-  let ones = ones + 1
-  let settle = -1
-  meas tran settle when v(xcell15.n4)=$&high cross=last
-else
-  if final lt low
-    let settle = 100u
-    if maximum(v(xcell15.n4)) gt low
-      let settle = -1
-      meas tran settle when v(xcell15.n4)=$&low cross=last
-    end
-  else
-    let unsettled = unsettled + 1
-    let settle = 40m
-  end
-end
-if settle lt 0
-  echo "settle: a crossing was not measured"
-  quit 1
-end
-let settle_ms = 1000 * (settle - 100u)
-echo "settle_ms_15 = $&settle_ms"
-if settle gt slowest
-  let slowest = settle
-end
-let settle_max_ms = 1000 * (slowest - 100u)
+
+let settle_max_ms = 1000 * (slowest - $start)
+let read_max_ms = 1000 * (slowest_read - $start)
 let unsettled_cells = unsettled
 let row_ones = ones
 echo "settle_max_ms = $&settle_max_ms"
+echo "read_max_ms = $&read_max_ms"
 echo "unsettled_cells = $&unsettled_cells"
 echo "row_ones = $&row_ones"
 .endc

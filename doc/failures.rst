@@ -103,3 +103,35 @@ The 35% and 37.5% came from the first 20 and 80 seeds. Over 200 samples at tt_1v
 cut gave 48% ones and a mean offset of -0.52 mV (-0.03 sigma, standard error 0.07 sigma), and a
 chain without mismatch resolves within 0.02 mV of balance at tt, ff and sf. There is no systematic
 offset between the generator and the first stage to fix.
+
+The first-node capacitor sets where the chain starts
+----------------------------------------------------
+
+At wake the generator PMOS and the first-stage PMOS share a gate voltage and deliver the same charge, so the
+MIM on n0 (returned to VSS) lets n1 run 300 to 450 mV past its switching point to the rail, and the later stages
+start on alternate rails. About a third of the cells at ss_1v40_0c then need 10 to 40 ms to bring n1 back. Returning
+the MIM to VDDA reverses the error and halves the slow cells, but leaves two full output falls against the NMOS
+leak. Removing the MIM starts the chain near balance and cuts the slow cells to about 7%, but gives up the
+bitline shield. None of these meets 10 ms, and the cell keeps the MIM returned to VSS.
+
+Lower stage gain gave no faster wake-up
+---------------------------------------
+
+NMOS lengths of 0.15, 0.25 and 0.35 um left 14 to 17 of 48 cells over 10 ms at ss_1v40_0c, the same as 0.5 um.
+The stage still starts on a rail, and the shorter device leaks no more current per femtofarad of its node. The
+NMOS stays at 0.5 um.
+
+The VDDA ramp does not set the wake-up
+--------------------------------------
+
+Ramp times of 1 us, 10 us, 100 us and 1 ms gave the same slowest cells within a few percent, because the charge
+imbalance between n0 and n1 does not depend on how fast it is delivered. The header needs no change for wake-up.
+
+The array load stand-in lagged the cell
+---------------------------------------
+
+When the cell went to four 3 um NMOS fingers and a 0.6 um PMOS, bk_load kept an NMOS of 240 um and a PMOS
+0.7 um long, which stood for a quarter of the cells' NMOS width. It is now 960 um and 0.6 um, with the cells'
+junctions scaled the same way. The load check's 20 ms transient then fell back at its own
+operating point, which sizing/kit.py rejects, so it now starts from zero (uic). bk_load carries 1.13 times the
+current of 16 cells at tt_1v80_27c and 0.95 times at ff_1v95_70c.

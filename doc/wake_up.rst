@@ -106,3 +106,86 @@ but the slowest cell at ss_1v40_0c still takes 20 to 40 ms. A cell near balance 
 the wrong rail can only leave it at gm times its offset, and a stage near its switching point settles with a time
 constant of its gain times C over gm (about 30 ms there). Neither depends much on the large-signal fall time that
 the wider NMOS shortens.
+
+Attempt 3
+---------
+
+Attempt 3 went after where each chain starts at wake rather than how fast a node falls. Every variant below
+was run on the settle bench at ss_1v40_0c (rows of 16 cells, seeds 1 to 3 unless noted). The bench now prints two
+times for each cell, both from the start of the VDDA ramp. The settle time is when n4 last enters 10% of a rail,
+as before. The read time is when n4 last crosses the read port's threshold, the gate voltage at which a replica
+port passes half of its full-on current (REF falls at half the rate of a bitline read as 1). That threshold came
+out at 1.03 to 1.20 V of 1.40 V at ss_1v40_0c.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Change from H
+     - Cells over 10 ms (read)
+     - Slowest row, settle (ms)
+     - Slowest row, read (ms)
+     - Verdict
+   * - H
+     - none
+     - 42 of 128 (seeds 1 to 3 and 20001 to 20005)
+     - 16.9 to 39.5
+     - 16.8 to 39.4
+     - kept
+   * - L35, L25, L15
+     - NMOS 0.35, 0.25, 0.15 um long
+     - 14, 15 and 17 of 48
+     - 22.0 to 39.9
+     - 22.0 to 39.9, one cell unsettled at 40 ms
+     - rejected
+   * - H, ramp 1 us, 100 us, 1 ms
+     - VDDA ramp time
+     - 13, 17 and 15 of 48
+     - 19.8 to 39.7
+     - 19.8 to 39.6
+     - no effect
+   * - VDDA return
+     - MIM returned to VDDA
+     - 7 of 48
+     - 26.4 to 39.9, one cell unsettled at 40 ms
+     - 13.1 to 39.9
+     - rejected
+   * - No MIM
+     - first-node capacitor removed
+     - 9 of 128 (seeds 1 to 3 and 20001 to 20005)
+     - 0.01 to 37.9
+     - 0.01 to 30.9
+     - best measured, not kept
+
+The read time is within 1% of the settle time for H, so the 10%-of-rail criterion is not what makes the bench
+slow. Once n1 has crossed the second stage's switching point, n4 reaches both the port threshold and the rail
+within a few hundred microseconds.
+
+The waveforms of one row explain the rest. At wake every node starts at 0 V, and the generator PMOS and the
+first-stage PMOS see the same gate voltage, so they deliver the same charge. Whichever of n0 and n1 has the
+larger capacitance arrives later. With the MIM on n0 returned to VSS, n0 needs about 3 fC more than n1, so n1
+overshoots by 300 to 450 mV, reaches the rail, and the stages behind it start on alternate rails (n1 high, n2
+low, n3 high, n4 low). Every cell whose n4 should end high then has to bring n1 back through its switching point
+at the rate set by C over gds, which is the 20 to 40 ms tail. Returning the MIM to VDDA reverses the error
+(n1 starts 100 to 250 mV below n0) and roughly halves the slow cells, but those cells now need two full falls of
+n2 and n4 against the NMOS leak, about 5 ms each. Without the MIM the two nodes carry nearly equal charge, the
+chain starts within about 60 mV of balance, and most rows resolve during the ramp itself. The cells that remain
+slow are those whose offset at the ramp's nanoamp currents has the other sign than at the picoamp bias, and they
+crawl back exactly like the cells of H.
+
+A lower stage gain did not help. At 0.15 to 0.35 um the stage still starts on a rail, and the shorter NMOS leaks
+no more per femtofarad, so the traverse is no faster. At 0.15 um the chain bench (20 samples a corner) gave a
+stage gain of only 11.3 to 12.6 at tt_1v80_27c, sf_1v95_0c and fs_1v40_70c, and at ss_1v40_0c and ff_1v95_70c the
+bench could not measure the gain (the first stage's output moved less than its 40 mV window), so the shorter lengths were not taken further. The VDDA ramp time has no effect between 1 us and 1 ms,
+because the charge imbalance between n0 and n1 does not depend on how fast it is delivered. The header's array
+leg can stay as it is.
+
+The no-MIM variant holds every DC target of H (the capacitor changes no operating point) and its noise ratio was
+0.0059 with and without the MIM (noise bench at tt_1v80_27c, 1 Hz lower limit). At tt_1v80_27c its slowest
+row took 0.01 to 3.5 ms. But it removes the plate that shields n0 from the bitline, which the
+architecture relies on for bitline coupling under 10 aF. It is not adopted without a review of the layout's
+shielding, and it still misses 10 ms.
+
+The kept cell is H, unchanged. Its slowest row at ss_1v40_0c is 16.9 to 39.5 ms (read time 16.8 to 39.4 ms) over eight rows,
+against the specification's 10 ms, so the wake-up row is out of reach at ss_1v40_0c after three attempts. The
+best figure measured on any variant is 30.9 ms (read) and 37.9 ms (settle) without the MIM.

@@ -149,8 +149,8 @@ def header_row(figures, corner, array_load, periphery_load):
 def load_deck(cells=16):
     """Sixteen cells against one bk_load, from a transient long enough for the chains to settle.
 
-    A transient is used because the operating point of many high-impedance chains at gmin = 1e-15
-    can fall back to a transient one that has not settled.
+    A transient from zero (uic) is used because the operating point of many high-impedance chains at
+    gmin = 1e-15 falls back to a transient one, which kit.run rejects.
     """
     spice = kit.ROOT / "spice"
     lines = [f".include {spice / name}" for name in ("bk_port.spice", "bk_cell.spice", "bk_load.spice")]
@@ -159,7 +159,7 @@ def load_deck(cells=16):
     lines += [
         ".control",
         "set num_threads=1",
-        "tran 10u 20m",
+        "tran 10u 20m 0 10u uic",
         "meas tran cells avg i(Vcells) from=18m to=20m",
         "meas tran load avg i(Vload) from=18m to=20m",
         'echo "cells = $&cells"',
