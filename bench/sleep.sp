@@ -1,34 +1,27 @@
 bobkey power-down current on VDD after a long sleep
 
+.include $ROOT/spice/bk_macro.spice
+.include $ROOT/spice/bk_periph.spice
 .include $ROOT/spice/bk_array.spice
+.include $ROOT/bench/tb_io.spice
 
-* supplies
+* supplies; VNW is the macro supply through a zero-volt sense source
 Vvdd vdd 0 {vdd}
 Vvnw vdd vnw 0
 Vvddd vddd 0 {vddd}
 
-* enable held low by the controller
-Ven_source en_drive 0 0
-Xen_buffer en_drive 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
+* controller side held in sleep: EN, CLK, RE and RA low
+Vin_low in_low 0 0
+Xio vddd in_low in_low in_low in_low in_low in_low in_low en clk re ra0 ra1 ra2 ra3
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tb_io
 
-* header
-Xheader vdd en vdda vddp 0 bk_header
-
-* array with every cell junction, wordlines and bitlines at rest
-Xarray vdda vnw 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ bk_array
-
-* periphery on VDDP
-* The periphery goes here. Until then a wide lvt device at Vgs = 0 stands in for its leakage. It leaks
-* more than the periphery leg at every corner, so VDDP sits near ground and the leg is judged at its
-* full drain voltage, which is the most it can draw.
-Xperiphery_leak vddp 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* the whole macro, every cell's junctions present
+Xmacro vdd vnw 0 en clk re ra0 ra1 ra2 ra3
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 bk_macro
 
 .control
 set num_threads=1
-save i(Vvdd) i(Vvnw) v(vdda) v(vddp) v(en)
+save i(Vvdd) i(Vvnw) v(xmacro.vdda) v(xmacro.xperiph.vddp) v(en)
 tran 20u 20m
 
 * current over two late windows
@@ -41,8 +34,8 @@ meas tran nwell avg i(Vvnw) from=15m to=20m
 let ioff = -late * 1e9
 let ioff_early = -early * 1e9
 let inwell = nwell * 1e9
-let vdda_rest = v(vdda)[length(v(vdda)) - 1] * 1e3
-let vddp_rest = v(vddp)[length(v(vddp)) - 1] * 1e3
+let vdda_rest = v(xmacro.vdda)[length(v(xmacro.vdda)) - 1] * 1e3
+let vddp_rest = v(xmacro.xperiph.vddp)[length(v(xmacro.xperiph.vddp)) - 1] * 1e3
 
 * A window that failed reads zero or keeps its 1 A, and a current still moving by more than 2% between the windows
 * means the run did not start from sleep, so the figure is left out.
