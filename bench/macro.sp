@@ -4,12 +4,11 @@ bobkey macro: wake, then read every row once
 .include $ROOT/bench/tb_io.spice
 
 * wake wait with CLK still, then 16 reads at 50 MHz
-.param twake=40m
+.param twake=60m
 .param tclk=20n
 .param tedge=100p
 .param tread={twake}
 .param tstop={tread + 17*tclk + 2n}
-.csparam tstop={tstop}
 
 * supplies
 VDD vdd 0 {vdd}
@@ -37,11 +36,19 @@ Vra3 ra3_s 0 PULSE(0 {vddd} {tread - tclk/2 + 8*tclk} {tedge} {tedge} {8*tclk - 
 Xio vddd en_s clk_s re_s ra0_s ra1_s ra2_s ra3_s en clk re ra0 ra1 ra2 ra3
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tb_io
 
+* the stop time needs more digits than a control line carries, so the transient is a card
+.tran 10u {tstop}
+
 .control
 set num_threads=1
 set filetype=ascii
 set wr_vecnames
 set wr_singlescale
+
+* Where the chains defeat the stepping methods, ngspice falls back to a pseudo-transient operating point.
+* Its default 10 us is far too short for picoamp nodes, so it runs 300 ms (the slowest chain takes about
+* 40 ms at ss_1v40_0c).
+optran 0 0 0 50u 300m 0
 
 * DC-resolved cell outputs, macro awake
 alterparam en0=1
@@ -54,7 +61,7 @@ destroy all
 alterparam en0=0
 reset
 save en clk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdda
-tran 10u $&tstop
+run
 wrdata tran.txt v(en) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 + v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(vdda)
 .endc

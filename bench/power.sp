@@ -39,7 +39,7 @@ Xio vddd en_s clk_s re_s ra0_s ra1_s ra2_s ra3_s en clk re ra0 ra1 ra2 ra3
 .control
 set num_threads=1
 save i(vdd) bl0 bl7 bl15 q0
-tran 10p $&tstop
+tran 0.2n $&tstop
 meas tran charge integ i(vdd) from=$&tstart to=$&tstop
 let iread_ua = -charge / (tstop - tstart) * 1e6
 echo "iread_ua = $&iread_ua"
