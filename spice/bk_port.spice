@@ -1,6 +1,9 @@
-* bk_port: two-transistor read port of one PUF cell
+* bk_port: read port of one cell
 .subckt bk_port G WL BL VSS
-* provisional sizes, set by the read path sizing
-XMB BL WL mid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.06 pd=1.4 ps=0.7
-XMG mid G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.7 ps=1.4
+
+* WL device is long to slow the bitline fall, so that the swing stays small within the DONE loop delay
+XMB BL WL mid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.122 as=0.063 pd=1.42 ps=0.72
+
+* G device stays minimum because it loads the chain output
+XMG mid G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.72 ps=1.42
 .ends bk_port
