@@ -65,7 +65,7 @@ def deck(header):
         ]
     else:
         lines += [
-            "* Stands in for the header leg until bk_header is available, with about its on-resistance.",
+            "* stand-in for the header leg, with about its on-resistance",
             "VDDP_source vddp_source 0 {vdd}",
             "Rvddp_leg vddp_source vddp 5",
             "VDDA_source vdda 0 {vdd}",
@@ -236,9 +236,10 @@ end
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--header", action="store_true", help="feed VDDA and VDDP from bk_header")
+    parser.add_argument("--bench-supply", action="store_true",
+                        help="feed VDDA and VDDP from bench sources in place of bk_header")
     arguments = parser.parse_args()
-    Path(__file__).with_name("read.sp").write_text(deck(arguments.header))
+    Path(__file__).with_name("read.sp").write_text(deck(header=not arguments.bench_supply))
 
 
 if __name__ == "__main__":

@@ -4,10 +4,9 @@ read cycle of one row, 20 back-to-back reads at 50 MHz (written by bench/gen_rea
 VDD vdd 0 {vdd}
 VDDD vddd 0 {vddd}
 VSS vss 0 0
-* Stands in for the header leg until bk_header is available, with about its on-resistance.
-VDDP_source vddp_source 0 {vdd}
-Rvddp_leg vddp_source vddp 5
-VDDA_source vdda 0 {vdd}
+VEN en_src 0 {vddd}
+Xen_buf en_src 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
+Xheader vdd en vdda vddp vss bk_header
 
 * controller pins through kit buffers on VDDD
 VCLK_src clk_src 0 pulse(0 {vddd} 10n 0.1n 0.1n 9.9n 20n)
