@@ -12,7 +12,7 @@ from sizing import kit  # noqa: E402
 OUTPUT = kit.ROOT / "build" / "read_tables.json"
 
 # WL device lengths tried for the read port and the REF port (um)
-PORT_LENGTHS = [0.15, 0.25, 0.35, 0.5, 0.7, 1.0, 1.5, 2.0]
+PORT_LENGTHS = [0.15, 0.25, 0.35, 0.5, 0.7, 1.0, 1.5, 2.0, 2.5, 3.0]
 
 # bitline held this far below the rail while the port current is taken
 PORT_DROP = 0.15

@@ -24,8 +24,8 @@ SENSE_SWING = 0.25
 DONE_DROP = 0.15
 DETECTOR_TRIP = 0.5
 
-# The 16 latches kick REF down as SAE fires. In the read testbench at tt_1v80_27c this took
-# REF about 1.3 times further than the charge on its static capacitance alone.
+# The 16 latches kick REF down as SAE fires, so REF falls further than its static capacitance
+# says. This trim is a first guess and is not yet fitted to the read testbench.
 REF_KICK = 1.3
 
 PRECHARGE_WINDOW_SHARE = 1 / 3
