@@ -50,13 +50,117 @@ alterparam en0=1
 reset
 op
 write dc.raw
+let half = v(vdda) / 2
+let expect = v(xarray.xcell_15_0.n4) gt half
+set expect0 = "$&expect"
+let expect = v(xarray.xcell_15_1.n4) gt half
+set expect1 = "$&expect"
+let expect = v(xarray.xcell_15_2.n4) gt half
+set expect2 = "$&expect"
+let expect = v(xarray.xcell_15_3.n4) gt half
+set expect3 = "$&expect"
+let expect = v(xarray.xcell_15_4.n4) gt half
+set expect4 = "$&expect"
+let expect = v(xarray.xcell_15_5.n4) gt half
+set expect5 = "$&expect"
+let expect = v(xarray.xcell_15_6.n4) gt half
+set expect6 = "$&expect"
+let expect = v(xarray.xcell_15_7.n4) gt half
+set expect7 = "$&expect"
+let expect = v(xarray.xcell_15_8.n4) gt half
+set expect8 = "$&expect"
+let expect = v(xarray.xcell_15_9.n4) gt half
+set expect9 = "$&expect"
+let expect = v(xarray.xcell_15_10.n4) gt half
+set expect10 = "$&expect"
+let expect = v(xarray.xcell_15_11.n4) gt half
+set expect11 = "$&expect"
+let expect = v(xarray.xcell_15_12.n4) gt half
+set expect12 = "$&expect"
+let expect = v(xarray.xcell_15_13.n4) gt half
+set expect13 = "$&expect"
+let expect = v(xarray.xcell_15_14.n4) gt half
+set expect14 = "$&expect"
+let expect = v(xarray.xcell_15_15.n4) gt half
+set expect15 = "$&expect"
 destroy all
 
-* from sleep
+* From sleep, a read every 100 us. The run stops halfway to the next read once a row equals the DC-resolved
+* one, because simulating the whole 50 ms at every corner would take hours. bench/readout.py then finds that read
+* in what was written.
 alterparam en0=0
 reset
 save en clk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdda
+let read = 1
+let searching = 1
+stop when time > 150u
 run
+while searching = 1
+  let last = length(time) - 1
+  let half = v(vdda)[last] / 2
+  let wrong = 0
+  if (v(q0)[last] gt half) ne $expect0
+    let wrong = wrong + 1
+  end
+  if (v(q1)[last] gt half) ne $expect1
+    let wrong = wrong + 1
+  end
+  if (v(q2)[last] gt half) ne $expect2
+    let wrong = wrong + 1
+  end
+  if (v(q3)[last] gt half) ne $expect3
+    let wrong = wrong + 1
+  end
+  if (v(q4)[last] gt half) ne $expect4
+    let wrong = wrong + 1
+  end
+  if (v(q5)[last] gt half) ne $expect5
+    let wrong = wrong + 1
+  end
+  if (v(q6)[last] gt half) ne $expect6
+    let wrong = wrong + 1
+  end
+  if (v(q7)[last] gt half) ne $expect7
+    let wrong = wrong + 1
+  end
+  if (v(q8)[last] gt half) ne $expect8
+    let wrong = wrong + 1
+  end
+  if (v(q9)[last] gt half) ne $expect9
+    let wrong = wrong + 1
+  end
+  if (v(q10)[last] gt half) ne $expect10
+    let wrong = wrong + 1
+  end
+  if (v(q11)[last] gt half) ne $expect11
+    let wrong = wrong + 1
+  end
+  if (v(q12)[last] gt half) ne $expect12
+    let wrong = wrong + 1
+  end
+  if (v(q13)[last] gt half) ne $expect13
+    let wrong = wrong + 1
+  end
+  if (v(q14)[last] gt half) ne $expect14
+    let wrong = wrong + 1
+  end
+  if (v(q15)[last] gt half) ne $expect15
+    let wrong = wrong + 1
+  end
+  let read = read + 1
+  if wrong = 0
+    let searching = 0
+  end
+  if read gt 499
+    let searching = 0
+  end
+  if searching = 1
+    let next = read * 100u + 50u
+    delete all
+    stop when time > $&next
+    resume
+  end
+end
 wrdata tran.txt v(en) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 + v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(vdda)
 .endc
