@@ -50,6 +50,8 @@ def run(deck, corner, workdir=None, timeout=600):
     with tempfile.TemporaryDirectory(dir=workdir) as folder:
         path = Path(folder) / "run.sp"
         path.write_text(text)
+        # the same compatibility mode as the sign-off runs, which otherwise read the models differently
+        (Path(folder) / ".spiceinit").write_text("set ngbehavior=hsa\n")
         result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
                                 timeout=timeout, cwd=folder)
     log = result.stdout + result.stderr
