@@ -106,6 +106,16 @@ def macro_errors(op, tran, supply):
     return errors
 
 
+def vdda_drop_mv(tran, supply, after):
+    """Largest drop of the array rail below the macro supply from time after on."""
+    if "v(vdda)" not in tran:
+        raise BenchError("the transient has no vdda")
+    late = tran["time"] >= after
+    if not np.any(late):
+        raise BenchError(f"no data after {after:.4g} s")
+    return (supply - float(np.min(tran["v(vdda)"][late]))) * 1e3
+
+
 def wake_ms(op, tran, supply, row):
     """Time from the rising EN to the first read whose latched row equals the row's DC-resolved bits."""
     enables = rising_edges(tran["time"], tran["v(en)"], supply / 2)
@@ -135,6 +145,9 @@ def main(argv):
             supply = float(np.max(tran["v(clk)"]))
         if argv[1] == "macro":
             print(f"bit_errors = {macro_errors(op, tran, supply)}")
+            if "SIGNOFF_VDD" in os.environ:
+                first_read = rising_edges(tran["time"], tran["v(clk)"], supply / 2)[0]
+                print(f"vdda_drop_mv = {vdda_drop_mv(tran, float(os.environ['SIGNOFF_VDD']), first_read):.3f}")
         else:
             figure = wake_ms(op, tran, supply, gen_array.WAKE_ROW)
             if math.isnan(figure):

@@ -103,3 +103,12 @@ def test_wake_never_correct_is_nan():
     bad = [0] * 16
     tran = clocked([bad, bad], start=1e-6)
     assert math.isnan(readout.wake_ms(op_from(cells), tran, SUPPLY, 15))
+
+
+def test_vdda_drop_takes_the_lowest_point_after_the_start():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    tran = {"time": time, "v(vdda)": np.array([0.0, 1.79, 1.70, 1.75, 1.78])}
+    assert readout.vdda_drop_mv(tran, 1.8, 1.5) == pytest.approx(100.0)
+    assert readout.vdda_drop_mv(tran, 1.8, 2.5) == pytest.approx(50.0)
+    with pytest.raises(readout.BenchError):
+        readout.vdda_drop_mv({"time": time}, 1.8, 0.0)
