@@ -145,9 +145,8 @@ def main(argv):
             supply = float(np.max(tran["v(clk)"]))
         if argv[1] == "macro":
             print(f"bit_errors = {macro_errors(op, tran, supply)}")
-            if "SIGNOFF_VDD" in os.environ:
-                first_read = rising_edges(tran["time"], tran["v(clk)"], supply / 2)[0]
-                print(f"vdda_drop_mv = {vdda_drop_mv(tran, float(os.environ['SIGNOFF_VDD']), first_read):.3f}")
+            first_read = rising_edges(tran["time"], tran["v(clk)"], supply / 2)[0]
+            print(f"vdda_drop_mv = {vdda_drop_mv(tran, float(os.environ['SIGNOFF_VDD']), first_read):.3f}")
         else:
             figure = wake_ms(op, tran, supply, gen_array.WAKE_ROW)
             if math.isnan(figure):
