@@ -3,8 +3,8 @@ bobkey macro: wake, then read every row once
 .include $ROOT/spice/bk_array_bench.spice
 .include $ROOT/bench/tb_io.spice
 
-* wake wait with CLK still, then 16 reads at 50 MHz
-.param twake=60m
+* wake wait with CLK still, long enough for the slowest chain at ss_1v40_0c, then 16 reads at 50 MHz
+.param twake=100m
 .param tclk=20n
 .param tedge=100p
 .param tread={twake}
@@ -37,7 +37,7 @@ Xio vddd en_s clk_s re_s ra0_s ra1_s ra2_s ra3_s en clk re ra0 ra1 ra2 ra3
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tb_io
 
 * the stop time needs more digits than a control line carries, so the transient is a card
-.tran 10u {tstop}
+.tran 50u {tstop}
 
 .control
 set num_threads=1
