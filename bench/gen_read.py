@@ -1,8 +1,13 @@
 #!/usr/bin/env python3
 """Write bench/read.sp, the read-cycle testbench."""
 
-import argparse
+import importlib.util
 from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+_spec = importlib.util.spec_from_file_location("gen_array", HERE.parent / "spice" / "gen_array.py")
+gen_array = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(gen_array)
 
 ROWS = 16
 COLUMNS = 16
@@ -15,17 +20,15 @@ EDGE_NS = 0.1
 SAMPLE_BEFORE_NS = 0.2
 STEP_NS = 0.1
 
-# column 0 data by row, eight ones
-PATTERN = [1, 0, 0, 1, 1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 0, 0]
-
 # every row once, then back to back so that the last two reads of column 0 give a 1 and then a 0
 SEQUENCE = list(range(ROWS)) + [5, 6, 13, 14]
 
-BITLINE_WIRE_FF = 21
+# window before SAE in which a line's own slope is taken, to separate it from the kick
+KICK_SLOPE_NS = 0.2
 
 
 def data(row, column):
-    return PATTERN[(row + 5 * column) % ROWS] ^ (column % 2)
+    return gen_array.read_data(row, column)
 
 
 def edges(levels):
@@ -41,7 +44,7 @@ def edges(levels):
     return " ".join(points)
 
 
-def deck(header):
+def deck():
     reads = len(SEQUENCE)
     stop_ns = FIRST_READ_NS + PERIOD_NS * reads
     last_row = SEQUENCE[-1]
@@ -49,64 +52,38 @@ def deck(header):
     zero_column = 0
     assert [data(row, 0) for row in SEQUENCE[-3:]] == [0, 1, 0]
 
+    wordlines = " ".join(f"wl{row}" for row in range(ROWS))
+    bitlines = " ".join(f"bl{column}" for column in range(COLUMNS))
+    outputs = " ".join(f"q{column}" for column in range(COLUMNS))
     lines = [
         "read cycle of one row, 20 back-to-back reads at 50 MHz (written by bench/gen_read.py)",
+        ".include $ROOT/spice/bk_periph.spice",
+        ".include $ROOT/spice/bk_array_bench.spice",
+        ".include $ROOT/bench/tb_io.spice",
         "",
         "* supplies",
         "VDD vdd 0 {vdd}",
         "VDDD vddd 0 {vddd}",
-        "VSS vss 0 0",
+        "",
+        "* macro: periphery and an array of read ports holding known data",
+        f"Xperiph vdd 0 en clk re ra0 ra1 ra2 ra3 {outputs} vdda {wordlines} {bitlines} bk_periph",
+        f"Xarray vdda vdd 0 {wordlines} {bitlines} bk_array_data",
+        "",
+        "* controller side, awake from the start",
+        "VEN en_s 0 {vddd}",
     ]
-    if header:
-        lines += [
-            "VEN en_src 0 {vddd}",
-            "Xen_buf en_src 0 0 vddd vddd en sky130_fd_sc_hd__buf_2",
-            "Xheader vdd en vdda vddp vss bk_header",
-        ]
-    else:
-        lines += [
-            "* stand-in for the header leg, with about its on-resistance",
-            "VDDP_source vddp_source 0 {vdd}",
-            "Rvddp_leg vddp_source vddp 5",
-            "VDDA_source vdda 0 {vdd}",
-        ]
-
-    lines += ["", "* controller pins through kit buffers on VDDD"]
-    clock = (f"VCLK_src clk_src 0 pulse(0 {{vddd}} {FIRST_EDGE_NS}n {EDGE_NS}n {EDGE_NS}n "
+    clock = (f"VCLK clk_s 0 pulse(0 {{vddd}} {FIRST_EDGE_NS}n {EDGE_NS}n {EDGE_NS}n "
              f"{PERIOD_NS / 2 - EDGE_NS}n {PERIOD_NS}n)")
     lines.append(clock)
-    lines.append(f"VRE_src re_src 0 pwl(0 0 {FIRST_READ_NS - PERIOD_NS / 2}n 0 {FIRST_READ_NS - PERIOD_NS / 2 + EDGE_NS:.2f}n {{vddd}})")
+    lines.append(f"VRE re_s 0 pwl(0 0 {FIRST_READ_NS - PERIOD_NS / 2}n 0 {FIRST_READ_NS - PERIOD_NS / 2 + EDGE_NS:.2f}n {{vddd}})")
     for bit in range(4):
         levels = [(row >> bit) & 1 for row in SEQUENCE]
-        lines.append(f"VRA{bit}_src ra{bit}_src 0 pwl({edges(levels)})")
-    for pin in ["clk", "re", "ra0", "ra1", "ra2", "ra3"]:
-        lines.append(f"X{pin}_buf {pin}_src vss vss vddd vddd {pin} sky130_fd_sc_hd__buf_2")
+        lines.append(f"VRA{bit} ra{bit}_s 0 pwl({edges(levels)})")
+    lines.append(f"Xio vddd en_s clk_s re_s ra0_s ra1_s ra2_s ra3_s en clk re ra0 ra1 ra2 ra3 {outputs} tb_io")
 
-    lines += [
-        "",
-        "* periphery",
-        "Xtiming vddp vss clk re ra0 ra1 ra2 ra3 done ral0 ral1 ral2 ral3 pch_b wle sae bk_timing",
-        "Xrowdec vddp vss ral0 ral1 ral2 ral3 wle " + " ".join(f"wl{r}" for r in range(ROWS)) + " wlr bk_rowdec",
-        "Xrefcol vddp vss pch_b wlr ref done bk_refcol",
-        "",
-        "* wordline wire loads",
-    ]
-    lines += [f"Cwire_wl{r} wl{r} vss {BITLINE_WIRE_FF}f" for r in range(ROWS)]
-
-    for column in range(COLUMNS):
-        lines += ["", f"* column {column}"]
-        for row in range(ROWS):
-            gate = "vdda" if data(row, column) else "vss"
-            lines.append(f"Xport_{row}_{column} {gate} wl{row} bl{column} vss bk_port")
-        lines += [
-            f"Cwire_bl{column} bl{column} vss {BITLINE_WIRE_FF}f",
-            f"Xpre{column} vddp pch_b bl{column} bk_precharge",
-            f"Xsense{column} vddp vss bl{column} ref sae q{column} bk_sense",
-            f"Xq_load{column} q{column} vss vss vddd vddd q_in{column} sky130_fd_sc_hd__buf_1",
-        ]
-
-    saved = ["clk", "vddd", "wle", "pch_b", "sae", "done", "ref", "vddp", "wl" + str(SEQUENCE[-1]), "wl" + str(SEQUENCE[-2]),
-             f"bl{zero_column}", f"bl{one_column}", "xrefcol.rbl"]
+    saved = ["clk", "vddd", "xperiph.wle", "xperiph.pch_b", "xperiph.sae", "xperiph.done", "xperiph.ref",
+             "xperiph.vddp", "wl" + str(SEQUENCE[-1]), "wl" + str(SEQUENCE[-2]),
+             f"bl{zero_column}", f"bl{one_column}", "xperiph.xrefcol.rbl"]
     saved += [f"q{c}" for c in range(COLUMNS)]
     lines += ["", ".save " + " ".join(f"v({node})" for node in saved), ""]
 
@@ -127,7 +104,7 @@ let tclk_previous = -1
 meas tran tclk when v(clk)=$&half_vddd rise={reads + IDLE_CYCLES}
 meas tran tclk_previous when v(clk)=$&half_vddd rise={reads + IDLE_CYCLES - 1}
 let failed = failed + (tclk lt 0) + (tclk_previous lt 0)
-let half = v(vddp)[0] / 2
+let half = v(xperiph.vddp)[0] / 2
 
 let tpch_fall = -1
 let tpch_rise = -1
@@ -136,11 +113,11 @@ let tdone = -1
 let tsae = -1
 let tq = -1
 let tq_previous = -1
-meas tran tpch_fall when v(pch_b)=$&half fall=1 td=$&tclk
-meas tran tpch_rise when v(pch_b)=$&half rise=1 td=$&tclk
+meas tran tpch_fall when v(xperiph.pch_b)=$&half fall=1 td=$&tclk
+meas tran tpch_rise when v(xperiph.pch_b)=$&half rise=1 td=$&tclk
 meas tran twl when v(wl{last_row})=$&half rise=1 td=$&tclk
-meas tran tdone when v(done)=$&half rise=1 td=$&tclk
-meas tran tsae when v(sae)=$&half rise=1 td=$&tclk
+meas tran tdone when v(xperiph.done)=$&half rise=1 td=$&tclk
+meas tran tsae when v(xperiph.sae)=$&half rise=1 td=$&tclk
 meas tran tq when v(q{zero_column})=$&half fall=1 td=$&tclk
 meas tran tq_previous when v(q{zero_column})=$&half rise=1 td=$&tclk_previous
 let failed = failed + (tpch_fall lt 0) + (tpch_rise lt tpch_fall) + (twl lt tpch_rise) + (tdone lt twl)
@@ -153,8 +130,8 @@ let ref_sae = -1
 let vddp_sae = -1
 meas tran bl0_sae find v(bl{zero_column}) at=$&tsae
 meas tran bl1_sae find v(bl{one_column}) at=$&tsae
-meas tran ref_sae find v(ref) at=$&tsae
-meas tran vddp_sae find v(vddp) at=$&tsae
+meas tran ref_sae find v(xperiph.ref) at=$&tsae
+meas tran vddp_sae find v(xperiph.vddp) at=$&tsae
 let failed = failed + (bl0_sae lt 0) + (bl1_sae lt 0) + (ref_sae lt 0) + (vddp_sae lt 0)
 
 let bl1_pre = -1
@@ -162,16 +139,41 @@ let ref_pre = -1
 let rbl_pre = -1
 let vddp_pre = -1
 meas tran bl1_pre find v(bl{one_column}) at=$&tpch_rise
-meas tran ref_pre find v(ref) at=$&tpch_rise
-meas tran rbl_pre find v(xrefcol.rbl) at=$&tpch_rise
-meas tran vddp_pre find v(vddp) at=$&tpch_rise
+meas tran ref_pre find v(xperiph.ref) at=$&tpch_rise
+meas tran rbl_pre find v(xperiph.xrefcol.rbl) at=$&tpch_rise
+meas tran vddp_pre find v(xperiph.vddp) at=$&tpch_rise
 let failed = failed + (bl1_pre lt 0) + (ref_pre lt 0) + (rbl_pre lt 0) + (vddp_pre lt 0)
+
+* kick of SAE on the bitline read as 0 and on REF: each line's fall while SAE rises from 10% to 90%,
+* less the fall that its own slope just before would give
+let low_sae = v(xperiph.vddp)[0] / 10
+let high_sae = v(xperiph.vddp)[0] * 0.9
+let tsae_start = -1
+let tsae_end = -1
+meas tran tsae_start when v(xperiph.sae)=$&low_sae rise=1 td=$&tdone
+meas tran tsae_end when v(xperiph.sae)=$&high_sae rise=1 td=$&tdone
+let failed = failed + (tsae_start lt tdone) + (tsae_end lt tsae_start)
+let tslope = tsae_start - {KICK_SLOPE_NS}n
+let bl0_slope_start = -1
+let bl0_kick_start = -1
+let bl0_kick_end = -1
+let ref_slope_start = -1
+let ref_kick_start = -1
+let ref_kick_end = -1
+meas tran bl0_slope_start find v(bl{zero_column}) at=$&tslope
+meas tran bl0_kick_start find v(bl{zero_column}) at=$&tsae_start
+meas tran bl0_kick_end find v(bl{zero_column}) at=$&tsae_end
+meas tran ref_slope_start find v(xperiph.ref) at=$&tslope
+meas tran ref_kick_start find v(xperiph.ref) at=$&tsae_start
+meas tran ref_kick_end find v(xperiph.ref) at=$&tsae_end
+let failed = failed + (bl0_slope_start lt 0) + (bl0_kick_start lt 0) + (bl0_kick_end lt 0)
+let failed = failed + (ref_slope_start lt 0) + (ref_kick_start lt 0) + (ref_kick_end lt 0)
 
 let bl1_low = -1
 let vddp_low = -1
 let tend = {stop_ns}n
 meas tran bl1_low min v(bl{one_column}) from=$&tclk to=$&tend
-meas tran vddp_low min v(vddp) from={FIRST_READ_NS}n to=$&tend
+meas tran vddp_low min v(xperiph.vddp) from={FIRST_READ_NS}n to=$&tend
 let failed = failed + (bl1_low lt 0) + (vddp_low lt 0)
 
 if failed eq 0
@@ -185,6 +187,9 @@ if failed eq 0
   let bl1_margin_mv = (ref_sae - bl1_sae) / 1m
   let margin_ratio = bl0_margin_mv / bl1_margin_mv
   let bl1_swing_mv = (vddp_sae - bl1_low) / 1m
+  let kick_share = (tsae_end - tsae_start) / {KICK_SLOPE_NS}n
+  let bl0_kick_mv = (bl0_kick_start - bl0_kick_end - kick_share * (bl0_slope_start - bl0_kick_start)) / 1m
+  let ref_kick_mv = (ref_kick_start - ref_kick_end - kick_share * (ref_slope_start - ref_kick_start)) / 1m
   let precharge_short_mv = (vddp_pre - min(bl1_pre, min(ref_pre, rbl_pre))) / 1m
   echo "read_ns = $&read_ns"
   echo "read_rise_ns = $&read_rise_ns"
@@ -199,6 +204,9 @@ if failed eq 0
   echo "bl1_margin_mv = $&bl1_margin_mv"
   echo "margin_ratio = $&margin_ratio"
   echo "bl1_swing_mv = $&bl1_swing_mv"
+  echo "bl1_low_v = $&bl1_low"
+  echo "bl0_kick_mv = $&bl0_kick_mv"
+  echo "ref_kick_mv = $&ref_kick_mv"
   echo "precharge_short_mv = $&precharge_short_mv"
   echo "vddp_low_v = $&vddp_low"
 else
@@ -235,11 +243,7 @@ end
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--bench-supply", action="store_true",
-                        help="feed VDDA and VDDP from bench sources in place of bk_header")
-    arguments = parser.parse_args()
-    Path(__file__).with_name("read.sp").write_text(deck(header=not arguments.bench_supply))
+    (HERE / "read.sp").write_text(deck())
 
 
 if __name__ == "__main__":

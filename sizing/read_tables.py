@@ -12,7 +12,7 @@ from sizing import kit  # noqa: E402
 OUTPUT = kit.ROOT / "build" / "read_tables.json"
 
 # WL device lengths tried for the read port and the REF port (um)
-PORT_LENGTHS = [0.15, 0.25, 0.35, 0.5, 0.7, 1.0, 1.5, 2.0, 2.5, 3.0]
+PORT_LENGTHS = [0.15, 0.25, 0.35, 0.5, 0.7, 1.0, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0, 6.0]
 
 # bitline held this far below the rail while the port current is taken
 PORT_DROP = 0.15
@@ -85,9 +85,28 @@ print cin
 """
 
 
+# two square MIM capacitors, for the area density and the edge growth of the kit's model
+MIM_SIDES = (10, 20)
+MIM_DECK = f"""
+VA a 0 0 ac 1
+VB b 0 0 ac 1
+XCA a 0 sky130_fd_pr__cap_mim_m3_1 w={MIM_SIDES[0]} l={MIM_SIDES[0]}
+XCB b 0 sky130_fd_pr__cap_mim_m3_1 w={MIM_SIDES[1]} l={MIM_SIDES[1]}
+.control
+set num_threads=1
+ac lin 1 {FREQUENCY} {FREQUENCY}
+let mim_small = -imag(i(VA)) / (2 * pi * {FREQUENCY})
+let mim_large = -imag(i(VB)) / (2 * pi * {FREQUENCY})
+print mim_small
+print mim_large
+.endc
+"""
+
+
 def corner_tables(corner):
     table = kit.run(DEVICE_DECK, corner)
     table.update(kit.run(SENSE_DECK, corner))
+    table.update(kit.run(MIM_DECK, corner))
     table["port"] = {}
     for length in PORT_LENGTHS:
         figures = kit.run(port_deck(length), corner)

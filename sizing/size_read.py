@@ -13,20 +13,22 @@ CELLS_PER_LINE = 16
 PRECHARGE_DRAIN = 0.7e-15
 
 # The port's WL device is kept within the cell height.
-PORT_LENGTH_LIMIT = 1.5
+PORT_LENGTH_LIMIT = 3.0
 
-# A bitline read as 1 has to fall 250 mV within this time at the slow NMOS corner.
-PORT_FALL_BUDGET = 1.0e-9
+# A bitline read as 1 may take this long to fall 250 mV at the slow NMOS corner. A slow fall keeps the
+# swing that the wordline-off delay adds after DONE small, and the cycle has time to spare.
+PORT_FALL_BUDGET = 1.2e-9
 SENSE_SWING = 0.25
 
 # DONE should trip while a bitline read as 1 has fallen this much, leaving the rest of the
-# 250 mV to the SAE delay. The detector trips near half of VDDP.
-DONE_DROP = 0.15
-DETECTOR_TRIP = 0.5
+# 250 mV to the SAE delay. The detector trips about a third of VDDP below the rail.
+DONE_DROP = 0.075
+DETECTOR_TRIP = 0.67
 
-# The 16 latches kick REF down as SAE fires, so REF falls further than its static capacitance
-# says. This trim is a first guess and is not yet fitted to the read testbench.
-REF_KICK = 1.3
+# REF is built as this many bitlines in one, one for each latch input that it carries.
+REF_BITLINES = 16
+REF_PORTS = REF_BITLINES // 2
+MIM_SIDES = (10, 20)
 
 PRECHARGE_WINDOW_SHARE = 1 / 3
 PRECHARGE_SWING = 1.0
@@ -42,7 +44,8 @@ def load(path=TABLES):
         tables = json.load(handle)
     for name in (SLOW_NMOS, SLOW_PMOS, TYPICAL):
         corner = tables[name]
-        for key in ("vdd", "p_restore_per_um", "cin"):
+        keys = ["vdd", "p_restore_per_um", "cin"] + (["mim_small", "mim_large"] if name == TYPICAL else [])
+        for key in keys:
             if not isinstance(corner[key], (int, float)) or corner[key] <= 0:
                 raise ValueError(f"{name}: {key} is {corner[key]!r}")
         if len(corner["port"]) < 2:
@@ -87,8 +90,25 @@ def bitline_capacitance(corner, port_length):
     return BITLINE_WIRE + CELLS_PER_LINE * coff + PRECHARGE_DRAIN + corner["cin"]
 
 
-def reference_capacitance(corner, port_length):
-    return bitline_capacitance(corner, port_length) + PRECHARGE_DRAIN + (CELLS_PER_LINE - 1) * corner["cin"]
+def reference_own_capacitance(corner, port_length):
+    """REF without its capacitor: one wire, its ports, a precharge and a latch input for each bitline it stands for."""
+    coff = dict((length, capacitance) for length, _, capacitance in port_points(corner))[port_length]
+    return BITLINE_WIRE + REF_PORTS * coff + REF_BITLINES * (PRECHARGE_DRAIN + corner["cin"])
+
+
+def reference_capacitor(corner, port_length):
+    """Capacitor that brings REF to REF_BITLINES bitlines."""
+    return REF_BITLINES * bitline_capacitance(corner, port_length) - reference_own_capacitance(corner, port_length)
+
+
+def mim_side(corner, capacitance):
+    """Side of a square MIM capacitor, from the kit's area density and edge growth at two sizes."""
+    root_small, root_large = math.sqrt(corner["mim_small"]), math.sqrt(corner["mim_large"])
+    density_root = (root_large - root_small) / (MIM_SIDES[1] - MIM_SIDES[0])
+    if density_root <= 0:
+        raise ValueError(f"MIM capacitance does not grow with area ({corner['mim_small']}, {corner['mim_large']})")
+    growth = root_small / density_root - MIM_SIDES[0]
+    return math.sqrt(capacitance) / density_root - growth
 
 
 def port_length(tables):
@@ -108,14 +128,8 @@ def port_length(tables):
 
 def replica_ports(vdd):
     """Replica ports in parallel, so that DONE trips at DONE_DROP of bitline fall."""
-    return math.ceil(vdd * (1 - DETECTOR_TRIP) / DONE_DROP)
-
-
-def reference_length(tables, length):
-    """WL device length of the REF port, so REF falls at half the rate of a bitline read as 1."""
-    corner = tables[TYPICAL]
-    ratio = 0.5 * reference_capacitance(corner, length) / bitline_capacitance(corner, length) / REF_KICK
-    return length_for_current(corner, ratio * current_at(corner, length))
+    # the small allowance keeps an exact quotient from rounding up
+    return math.ceil(vdd * (1 - DETECTOR_TRIP) / DONE_DROP - 1e-9)
 
 
 def precharge_width(tables, capacitance, window):
@@ -129,17 +143,18 @@ def main():
     length = port_length(tables)
     typical = tables[TYPICAL]
     bitline = bitline_capacitance(typical, length)
-    reference = reference_capacitance(typical, length)
+    capacitor = reference_capacitor(typical, length)
     print(f"port WL device           w=0.42 l={length:.2f} um")
     print(f"replica ports            {replica_ports(typical['vdd'])}")
-    print(f"REF port WL device       w=0.42 l={reference_length(tables, length):.2f} um")
-    print(f"bitline capacitance      {bitline * 1e15:.1f} fF, REF {reference * 1e15:.1f} fF at tt")
+    print(f"REF ports                {REF_PORTS}")
+    print(f"bitline capacitance      {bitline * 1e15:.1f} fF, REF {REF_BITLINES * bitline * 1e15:.1f} fF at tt")
+    print(f"REF capacitor            {capacitor * 1e15:.1f} fF, MIM w=l={mim_side(typical, capacitor):.2f} um")
     print(f"bitline precharge        w={precharge_width(tables, bitline, 3e-9):.2f} um for a 3 ns window at ss")
-    print(f"REF precharge (total)    w={precharge_width(tables, reference, 3e-9):.2f} um")
     for name, corner in sorted(tables.items()):
         current = current_at(corner, length)
         fall = bitline_capacitance(corner, length) * SENSE_SWING / current
-        print(f"  {name:12s} port {current * 1e6:5.1f} uA, 250 mV fall {fall * 1e9:.2f} ns")
+        print(f"  {name:12s} port {current * 1e6:5.1f} uA, 250 mV fall {fall * 1e9:.2f} ns, "
+              f"REF rate over half a bitline's {REF_BITLINES * bitline_capacitance(corner, length) / (capacitor + reference_own_capacitance(corner, length)):.3f}")
 
 
 if __name__ == "__main__":

@@ -1,15 +1,17 @@
 * bk_refcol: replica bitline with its DONE detector, and the reference line
 .subckt bk_refcol VDDP VSS PCH_B WLR REF DONE
 
-* replica bitline, six full ports in parallel
-* An inverter on VDDP cannot trip only 250 mV below the rail. Six copies bring the replica down to the
-* detector's trip, about VDDP/2, while a bitline read as 1 has fallen about a sixth as far.
+* replica bitline, eight full ports in parallel
+* An inverter on VDDP cannot trip only 200 mV below the rail. Eight copies bring the replica down to the
+* detector's trip, about 0.6 V below VDDP, while a bitline read as 1 has fallen an eighth as far.
 Xreplica0 VDDP WLR rbl VSS bk_port
 Xreplica1 VDDP WLR rbl VSS bk_port
 Xreplica2 VDDP WLR rbl VSS bk_port
 Xreplica3 VDDP WLR rbl VSS bk_port
 Xreplica4 VDDP WLR rbl VSS bk_port
 Xreplica5 VDDP WLR rbl VSS bk_port
+Xreplica6 VDDP WLR rbl VSS bk_port
+Xreplica7 VDDP WLR rbl VSS bk_port
 
 * replica bitline, idle ports
 Xreplica_idle0 VSS VSS rbl VSS bk_port
@@ -20,52 +22,51 @@ Xreplica_idle4 VSS VSS rbl VSS bk_port
 Xreplica_idle5 VSS VSS rbl VSS bk_port
 Xreplica_idle6 VSS VSS rbl VSS bk_port
 Xreplica_idle7 VSS VSS rbl VSS bk_port
-Xreplica_idle8 VSS VSS rbl VSS bk_port
-Xreplica_idle9 VSS VSS rbl VSS bk_port
 
 * replica precharge, full swing
 Xreplica_pre0 VDDP PCH_B rbl bk_precharge
 Xreplica_pre1 VDDP PCH_B rbl bk_precharge
 
-* DONE detector, trip near VDDP/2
-XMdp DONE rbl VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
-XMdn DONE rbl VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* DONE detector
+* A strong PMOS over a long NMOS puts the trip about 0.6 V below VDDP, because the ports' gate coupling lifts the
+* replica above VDDP as the wordline rises, and every millivolt it has to come back delays DONE.
+XMdp DONE rbl VDDP VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdn DONE rbl VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* reference port, falls at half the bitline rate with the 16 latch inputs on REF
-XMrb REF WLR refmid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.4 ad=0.122 as=0.063 pd=1.42 ps=0.72
-XMrg refmid VDDP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.72 ps=1.42
+* reference line
+* REF carries 16 latch inputs, so it is built as 16 bitlines in one: 8 ports, 16 precharges and the
+* capacitance of 16 bitlines. REF then falls at half the rate of a bitline read as 1, and the charge
+* that every latch input kicks into its line when SAE fires moves REF and a bitline by the same voltage.
+Xref0 VDDP WLR REF VSS bk_port
+Xref1 VDDP WLR REF VSS bk_port
+Xref2 VDDP WLR REF VSS bk_port
+Xref3 VDDP WLR REF VSS bk_port
+Xref4 VDDP WLR REF VSS bk_port
+Xref5 VDDP WLR REF VSS bk_port
+Xref6 VDDP WLR REF VSS bk_port
+Xref7 VDDP WLR REF VSS bk_port
 
-* reference line, idle ports
-Xref_idle0 VSS VSS REF VSS bk_port
-Xref_idle1 VSS VSS REF VSS bk_port
-Xref_idle2 VSS VSS REF VSS bk_port
-Xref_idle3 VSS VSS REF VSS bk_port
-Xref_idle4 VSS VSS REF VSS bk_port
-Xref_idle5 VSS VSS REF VSS bk_port
-Xref_idle6 VSS VSS REF VSS bk_port
-Xref_idle7 VSS VSS REF VSS bk_port
-Xref_idle8 VSS VSS REF VSS bk_port
-Xref_idle9 VSS VSS REF VSS bk_port
-Xref_idle10 VSS VSS REF VSS bk_port
-Xref_idle11 VSS VSS REF VSS bk_port
-Xref_idle12 VSS VSS REF VSS bk_port
-Xref_idle13 VSS VSS REF VSS bk_port
-Xref_idle14 VSS VSS REF VSS bk_port
-
-* reference precharge
 Xref_pre0 VDDP PCH_B REF bk_precharge
 Xref_pre1 VDDP PCH_B REF bk_precharge
+Xref_pre2 VDDP PCH_B REF bk_precharge
+Xref_pre3 VDDP PCH_B REF bk_precharge
+Xref_pre4 VDDP PCH_B REF bk_precharge
+Xref_pre5 VDDP PCH_B REF bk_precharge
+Xref_pre6 VDDP PCH_B REF bk_precharge
+Xref_pre7 VDDP PCH_B REF bk_precharge
+Xref_pre8 VDDP PCH_B REF bk_precharge
+Xref_pre9 VDDP PCH_B REF bk_precharge
+Xref_pre10 VDDP PCH_B REF bk_precharge
+Xref_pre11 VDDP PCH_B REF bk_precharge
+Xref_pre12 VDDP PCH_B REF bk_precharge
+Xref_pre13 VDDP PCH_B REF bk_precharge
+Xref_pre14 VDDP PCH_B REF bk_precharge
+Xref_pre15 VDDP PCH_B REF bk_precharge
 
-* replica wordline, gate load of the nine ports it lacks
-Xwlr_load0 VSS WLR VDDP VSS bk_port
-Xwlr_load1 VSS WLR VDDP VSS bk_port
-Xwlr_load2 VSS WLR VDDP VSS bk_port
-Xwlr_load3 VSS WLR VDDP VSS bk_port
-Xwlr_load4 VSS WLR VDDP VSS bk_port
-Xwlr_load5 VSS WLR VDDP VSS bk_port
-Xwlr_load6 VSS WLR VDDP VSS bk_port
-Xwlr_load7 VSS WLR VDDP VSS bk_port
-Xwlr_load8 VSS WLR VDDP VSS bk_port
+* 15 bitline wires and 248 port junctions that REF lacks (sizing/size_read.py)
+XCref REF VSS sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
+
+* WLR carries the eight replica and eight REF ports, the gate load of a wordline
 
 * wire loads
 Cwire_rbl rbl VSS 21f

@@ -24,10 +24,11 @@ Xpch re_latched window_b VSS VSS VDDP VDDP pch_int sky130_fd_sc_hd__and2_1
 Xpch_drv pch_int VSS VSS VDDP VDDP PCH_B sky130_fd_sc_hd__buf_4
 
 * wordline enable, set at the end of the window and cleared by DONE
+* DONE drives WLE low through one gate, because every gate delay here lets the bitlines fall further.
+* The flop's reset only keeps WLE low once DONE falls again in the next precharge.
 Xdone_inv DONE VSS VSS VDDP VDDP done_b sky130_fd_sc_hd__inv_1
 Xread clk_delayed re_latched done_b VSS VSS VDDP VDDP reading sky130_fd_sc_hd__dfrtp_1
-Xwle DONE reading VSS VSS VDDP VDDP wle_int sky130_fd_sc_hd__nor2b_1
-Xwle_drv wle_int VSS VSS VDDP VDDP WLE sky130_fd_sc_hd__buf_4
+Xwle DONE reading VSS VSS VDDP VDDP WLE sky130_fd_sc_hd__nor2b_4
 
 * sense enable
 Xsae_drv DONE VSS VSS VDDP VDDP SAE sky130_fd_sc_hd__buf_8

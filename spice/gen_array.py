@@ -53,6 +53,15 @@ def array(name, text, is_cell, port_gate):
     return "\n".join(lines)
 
 
+# column 0 of the read data, by row, eight ones
+READ_PATTERN = [1, 0, 0, 1, 1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 0, 0]
+
+
+def read_data(row, column):
+    """Data of the read bench's array: column c is column 0 turned by 5c rows, inverted on odd columns."""
+    return READ_PATTERN[(row + 5 * column) % ROWS] ^ (column % 2)
+
+
 def checkerboard(row, column):
     return "VDDA" if load_value(row, column) else "VSS"
 
@@ -72,7 +81,10 @@ def arrays():
     ones = array("bk_array_ones", f"read ports only, row {POWER_ROW} holding ones",
                  lambda row, column: False,
                  lambda row, column: "VDDA" if row == POWER_ROW else "VSS")
-    return full, "\n".join([cross, wake, ones])
+    read = array("bk_array_data", "read ports only, holding the read bench's data",
+                 lambda row, column: False,
+                 lambda row, column: "VDDA" if read_data(row, column) else "VSS")
+    return full, "\n".join([cross, wake, ones, read])
 
 
 if __name__ == "__main__":

@@ -37,26 +37,43 @@ def test_capacitances(tables):
     corner = tables["tt_1v80_27c"]
     bitline = size_read.bitline_capacitance(corner, 1.0)
     assert bitline == pytest.approx(21e-15 + 16 * 0.25e-15 + 0.7e-15 + 2e-15)
-    # REF adds a second precharge device and fifteen more latch inputs
-    assert size_read.reference_capacitance(corner, 1.0) - bitline == pytest.approx(0.7e-15 + 15 * 2e-15)
+    # REF on its own: one wire, eight ports, sixteen precharges and sixteen latch inputs
+    own = size_read.reference_own_capacitance(corner, 1.0)
+    assert own == pytest.approx(21e-15 + 8 * 0.25e-15 + 16 * (0.7e-15 + 2e-15))
+    # the capacitor makes up the other fifteen wires and 248 port junctions
+    assert size_read.reference_capacitor(corner, 1.0) == pytest.approx(15 * 21e-15 + 248 * 0.25e-15)
+
+
+def test_reference_falls_at_half_rate(tables):
+    corner = tables["tt_1v80_27c"]
+    reference = size_read.reference_own_capacitance(corner, 1.0) + size_read.reference_capacitor(corner, 1.0)
+    bitline_rate = size_read.current_at(corner, 1.0) / size_read.bitline_capacitance(corner, 1.0)
+    reference_rate = size_read.REF_PORTS * size_read.current_at(corner, 1.0) / reference
+    assert reference_rate == pytest.approx(0.5 * bitline_rate, rel=1e-9)
+
+
+def test_mim_side(tables):
+    corner = tables["tt_1v80_27c"]
+    # the case holds 2 fF/um2 with 0.15 um of edge growth
+    assert size_read.mim_side(corner, 200e-15) == pytest.approx(9.85, rel=1e-9)
+    assert size_read.mim_side(corner, 800e-15) == pytest.approx(19.85, rel=1e-9)
+
+
+def test_mim_that_shrinks_fails(tables):
+    corner = dict(tables["tt_1v80_27c"])
+    corner["mim_small"], corner["mim_large"] = corner["mim_large"], corner["mim_small"]
+    with pytest.raises(ValueError):
+        size_read.mim_side(corner, 200e-15)
 
 
 def test_port_length_is_longest_within_budget(tables):
-    # fs corner: 10 uA um / l on 27.7 fF, so 250 mV in 1 ns needs at least 6.9 uA, l <= 1.44
-    assert size_read.port_length(tables) == 1.0
+    # fs corner: 10 uA um / l on 27.7 fF, so 250 mV in 1.2 ns needs at least 5.8 uA, l <= 1.73
+    assert size_read.port_length(tables) == 1.5
 
 
 def test_replica_ports():
-    assert size_read.replica_ports(1.8) == 6
-    assert size_read.replica_ports(1.4) == 5
-
-
-def test_reference_length_gives_half_rate(tables):
-    length = size_read.reference_length(tables, 1.0)
-    corner = tables["tt_1v80_27c"]
-    bitline_rate = size_read.current_at(corner, 1.0) / size_read.bitline_capacitance(corner, 1.0)
-    reference_rate = size_read.current_at(corner, length) / size_read.reference_capacitance(corner, 1.0)
-    assert reference_rate * size_read.REF_KICK == pytest.approx(0.5 * bitline_rate, rel=1e-9)
+    assert size_read.replica_ports(1.8) == 8
+    assert size_read.replica_ports(1.4) == 7
 
 
 def test_precharge_width_scales_with_load_and_time(tables):
