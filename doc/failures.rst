@@ -135,3 +135,24 @@ When the cell went to four 3 um NMOS fingers and a 0.6 um PMOS, bk_load kept an 
 junctions scaled the same way. The load check's 20 ms transient then fell back at its own
 operating point, which sizing/kit.py rejects, so it now starts from zero (uic). bk_load carries 1.13 times the
 current of 16 cells at tt_1v80_27c and 0.95 times at ff_1v95_70c.
+
+The latch inputs kicked REF sixteen times as hard as a bitline
+----------------------------------------------------------------
+
+When SAE fires, the input pair of every sense latch couples charge into the line on its gate. A bitline carries
+one latch input and REF carries sixteen, on about 40 fF, so REF dropped by up to 0.7 V while each bitline dropped
+by one kick, and 1 to 9 of 320 reads of a 1 came out as 0 at tt_1v80_27c. A minimum input pair removed the kick but
+the latch offset then failed. REF is now built as sixteen bitlines in one: a MIM capacitor makes up the wire and
+port junctions that it lacks, sixteen precharge devices restore it, and eight copies of bk_port discharge it, so
+it falls at half the rate of a bitline read as 1 and takes the same kick in volts. At tt_1v80_27c the bitline read
+as 0 now moves 85 mV and REF 82 mV as SAE rises, and the margins for a 0 and a 1 are 187 mV and 217 mV.
+
+A long read port lifted the replica bitline above VDDP
+------------------------------------------------------
+
+Lengthening the port's WL device to 3 um halves the bitline slope, but its channel charge is drawn from the
+bitline as the wordline rises. A bitline read as 1 rises about 80 mV, and the replica bitline, with several active
+ports on one line, rose 300 to 500 mV above VDDP and fell 0.4 to 0.5 V below ground when the wordline dropped.
+DONE then came about 1 ns after the wordline, and a bitline read as 1 had fallen 0.45 V by SAE. Eight replica
+ports and a detector that trips higher brought DONE to 0.8 ns after the wordline. The recovery from the lift is
+set by the port itself (its charge over its current), so more replica ports cannot remove it.
