@@ -156,3 +156,21 @@ ports on one line, rose 300 to 500 mV above VDDP and fell 0.4 to 0.5 V below gro
 DONE then came about 1 ns after the wordline, and a bitline read as 1 had fallen 0.45 V by SAE. Eight replica
 ports and a detector that trips higher brought DONE to 0.8 ns after the wordline. The recovery from the lift is
 set by the port itself (its charge over its current), so more replica ports cannot remove it.
+
+A weak detector pull-down skipped reads at ss_1v40_0c
+-----------------------------------------------------
+
+To raise the DONE detector's trip, its NMOS was lengthened to 0.5 um. At ss_1v40_0c it then pulled DONE down so
+slowly after the replica was precharged that the read flop was still held in reset when the precharge window
+closed, the wordline never rose, and 100 of 320 reads failed in each of two samples. The NMOS is back at 0.15 um
+and the trip is raised by a wider PMOS alone. With no mismatch the read bench then read every bit at
+ss_1v40_0c.
+
+REF tracks the bitlines poorly across the capacitor corners
+-----------------------------------------------------------
+
+About 385 fF of REF's 435 fF is the MIM capacitor, while a bitline's load is mostly its estimated wire and port
+junctions. At ss_1v40_0c the kit's high capacitor corner raises the MIM by about 11%, REF falls at 0.42 of a
+bitline's rate in place of 0.46 at tt_1v80_27c and 0.49 at fs_1v40_70c, and the margins for a 0 and a 1 are
+167 mV and 231 mV (ratio 0.73). Adding a ninth REF port would fix ss_1v40_0c but push fs_1v40_70c past 1.25. The
+extra capacitance has to track the bitline itself, for example as dummy bitline wire, and this is still open.

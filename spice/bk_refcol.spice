@@ -28,10 +28,11 @@ Xreplica_pre0 VDDP PCH_B rbl bk_precharge
 Xreplica_pre1 VDDP PCH_B rbl bk_precharge
 
 * DONE detector
-* A strong PMOS over a long NMOS puts the trip about 0.6 V below VDDP, because the ports' gate coupling lifts the
-* replica above VDDP as the wordline rises, and every millivolt it has to come back delays DONE.
+* A strong PMOS raises the trip, because the ports' gate coupling lifts the replica above VDDP as the wordline
+* rises and every millivolt it has to come back delays DONE. The NMOS stays short: it must pull DONE down
+* within the precharge window, or the read flop is still held in reset when the window closes.
 XMdp DONE rbl VDDP VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdn DONE rbl VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMdn DONE rbl VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * reference line
 * REF carries 16 latch inputs, so it is built as 16 bitlines in one: 8 ports, 16 precharges and the
