@@ -36,6 +36,11 @@ Vra3 ra3_s 0 PULSE(0 {vddd} {tread - tclk/2 + 8*tclk} {tedge} {tedge} {8*tclk - 
 Xio vddd en_s clk_s re_s ra0_s ra1_s ra2_s ra3_s en clk re ra0 ra1 ra2 ra3
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tb_io
 
+* Time step in the read window. The wake needs steps of tens of us and the latches need steps of tens of ps,
+* so a pulse train on a node of its own places a breakpoint every 50 ps from one cycle before the first read.
+Vstep step 0 PULSE(0 1 {tread - tclk} 25p 25p 0 50p)
+Rstep step 0 1meg
+
 * the stop time needs more digits than a control line carries, so the transient is a card
 .tran 50u {tstop}
 
