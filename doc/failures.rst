@@ -174,3 +174,12 @@ junctions. At ss_1v40_0c the kit's high capacitor corner raises the MIM by about
 bitline's rate in place of 0.46 at tt_1v80_27c and 0.49 at fs_1v40_70c, and the margins for a 0 and a 1 are
 167 mV and 231 mV (ratio 0.73). Adding a ninth REF port would fix ss_1v40_0c but push fs_1v40_70c past 1.25. The
 extra capacitance has to track the bitline itself, for example as dummy bitline wire, and this is still open.
+
+Sense latch misread a 180 mV margin
+-----------------------------------
+
+With mismatch, the read bench misread one column in every read of a 0 (18 and 20 errors in two of three samples at
+tt_1v80_27c), although BL stood 180 mV above REF when SAE fired. The latch's 1/0.15 um tail switched the input pair
+hard on from gates near VDDP, both of its drains collapsed within about 100 ps, and the cross-coupled pair's own
+mismatch then made the decision. The tail is now 0.42/1 um, which holds the input pair near threshold long enough
+to build the difference, and the cross-coupled devices are 0.5 um long. The failing sample reads every bit right.
