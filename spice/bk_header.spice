@@ -12,6 +12,11 @@ XMDN gate EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XMA0 VDDA gate VDD VDD sky130_fd_pr__pfet_01v8_hvt w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMA1 VDDA gate VDD VDD sky130_fd_pr__pfet_01v8_hvt w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
+* array clamp
+* Holds VDDA at ground in sleep. Left floating, VDDA sits at 0.3 to 0.56 V on n-well leakage and the chains
+* settle into a low-supply state, from which the wake-up took 14 to 25 ms at tt_1v80_27c against under 5 ms from 0 V.
+XMC VDDA gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * periphery leg
 * eight 5 um fingers hold 45 uA of read current to about 14 mV of drop at ss_1v40_0c
 XMP0 VDDP gate VDD VDD sky130_fd_pr__pfet_01v8_hvt w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
