@@ -183,3 +183,11 @@ tt_1v80_27c), although BL stood 180 mV above REF when SAE fired. The latch's 1/0
 hard on from gates near VDDP, both of its drains collapsed within about 100 ps, and the cross-coupled pair's own
 mismatch then made the decision. The tail is now 0.42/1 um, which holds the input pair near threshold long enough
 to build the difference, and the cross-coupled devices are 0.5 um long. The failing sample reads every bit right.
+
+Wake-up from a floating array rail
+----------------------------------
+
+The first wake bench runs on the whole read path took 14.1 and 25.1 ms at tt_1v80_27c, against 1.5 to 4.5 ms for
+the same cell on the settle bench. In sleep the header left VDDA floating at about 0.4 V on n-well leakage, so the
+chains sat in a low-supply state and many cells woke with their first stage on the wrong rail. The header now
+clamps VDDA to ground through a small NMOS while EN is low, and the same two samples wake in 5.7 and 7.5 ms.

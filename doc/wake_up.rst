@@ -189,3 +189,12 @@ shielding, and it still misses 10 ms.
 The kept cell is H, unchanged. Its slowest row at ss_1v40_0c is 16.9 to 39.5 ms (read time 16.8 to 39.4 ms) over eight rows,
 against the specification's 10 ms, so the wake-up row is out of reach at ss_1v40_0c after three attempts. The
 best figure measured on any variant is 30.9 ms (read) and 37.9 ms (settle) without the MIM.
+
+In the macro
+------------
+
+The three attempts above were measured on the settle bench, which starts every node at 0 V. The wake bench starts
+from the sleep state of the whole macro and reads the row through the real read path every 100 us. There the header
+first left VDDA floating at about 0.4 V in sleep, and wake-up at tt_1v80_27c took 14.1 and 25.1 ms over two
+samples. With VDDA clamped to ground in sleep the same samples took 5.7 and 7.5 ms. The figures at every corner
+are those of the sign-off run named in the README.
