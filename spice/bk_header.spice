@@ -14,7 +14,7 @@ XMA1 VDDA gate VDD VDD sky130_fd_pr__pfet_01v8_hvt w=5 l=0.25 ad=1.45 as=1.45 pd
 
 * array clamp
 * Holds VDDA at ground in sleep. Left floating, VDDA sits at 0.3 to 0.56 V on n-well leakage and the chains
-* settle into a low-supply state, from which the wake-up took 14 to 25 ms at tt_1v80_27c against under 5 ms from 0 V.
+* settle into a low-supply state, from which the wake-up took 14 and 25 ms at tt_1v80_27c (5.7 and 7.5 ms clamped).
 XMC VDDA gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * periphery leg
