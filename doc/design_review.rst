@@ -34,13 +34,18 @@ part of the project that will, where that part is not built yet.
    * - DR-4
      - One REF fed 16 latches whose inner nodes loaded it, so a 0 was read with 24 mV against a 13 mV latch offset.
      - serious
-     - Latch inputs are gates, and the REF port is sized for REF's real load of 16 latch inputs.
-     - read bench prints BL and REF at SAE for a 0 and a 1
+     - Latch inputs are gates. REF is built as 16 bitlines in one (8 read ports, 16 precharges and a MIM for the
+       rest of the capacitance), so it falls at half a 1-bitline's rate and the latches' kick moves it like a
+       bitline.
+     - read bench prints BL and REF at SAE for a 0 and a 1. The two margins are within 20% at tt_1v80_27c and
+       fs_1v40_70c but not at ss_1v40_0c (ratio 0.73 to 0.76), listed in signoff/pending
    * - DR-5
      - Nothing limited the bitline swing, so full-swing bitlines alone cost 38 uA of the 60 uA.
      - serious
-     - A replica bitline trips DONE after 200 to 300 mV, and DONE fires SAE and drops the wordlines.
-     - read bench (BL and REF at SAE), power bench (lowest bitline voltage of each cycle)
+     - A replica bitline with 8 ports trips DONE while a bitline read as 1 has fallen about an eighth as far, and
+       DONE fires SAE and ends the wordlines through one gate.
+     - read bench (BL and REF at SAE), power bench (lowest bitline voltage of each cycle). The swing is still
+       about 0.6 V at tt_1v80_27c, listed in signoff/pending
    * - DR-6
      - The read was budgeted at ss_1v40_0c only, but the kit's fs section is slow NMOS, where the NMOS phases take
        1.44 times as long.
