@@ -133,6 +133,20 @@ def wake_ms(op, tran, supply, row):
     return math.nan
 
 
+def settle_ms(tran, row, enable_time):
+    """Each cell's settle time: the last crossing of half of VDDA by its output, from enable on."""
+    times = []
+    for column in range(gen_array.COLUMNS):
+        name = f"v(xarray.xcell_{row}_{column}.n4)"
+        if name not in tran:
+            raise BenchError(f"the transient has no {name}")
+        side = tran[name] > tran["v(vdda)"] / 2
+        changes = np.nonzero(side[1:] != side[:-1])[0]
+        last = tran["time"][changes[-1] + 1] if len(changes) else enable_time
+        times.append(max(last - enable_time, 0.0) * 1e3)
+    return times
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in ("macro", "wake"):
         raise SystemExit("usage: readout.py macro|wake")
@@ -152,6 +166,11 @@ def main(argv):
             if math.isnan(figure):
                 raise BenchError("no read gave the DC-resolved row")
             print(f"wake_ms = {figure:.4f}")
+            enable_time = rising_edges(tran["time"], tran["v(en)"], supply / 2)[0]
+            times = settle_ms(tran, gen_array.WAKE_ROW, enable_time)
+            for column, time in enumerate(times):
+                print(f"settle_ms_{column} = {time:.4f}")
+            print(f"settle_max_ms = {max(times):.4f}")
     except (BenchError, KeyError) as error:
         print(f"readout: {error}", file=sys.stderr)
         return 1

@@ -112,3 +112,24 @@ def test_vdda_drop_takes_the_lowest_point_after_the_start():
     assert readout.vdda_drop_mv(tran, 1.8, 2.5) == pytest.approx(50.0)
     with pytest.raises(readout.BenchError):
         readout.vdda_drop_mv({"time": time}, 1.8, 0.0)
+
+
+def test_settle_time_is_the_last_crossing_of_each_cell():
+    time = np.linspace(0, 10e-3, 1001)
+    tran = {"time": time, "v(vdda)": np.full_like(time, 1.8)}
+    for column in range(16):
+        # cell k crosses mid-rail at k/2 ms, cell 3 crosses back again at 8 ms
+        crossing = column * 0.5e-3
+        output = np.where(time > crossing, 1.8, 0.0)
+        if column == 3:
+            output = np.where(time > 8e-3, 0.0, output)
+        tran[f"v(xarray.xcell_15_{column}.n4)"] = output
+    times = readout.settle_ms(tran, 15, 1e-3)
+    assert times[0] == pytest.approx(0.0)
+    assert times[10] == pytest.approx(4.01, abs=0.02)
+    assert times[3] == pytest.approx(7.01, abs=0.02)
+    assert times[15] == pytest.approx(6.5, abs=0.02)
+    assert max(times) == times[3]
+    del tran["v(xarray.xcell_15_7.n4)"]
+    with pytest.raises(readout.BenchError):
+        readout.settle_ms(tran, 15, 1e-3)

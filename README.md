@@ -18,9 +18,46 @@ macro runs from 1.40 to 1.95 V at 0 to 70 C and sleeps behind a PMOS header betw
                     16 x bk_sense (gates on BL and REF) --> Q[15:0]
 ```
 
+## How it works
+
+Each cell is a chain of five identical pairs. In every pair an nfet_01v8_lvt with its gate tied to its source
+sets a picoamp current under a pfet_01v8 whose gate is the input. The first pair has its PMOS gate and drain
+shorted and sits at its own switching voltage. The four pairs behind it amplify the difference between their
+switching voltages and that one, so mismatch alone decides whether the chain output ends at VDDA or at ground. A
+two-transistor read port turns the output into a bitline discharge: the output drives the ground-side nfet_01v8
+and the wordline the bitline-side one, so read edges never reach the picoamp nodes.
+
+A read takes one CLK cycle. bk_timing latches RE and RA on the rising CLK and precharges the bitlines in a
+self-timed window. The addressed wordline and the replica wordline then rise together. The replica bitline falls
+eight times as fast as a bitline read as 1, and when it trips DONE, SAE fires the 16 sense latches and the wordlines
+drop. REF is built as 16 bitlines in one and falls at half the rate of a 1, so every latch compares its bitline with
+the midpoint. A cell whose output is high reads as Q = 1.
+
+The header cuts both rails in sleep. Its array leg (VDDA) carries only the cells' static current and is clamped to
+ground in sleep, and its periphery leg (VDDP) carries the read current with a 9 pF decoupling capacitor.
+
+| Block | File | Ports |
+|---|---|---|
+| bk_cell | spice/bk_cell.spice | VDDA VNW VSS WL BL |
+| bk_port | spice/bk_port.spice | G WL BL VSS |
+| bk_header | spice/bk_header.spice | VDD EN VDDA VDDP VSS |
+| bk_precharge | spice/bk_precharge.spice | VDDP PCH_B BL |
+| bk_refcol | spice/bk_refcol.spice | VDDP VSS PCH_B WLR REF DONE |
+| bk_sense | spice/bk_sense.spice | VDDP VSS BL REF SAE Q |
+| bk_rowdec | spice/bk_rowdec.spice | VDDP VSS RAL0..RAL3 WLE WL0..WL15 WLR |
+| bk_timing | spice/bk_timing.spice | VDDP VSS CLK RE RA0..RA3 DONE RAL0..RAL3 PCH_B WLE SAE |
+| bk_periph | spice/bk_periph.spice | VDD VSS EN CLK RE RA0..RA3 Q0..Q15 VDDA WL0..WL15 BL0..BL15 |
+| bk_array | spice/bk_array.spice (written by spice/gen_array.py) | VDDA VNW VSS WL0..WL15 BL0..BL15 |
+| bk_macro | spice/bk_macro.spice | VDD VNW VSS EN CLK RE RA0..RA3 Q0..Q15 |
+| bk_load | spice/bk_load.spice | VDDA VNW VSS, the static current of 16 cells that a bench leaves out |
+
 ## Results
 
 RESULTS
+
+Wake-up at ss_1v40_0c is the design's principal risk. Three recorded attempts at the cell (doc/wake_up.rst) did not
+bring it under 10 ms, because a cell near balance whose first stage wakes on the wrong rail leaves it only at its
+picoamp bias current times its small offset.
 
 ## Running it
 
