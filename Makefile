@@ -10,16 +10,22 @@ SAMPLES ?= 0
 
 all: netlists
 
-netlists: spice/bk_array.spice spice/bk_array_bench.spice
+netlists: spice/bk_array.spice spice/bk_array_bench.spice bench/read.sp
 
 spice/bk_array.spice spice/bk_array_bench.spice: spice/gen_array.py
 	$(PYTHON) spice/gen_array.py
 
+bench/read.sp: bench/gen_read.py
+	$(PYTHON) bench/gen_read.py
+
 tables:
 	$(PYTHON) -m sizing.tables
+	$(PYTHON) -m sizing.read_tables
 
 sizes: tables
 	$(PYTHON) -m sizing.size_cell
+	$(PYTHON) -m sizing.size_read
+	$(PYTHON) -m sizing.size_header
 
 test: netlists
 	$(PYTHON) -m pytest -q tests
