@@ -150,9 +150,10 @@ let low_sae = v(xperiph.vddp)[0] / 10
 let high_sae = v(xperiph.vddp)[0] * 0.9
 let tsae_start = -1
 let tsae_end = -1
-meas tran tsae_start when v(xperiph.sae)=$&low_sae rise=1 td=$&tdone
-meas tran tsae_end when v(xperiph.sae)=$&high_sae rise=1 td=$&tdone
-let failed = failed + (tsae_start lt tdone) + (tsae_end lt tsae_start)
+* SAE buffers DONE, so at fast corners its 10% point comes before DONE's 50% point: search from the wordline
+meas tran tsae_start when v(xperiph.sae)=$&low_sae rise=1 td=$&twl
+meas tran tsae_end when v(xperiph.sae)=$&high_sae rise=1 td=$&twl
+let failed = failed + (tsae_start lt twl) + (tsae_end lt tsae_start)
 let tslope = tsae_start - {KICK_SLOPE_NS}n
 let bl0_slope_start = -1
 let bl0_kick_start = -1
