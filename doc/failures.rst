@@ -34,7 +34,9 @@ Local reruns of a sample draw other mismatch
 --------------------------------------------
 
 Rerunning a sample's `run.sp` with plain ngspice gave a different mismatch draw from the sign-off run, even with the
-same seed option, so a sample can only be debugged through `signoff sim`.
+same seed option. The sign-off runs ngspice in its "hsa" compatibility mode. With `set ngbehavior=hsa` in a
+`.spiceinit` beside the deck, a local rerun of a read bench sample gave the same 18 errors as the sign-off run, and
+sizing/kit.py now sets the same mode for the table decks.
 
 Header driver model out of range at ss
 --------------------------------------
@@ -62,7 +64,8 @@ VDDA does not fall to ground in sleep
 -------------------------------------
 
 The sleep bench shows VDDA floating at 0.3 to 0.56 V, held up by n-well junction leakage against cells whose PMOS
-are cut off by body bias. The header sizing therefore bounds the legs' leakage at their full drain voltage.
+are cut off by body bias. The header sizing therefore bounds the legs' leakage at their full drain voltage. The
+floating rail later proved to slow the wake-up, and VDDA is now clamped to ground in sleep (see below).
 
 Chain bench printed figures from a failed operating point
 ---------------------------------------------------------
@@ -191,3 +194,22 @@ The first wake bench runs on the whole read path took 14.1 and 25.1 ms at tt_1v8
 the same cell on the settle bench. In sleep the header left VDDA floating at about 0.4 V on n-well leakage, so the
 chains sat in a low-supply state and many cells woke with their first stage on the wrong rail. The header now
 clamps VDDA to ground through a small NMOS while EN is low, and the same two samples wake in 5.7 and 7.5 ms.
+
+A 20 ps output step capped the time step
+----------------------------------------
+
+The first read bench gave its transient a 20 ps step, which ngspice also takes as the largest internal step, and a
+run took 7 minutes. A 0.1 ns step brought it to about 2 minutes with the same figures.
+
+Timing flops woke with the wordline enabled
+-------------------------------------------
+
+At power-up the read flop of bk_timing sometimes started set, so the first cycle raised a wordline without a
+precharge. The read bench runs one idle cycle with RE low before its 20 reads. The macro and wake benches start
+from the sleep state and wait for the cells before their first read.
+
+Q read at the wrong times after linearize
+-----------------------------------------
+
+`linearize` resamples at its own step rather than the transient's, so indices taken from the transient's step
+read Q at the wrong times. The read bench now takes the index from the linearized time vector.
