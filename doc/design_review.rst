@@ -109,4 +109,5 @@ part of the project that will, where that part is not built yet.
      - serious
      - The array leg is sized for 256 cells at ff_1v95_70c, and every bench that includes the header loads VDDA
        with bk_load stand-ins for the cells it leaves out.
-     - macro, wake and power benches (bk_load), header sizing
+     - macro, wake and power benches (bk_load); the macro bench prints VDDA's drop during the reads (under 0.5 mV
+       at every corner before the sign-off run); `python3 -m sizing.size_header` prints the leg drops
