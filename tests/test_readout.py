@@ -14,13 +14,13 @@ PERIOD = 20e-9
 
 
 def test_op_file_gives_cell_bits():
-    op = readout.load_op(CASES / "dc.raw")
+    op = readout.load_op(CASES / "dc_op.txt")
     assert readout.cell_bits(op) == {(15, 0): 1, (15, 1): 0, (3, 15): 1}
 
 
 def test_short_op_file_fails():
     with pytest.raises(readout.BenchError):
-        readout.load_op(CASES / "dc_short.raw")
+        readout.load_op(CASES / "dc_op_short.txt")
 
 
 def test_missing_and_garbled_files_fail(tmp_path):

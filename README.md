@@ -53,7 +53,27 @@ ground in sleep, and its periphery leg (VDDP) carries the read current with a 9 
 
 ## Results
 
-RESULTS
+Every figure below comes from the schematic (no layout is drawn yet) and from one sign-off run,
+`signoff run signoff/bobkey.toml` in CI's clean clone of commit d964029, on 2026-12-22. The model and controller
+rows are not built yet and stand in `signoff/pending` with every other open item.
+
+| Row (limit) | tt_1v80_27c | ss_1v40_0c | ff_1v95_70c | sf_1v95_0c | fs_1v40_70c | Met |
+|---|---|---|---|---|---|---|
+| function_typical, latched bits wrong (0) | 0 of 8 samples | | | | | yes |
+| function_corners, latched bits wrong (0) | 0 | 0 | 0 | 0, 1, 0 | 0 | no |
+| flipped_bits (at most 8%) | 0% | 0% | 0% | 0% | 0% | yes |
+| fraction_of_ones (40 to 60%) | 48.5% | 48.5% | 48.5% | 48.5% | 48.5% | yes |
+| read_cycle (at most 20 ns) | 3.98 to 4.05 ns | 8.31 to 8.81 ns | READ_FF | READ_SF | READ_FS | yes |
+| wake_up (at most 10 ms) | 5.7 to 9.7 ms | WAKE_SS | WAKE_FF | WAKE_SF | WAKE_FS | no |
+| read_current (at most 60 uA) | POWER_TT | | | | | no |
+| power_down_current (at most 20 nA) | SLEEP_TT | SLEEP_SS | SLEEP_FF | SLEEP_SF | SLEEP_FS | SLEEP_MET |
+| unstable_bits, model_agreement | not built | | | | | |
+| controller rows | not built | | | | | |
+
+The chain bench also shows the cell's operating margins over the 200 samples of each corner: the smallest
+drain-source voltage in any chain is 258 mV (fs_1v40_70c), the smallest stage gain 48.8 (fs_1v40_70c), the pair
+current 0.61 to 0.89 pA at ss_1v40_0c and 197 to 265 pA at ff_1v95_70c, and the offset spread 16.0 mV at every
+corner, with an rms shift against 1.8 V and 27 C of at most 0.22 mV.
 
 Wake-up at ss_1v40_0c is the design's principal risk. Three recorded attempts at the cell (doc/wake_up.rst) did not
 bring it under 10 ms, because a cell near balance whose first stage wakes on the wrong rail leaves it only at its
