@@ -213,3 +213,10 @@ Q read at the wrong times after linearize
 
 `linearize` resamples at its own step rather than the transient's, so indices taken from the transient's step
 read Q at the wrong times. The read bench now takes the index from the linearized time vector.
+
+The sleep bench ran out of memory at tt_1v80_27c
+------------------------------------------------
+
+In the sign-off run the tt_1v80_27c run of the sleep bench grew to 4.5 GB and was killed by the kernel while seven
+other runs shared the machine. The other four corners finished with at most 0.2 nA. The cause is not found yet;
+the run saves only five vectors, so the transient is taking far more points than at the other corners.

@@ -196,5 +196,9 @@ In the macro
 The three attempts above were measured on the settle bench, which starts every node at 0 V. The wake bench starts
 from the sleep state of the whole macro and reads the row through the real read path every 100 us. There the header
 first left VDDA floating at about 0.4 V in sleep, and wake-up at tt_1v80_27c took 14.1 and 25.1 ms over two
-samples. With VDDA clamped to ground in sleep the same samples took 5.7 and 7.5 ms. The figures at every corner
-are those of the sign-off run named in the README.
+samples. With VDDA clamped to ground in sleep the same samples took 5.7 and 7.5 ms. In the sign-off run named in the
+README the wake bench gave 5.7 to 9.7 ms at tt_1v80_27c, 6.6, 6.8 and 12.1 ms at sf_1v95_0c and 1.1 ms at
+fs_1v40_70c. At ss_1v40_0c no read gave the DC-resolved row in the first 45 ms before the runs reached their
+30-minute limit. At ff_1v95_70c no read gave it in 50 ms, but for a different reason: in one sample column 12,
+whose cell sat at 1.95 V, read 0 on every read, although the macro bench reads every bit at that corner. That read
+fault, with reads 100 us apart, is not understood yet.

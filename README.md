@@ -63,10 +63,10 @@ rows are not built yet and stand in `signoff/pending` with every other open item
 | function_corners, latched bits wrong (0) | 0 | 0 | 0 | 0, 1, 0 | 0 | no |
 | flipped_bits (at most 8%) | 0% | 0% | 0% | 0% | 0% | yes |
 | fraction_of_ones (40 to 60%) | 48.5% | 48.5% | 48.5% | 48.5% | 48.5% | yes |
-| read_cycle (at most 20 ns) | 3.98 to 4.05 ns | 8.31 to 8.81 ns | READ_FF | READ_SF | READ_FS | yes |
-| wake_up (at most 10 ms) | 5.7 to 9.7 ms | WAKE_SS | WAKE_FF | WAKE_SF | WAKE_FS | no |
-| read_current (at most 60 uA) | POWER_TT | | | | | no |
-| power_down_current (at most 20 nA) | SLEEP_TT | SLEEP_SS | SLEEP_FF | SLEEP_SF | SLEEP_FS | SLEEP_MET |
+| read_cycle (at most 20 ns) | 3.98 to 4.05 ns | 8.31 to 8.81 ns | 3.07 to 3.12 ns | 3.47 to 3.52 ns | 6.85 to 6.96 ns | yes |
+| wake_up (at most 10 ms) | 5.7 to 9.7 ms | no correct row in 45 ms (runs stopped at their 30-minute limit) | no correct row in 50 ms (one column misread) | 6.6, 6.8, 12.1 ms | 1.1 ms | no |
+| read_current (at most 60 uA) | 104.4 to 104.8 uA | | | | | no |
+| power_down_current (at most 20 nA) | run killed (out of memory) | 0.007 nA | 0.20 nA | 0.012 nA | 0.17 nA | no (tt not measured) |
 | unstable_bits, model_agreement | not built | | | | | |
 | controller rows | not built | | | | | |
 
@@ -74,6 +74,11 @@ The chain bench also shows the cell's operating margins over the 200 samples of 
 drain-source voltage in any chain is 258 mV (fs_1v40_70c), the smallest stage gain 48.8 (fs_1v40_70c), the pair
 current 0.61 to 0.89 pA at ss_1v40_0c and 197 to 265 pA at ff_1v95_70c, and the offset spread 16.0 mV at every
 corner, with an rms shift against 1.8 V and 27 C of at most 0.22 mV.
+
+The CI run (.ci/run, tests and sign-off) took 4,158 s of wall time on 8 cores, against CI's 7,200 s. The wake
+bench dominates: at ss_1v40_0c and ff_1v95_70c no row came right, so its runs read every 100 us until the end of
+the 50 ms window or the 30-minute run limit,
+then come the macro bench (about 5 minutes a run, 20 runs) and the 1,000 chain runs (about 2.5 s each).
 
 Wake-up at ss_1v40_0c is the design's principal risk. Three recorded attempts at the cell (doc/wake_up.rst) did not
 bring it under 10 ms, because a cell near balance whose first stage wakes on the wrong rail leaves it only at its
