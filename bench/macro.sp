@@ -36,8 +36,10 @@ Vra3 ra3_s 0 PULSE(0 {vddd} {tread - tclk/2 + 8*tclk} {tedge} {tedge} {8*tclk - 
 Xio vddd en_s clk_s re_s ra0_s ra1_s ra2_s ra3_s en clk re ra0 ra1 ra2 ra3
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tb_io
 
-* Time step in the read window. The wake needs steps of tens of us and the latches need steps of tens of ps,
-* so a pulse train on a node of its own places a breakpoint every 50 ps from one cycle before the first read.
+* Time step in the read window. This pulse train was meant to place a breakpoint every 50 ps from one cycle
+* before the first read, but with zero pulse width ngspice places none after its first edge, so the reads run on
+* ngspice's own step control (0.25 ns on average, up to 4.6 ns). It is kept as it is until the window gets a real
+* step limit, because removing it moves the sign-off figures; signoff/pending lists it.
 Vstep step 0 PULSE(0 1 {tread - tclk} 25p 25p 0 50p)
 Rstep step 0 1meg
 
