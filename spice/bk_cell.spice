@@ -39,16 +39,19 @@ XN4b n4 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.42 ps=3.2
 XN4c n4 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.42 ps=3.28 pd=3.28
 XN4d n4 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.87 ps=6.58 pd=3.28
 
-* first-node capacitor, top plate on n0
-* The smallest MIM is kept for its lower plate, which shields n0 from the bitline. The return is VSS
-* so that at wake-up the diode-connected generator charges n0 from below with its full PMOS current.
-XC0 n0 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+* dummy gates
+* n1, n2 and n3 each carry one more PMOS gate drawn like XP1, so that every chain node sees the two gates
+* that n0 sees. At wake the generator and the first stage then charge equal loads and the chain starts near
+* balance, which a MIM on n0 alone had broken (n1 ran 300 to 450 mV past its switching point).
+XD1 VDDA n1 VDDA VNW sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XD2 VDDA n2 VDDA VNW sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XD3 VDDA n3 VDDA VNW sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* wire loads
+* wire loads, equal on the compared nodes
 Cwire_n0 n0 VSS 0.6f
-Cwire_n1 n1 VSS 0.5f
-Cwire_n2 n2 VSS 0.5f
-Cwire_n3 n3 VSS 0.5f
+Cwire_n1 n1 VSS 0.6f
+Cwire_n2 n2 VSS 0.6f
+Cwire_n3 n3 VSS 0.6f
 Cwire_n4 n4 VSS 0.6f
 
 * read port
