@@ -25,33 +25,25 @@ set sigma = 16.1m
 * DC gain times the offset, which is what the second stage decides on.
 * Each integrated noise plot is written whole for bench/noise_shares.py, because ngspice can't
 * name the per-device vectors in an expression.
-set tag = mim
-let pass = 0
-while pass lt 2
-  if pass = 1
-    alter @c.xcell.xc0.c1[capacitance] = 1e-21
-    set tag = bare
-  end
-  op
-  ac lin 1 0.1 0.1
-  let gain = mag(v(xcell.n1)) / mag(v(xcell.n0))
-  set gain = "$&gain"
+op
+ac lin 1 0.1 0.1
+let gain = mag(v(xcell.n1)) / mag(v(xcell.n0))
+set gain = "$&gain"
 
-  noise v(xcell.n1) Iprobe dec 20 1 25meg 1000
-  write noise_1hz_$tag
-  let noise_1hz_uv = 1e6 * onoise_total / $gain
-  let ratio_1hz = 1e-6 * noise_1hz_uv / $sigma
-  echo "noise_1hz_uv_$tag = $&noise_1hz_uv"
-  echo "ratio_1hz_$tag = $&ratio_1hz"
+noise v(xcell.n1) Iprobe dec 20 1 25meg 1000
+write noise_1hz
+let noise_1hz_uv = 1e6 * onoise_total / $gain
+let ratio_1hz = 1e-6 * noise_1hz_uv / $sigma
+echo "noise_1hz_uv = $&noise_1hz_uv"
+echo "ratio_1hz = $&ratio_1hz"
 
-  noise v(xcell.n1) Iprobe dec 20 1k 25meg 1000
-  write noise_1khz_$tag
-  let noise_1khz_uv = 1e6 * onoise_total / $gain
-  let ratio_1khz = 1e-6 * noise_1khz_uv / $sigma
-  echo "noise_1khz_uv_$tag = $&noise_1khz_uv"
-  echo "ratio_1khz_$tag = $&ratio_1khz"
-  echo "stage_gain_$tag = $gain"
-  let pass = pass + 1
-end
+noise v(xcell.n1) Iprobe dec 20 1k 25meg 1000
+write noise_1khz
+let noise_1khz_uv = 1e6 * onoise_total / $gain
+let ratio_1khz = 1e-6 * noise_1khz_uv / $sigma
+echo "noise_1khz_uv = $&noise_1khz_uv"
+echo "ratio_1khz = $&ratio_1khz"
+echo "stage_gain = $gain"
+rusage
 .endc
 .end

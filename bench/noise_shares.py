@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-PLOTS = ("1hz_mim", "1khz_mim", "1hz_bare", "1khz_bare")
+PLOTS = ("1hz", "1khz")
 DEVICE = re.compile(r"v\(onoise_total\.m\.xcell\.(x[a-z0-9_]+)\.m[a-z0-9_]+(?:\.([a-z0-9]+))?\)")
 TOTAL = "v(onoise_total)"
 

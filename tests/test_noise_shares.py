@@ -25,8 +25,8 @@ def test_largest_in_both_orders(tmp_path, capsys):
             (tmp_path / f"noise_{target}").write_text((CASES / name).read_text())
         noise_shares.main(tmp_path)
         figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-        expected = figures[f"share_{plot}_1hz_mim"]
-        assert figures["share_largest_1hz_mim"] == expected
+        expected = figures[f"share_{plot}_1hz"]
+        assert figures["share_largest_1hz"] == expected
     assert float(expected) == pytest.approx(0.36 / 0.41, rel=1e-3)
 
 
