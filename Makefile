@@ -10,13 +10,20 @@ SAMPLES ?= 0
 
 all: netlists
 
-netlists: spice/bk_array.spice spice/bk_array_bench.spice bench/read.sp
+netlists: spice/bk_array.spice spice/bk_array_bench.spice bench/read.sp spice/bk_tile4.spice
 
 spice/bk_array.spice spice/bk_array_bench.spice: spice/gen_array.py
 	$(PYTHON) spice/gen_array.py
 
 bench/read.sp: bench/gen_read.py
 	$(PYTHON) bench/gen_read.py
+
+spice/bk_tile4.spice: spice/gen_tile.py spice/bk_cell.spice spice/bk_port.spice
+	$(PYTHON) spice/gen_tile.py
+
+.PHONY: layout
+layout:
+	$(PYTHON) layout/bk_tile4.py build/gds/bk_tile4.gds
 
 tables:
 	$(PYTHON) -m sizing.tables

@@ -1,0 +1,83 @@
+* bk_tile4: 4 by 4 tile of PUF cells (written by spice/gen_tile.py, do not edit)
+
+* cell, devices only; the drawn tile carries its own wires
+.subckt bk_cell VDDA VNW VSS WL BL
+
+* generator
+* 0.42/0.6 keeps about 270 mV across the PMOS at fs_1v40_70c and loads the previous node less than 0.7
+XP0 n0 n0 VDDA VNW sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Four 3/0.5 fingers in S D S D S, two drains shared. The Vgs = 0 leak per um peaks near
+* L = 0.5 and 3 um fingers, and sharing the drains halves the junction area per um of leak.
+XN0a n0 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.87 ps=6.58 pd=3.28
+XN0b n0 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.42 ps=3.28 pd=3.28
+XN0c n0 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.42 ps=3.28 pd=3.28
+XN0d n0 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.87 ps=6.58 pd=3.28
+
+* first stage, drawn like the generator beside it
+XP1 n1 n0 VDDA VNW sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XN1a n1 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.87 ps=6.58 pd=3.28
+XN1b n1 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.42 ps=3.28 pd=3.28
+XN1c n1 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.42 ps=3.28 pd=3.28
+XN1d n1 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.87 ps=6.58 pd=3.28
+
+* stage 2
+XP2 n2 n1 VDDA VNW sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XN2a n2 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.87 ps=6.58 pd=3.28
+XN2b n2 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.42 ps=3.28 pd=3.28
+XN2c n2 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.42 ps=3.28 pd=3.28
+XN2d n2 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.87 ps=6.58 pd=3.28
+
+* stage 3
+XP3 n3 n2 VDDA VNW sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XN3a n3 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.87 ps=6.58 pd=3.28
+XN3b n3 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.42 ps=3.28 pd=3.28
+XN3c n3 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.42 ps=3.28 pd=3.28
+XN3d n3 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.87 ps=6.58 pd=3.28
+
+* stage 4
+XP4 n4 n3 VDDA VNW sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XN4a n4 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.87 ps=6.58 pd=3.28
+XN4b n4 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.42 ps=3.28 pd=3.28
+XN4c n4 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.42 ps=3.28 pd=3.28
+XN4d n4 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.87 ps=6.58 pd=3.28
+
+* dummy gates
+* n1, n2 and n3 each carry one more PMOS gate drawn like XP1, so that every chain node sees the two gates
+* that n0 sees. At wake the generator and the first stage then charge equal loads and the chain starts near
+* balance, which a MIM on n0 alone had broken (n1 ran 300 to 450 mV past its switching point).
+XD1 VDDA n1 VDDA VNW sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XD2 VDDA n2 VDDA VNW sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XD3 VDDA n3 VDDA VNW sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* read port
+Xport n4 WL BL VSS bk_port
+.ends bk_cell
+
+.subckt bk_port G WL BL VSS
+
+* WL device is long to slow the bitline to about 0.6 V/ns at tt, so that the wordline-off delay after DONE
+* adds little swing
+XMB BL WL mid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.122 as=0.063 pd=1.42 ps=0.72
+
+* G device stays minimum because it loads the chain output
+XMG mid G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.72 ps=1.42
+.ends bk_port
+
+.subckt bk_tile4 VDDA VNW VSS WL0 WL1 WL2 WL3 BL0 BL1 BL2 BL3
+Xcell_0_0 VDDA VNW VSS WL0 BL0 bk_cell
+Xcell_0_1 VDDA VNW VSS WL0 BL1 bk_cell
+Xcell_0_2 VDDA VNW VSS WL0 BL2 bk_cell
+Xcell_0_3 VDDA VNW VSS WL0 BL3 bk_cell
+Xcell_1_0 VDDA VNW VSS WL1 BL0 bk_cell
+Xcell_1_1 VDDA VNW VSS WL1 BL1 bk_cell
+Xcell_1_2 VDDA VNW VSS WL1 BL2 bk_cell
+Xcell_1_3 VDDA VNW VSS WL1 BL3 bk_cell
+Xcell_2_0 VDDA VNW VSS WL2 BL0 bk_cell
+Xcell_2_1 VDDA VNW VSS WL2 BL1 bk_cell
+Xcell_2_2 VDDA VNW VSS WL2 BL2 bk_cell
+Xcell_2_3 VDDA VNW VSS WL2 BL3 bk_cell
+Xcell_3_0 VDDA VNW VSS WL3 BL0 bk_cell
+Xcell_3_1 VDDA VNW VSS WL3 BL1 bk_cell
+Xcell_3_2 VDDA VNW VSS WL3 BL2 bk_cell
+Xcell_3_3 VDDA VNW VSS WL3 BL3 bk_cell
+.ends bk_tile4
