@@ -1,0 +1,448 @@
+tile_read: back-to-back reads through the extracted tile's wordlines and bitlines
+.include $ROOT/spice/bk_periph.spice
+.include $ROOT/spice/bk_header.spice
+.include $ROOT/spice/bk_timing.spice
+.include $ROOT/spice/bk_rowdec.spice
+.include $ROOT/spice/bk_refcol.spice
+.include $ROOT/spice/bk_precharge.spice
+.include $ROOT/spice/bk_sense.spice
+.include $ROOT/spice/bk_port.spice
+.include $ROOT/bench/tb_io.spice
+
+* The tile holds rows 0 to 3 of columns 0 to 3. Read ports stand in for every other cell of the tile's
+* columns, holding a checkerboard, except that row 4 holds the complement of tile row 3, which the control
+* block sets from the operating point. Reading row 4 and then row 3 moves every tile column's Q.
+* The other columns carry ports only on the rows read (0 to 4), and the drains of their other 11 ports as
+* part of the line's wire load. Every port costs setup time in a mismatch run, which ngspice spends mostly
+* on model lookups, and those 132 ports would double it.
+
+* ports of another column on the rows read, and the part of a tile column outside the tile
+.subckt ports5 WL0 WL1 WL2 WL3 WL4 BL VSS G0 G1 G2 G3 G4
+Xport0 G0 WL0 BL VSS bk_port
+Xport1 G1 WL1 BL VSS bk_port
+Xport2 G2 WL2 BL VSS bk_port
+Xport3 G3 WL3 BL VSS bk_port
+Xport4 G4 WL4 BL VSS bk_port
+.ends ports5
+
+.subckt ports12 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BL VSS G4 G5 G6 G7 G8 G9 G10 G11 G12 G13 G14 G15
+Xport4 G4 WL4 BL VSS bk_port
+Xport5 G5 WL5 BL VSS bk_port
+Xport6 G6 WL6 BL VSS bk_port
+Xport7 G7 WL7 BL VSS bk_port
+Xport8 G8 WL8 BL VSS bk_port
+Xport9 G9 WL9 BL VSS bk_port
+Xport10 G10 WL10 BL VSS bk_port
+Xport11 G11 WL11 BL VSS bk_port
+Xport12 G12 WL12 BL VSS bk_port
+Xport13 G13 WL13 BL VSS bk_port
+Xport14 G14 WL14 BL VSS bk_port
+Xport15 G15 WL15 BL VSS bk_port
+.ends ports12
+
+* supplies
+VDD vdd 0 {vdd}
+VDDD vddd 0 {vddd}
+
+* stand-in data for row 4 of the tile columns
+Vcomplement0 complement0 0 0
+Vcomplement1 complement1 0 0
+Vcomplement2 complement2 0 0
+Vcomplement3 complement3 0 0
+
+* macro: periphery, tile and read ports
+Xperiph vdd 0 en clk re ra0 ra1 ra2 ra3
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ vdda wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 bk_periph
+Xtile vdda vdd 0 wl0 wl1 wl2 wl3 bl0 bl1 bl2 bl3 bk_tile4
+Xports0 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl0 0
++ complement0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda ports12
+Xports1 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl1 0
++ complement1 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 ports12
+Xports2 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl2 0
++ complement2 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda ports12
+Xports3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl3 0
++ complement3 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 ports12
+Xports4 wl0 wl1 wl2 wl3 wl4 bl4 0
++ 0 vdda 0 vdda 0 ports5
+Xports5 wl0 wl1 wl2 wl3 wl4 bl5 0
++ vdda 0 vdda 0 vdda ports5
+Xports6 wl0 wl1 wl2 wl3 wl4 bl6 0
++ 0 vdda 0 vdda 0 ports5
+Xports7 wl0 wl1 wl2 wl3 wl4 bl7 0
++ vdda 0 vdda 0 vdda ports5
+Xports8 wl0 wl1 wl2 wl3 wl4 bl8 0
++ 0 vdda 0 vdda 0 ports5
+Xports9 wl0 wl1 wl2 wl3 wl4 bl9 0
++ vdda 0 vdda 0 vdda ports5
+Xports10 wl0 wl1 wl2 wl3 wl4 bl10 0
++ 0 vdda 0 vdda 0 ports5
+Xports11 wl0 wl1 wl2 wl3 wl4 bl11 0
++ vdda 0 vdda 0 vdda ports5
+Xports12 wl0 wl1 wl2 wl3 wl4 bl12 0
++ 0 vdda 0 vdda 0 ports5
+Xports13 wl0 wl1 wl2 wl3 wl4 bl13 0
++ vdda 0 vdda 0 vdda ports5
+Xports14 wl0 wl1 wl2 wl3 wl4 bl14 0
++ 0 vdda 0 vdda 0 ports5
+Xports15 wl0 wl1 wl2 wl3 wl4 bl15 0
++ vdda 0 vdda 0 vdda ports5
+
+* wire loads outside the tile, 21 fF a line (about 105 um of met1 or met2), three quarters on the lines
+* that cross the tile, which carries its own extracted quarter, and 4 fF more for 11 port drains
+Cwire_wl0 wl0 0 16f
+Cwire_wl1 wl1 0 16f
+Cwire_wl2 wl2 0 16f
+Cwire_wl3 wl3 0 16f
+Cwire_wl4 wl4 0 21f
+Cwire_wl5 wl5 0 21f
+Cwire_wl6 wl6 0 21f
+Cwire_wl7 wl7 0 21f
+Cwire_wl8 wl8 0 21f
+Cwire_wl9 wl9 0 21f
+Cwire_wl10 wl10 0 21f
+Cwire_wl11 wl11 0 21f
+Cwire_wl12 wl12 0 21f
+Cwire_wl13 wl13 0 21f
+Cwire_wl14 wl14 0 21f
+Cwire_wl15 wl15 0 21f
+Cwire_bl0 bl0 0 16f
+Cwire_bl1 bl1 0 16f
+Cwire_bl2 bl2 0 16f
+Cwire_bl3 bl3 0 16f
+Cwire_bl4 bl4 0 25f
+Cwire_bl5 bl5 0 25f
+Cwire_bl6 bl6 0 25f
+Cwire_bl7 bl7 0 25f
+Cwire_bl8 bl8 0 25f
+Cwire_bl9 bl9 0 25f
+Cwire_bl10 bl10 0 25f
+Cwire_bl11 bl11 0 25f
+Cwire_bl12 bl12 0 25f
+Cwire_bl13 bl13 0 25f
+Cwire_bl14 bl14 0 25f
+Cwire_bl15 bl15 0 25f
+
+* controller side, awake from the start; reads of rows 0, 1, 2, 4, 3
+VEN en_s 0 {vddd}
+VCLK clk_s 0 pulse(0 {vddd} 10n 0.1n 0.1n 9.9n 20n)
+VRE re_s 0 pwl(0 0 20n 0 20.1n {vddd})
+VRA0 ra0_s 0 pwl(0 0 40n 0 40.1n {vddd} 60n {vddd} 60.1n 0 100n 0 100.1n {vddd})
+VRA1 ra1_s 0 pwl(0 0 60n 0 60.1n {vddd} 80n {vddd} 80.1n 0 100n 0 100.1n {vddd})
+VRA2 ra2_s 0 pwl(0 0 80n 0 80.1n {vddd} 100n {vddd} 100.1n 0)
+VRA3 ra3_s 0 pwl(0 0)
+Xio vddd en_s clk_s re_s ra0_s ra1_s ra2_s ra3_s en clk re ra0 ra1 ra2 ra3
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tb_io
+
+.control
+set num_threads=1
+
+* cell outputs with the macro awake
+op
+let supply = v(vdda)
+let cell = vector(16) * 0 - 1
+let cell[0] = v(xtile.xcell_0_0.n4)
+let cell[1] = v(xtile.xcell_0_1.n4)
+let cell[2] = v(xtile.xcell_0_2.n4)
+let cell[3] = v(xtile.xcell_0_3.n4)
+let cell[4] = v(xtile.xcell_1_0.n4)
+let cell[5] = v(xtile.xcell_1_1.n4)
+let cell[6] = v(xtile.xcell_1_2.n4)
+let cell[7] = v(xtile.xcell_1_3.n4)
+let cell[8] = v(xtile.xcell_2_0.n4)
+let cell[9] = v(xtile.xcell_2_1.n4)
+let cell[10] = v(xtile.xcell_2_2.n4)
+let cell[11] = v(xtile.xcell_2_3.n4)
+let cell[12] = v(xtile.xcell_3_0.n4)
+let cell[13] = v(xtile.xcell_3_1.n4)
+let cell[14] = v(xtile.xcell_3_2.n4)
+let cell[15] = v(xtile.xcell_3_3.n4)
+let unresolved = 0
+let index = 0
+while index lt 16
+  let unresolved = unresolved + (cell[index] gt 0.1 * supply and cell[index] lt 0.9 * supply)
+  let index = index + 1
+end
+if unresolved gt 0
+  echo "tile_read: $&unresolved cell outputs are not at a rail in the operating point"
+  quit 1
+end
+let bit = cell[0] gt supply / 2
+set bit_0_0 = "$&bit"
+let bit = cell[1] gt supply / 2
+set bit_0_1 = "$&bit"
+let bit = cell[2] gt supply / 2
+set bit_0_2 = "$&bit"
+let bit = cell[3] gt supply / 2
+set bit_0_3 = "$&bit"
+let bit = cell[4] gt supply / 2
+set bit_1_0 = "$&bit"
+let bit = cell[5] gt supply / 2
+set bit_1_1 = "$&bit"
+let bit = cell[6] gt supply / 2
+set bit_1_2 = "$&bit"
+let bit = cell[7] gt supply / 2
+set bit_1_3 = "$&bit"
+let bit = cell[8] gt supply / 2
+set bit_2_0 = "$&bit"
+let bit = cell[9] gt supply / 2
+set bit_2_1 = "$&bit"
+let bit = cell[10] gt supply / 2
+set bit_2_2 = "$&bit"
+let bit = cell[11] gt supply / 2
+set bit_2_3 = "$&bit"
+let bit = cell[12] gt supply / 2
+set bit_3_0 = "$&bit"
+let bit = cell[13] gt supply / 2
+set bit_3_1 = "$&bit"
+let bit = cell[14] gt supply / 2
+set bit_3_2 = "$&bit"
+let bit = cell[15] gt supply / 2
+set bit_3_3 = "$&bit"
+
+* row 4 of the tile columns reads the complement of tile row 3
+let level = (1 - $bit_3_0) * supply
+alter Vcomplement0 dc = $&level
+let level = (1 - $bit_3_1) * supply
+alter Vcomplement1 dc = $&level
+let level = (1 - $bit_3_2) * supply
+alter Vcomplement2 dc = $&level
+let level = (1 - $bit_3_3) * supply
+alter Vcomplement3 dc = $&level
+
+save clk vddd xperiph.vddp q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
+tran 0.1n 130n
+
+* every figure starts invalid, so a failed meas is caught
+let failed = 0
+let half_vddd = v(vddd)[0] / 2
+let tclk = -1
+meas tran tclk when v(clk)=$&half_vddd rise=6
+let failed = failed + (tclk lt 0)
+let half = mean(v(xperiph.vddp)) / 2
+let slowest = -1
+let tq0 = -1
+if $bit_3_0
+  meas tran tq0 when v(q0)=$&half rise=1 td=$&tclk
+else
+  meas tran tq0 when v(q0)=$&half fall=1 td=$&tclk
+end
+let failed = failed + (tq0 lt tclk)
+let slowest = max(slowest, tq0)
+let tq1 = -1
+if $bit_3_1
+  meas tran tq1 when v(q1)=$&half rise=1 td=$&tclk
+else
+  meas tran tq1 when v(q1)=$&half fall=1 td=$&tclk
+end
+let failed = failed + (tq1 lt tclk)
+let slowest = max(slowest, tq1)
+let tq2 = -1
+if $bit_3_2
+  meas tran tq2 when v(q2)=$&half rise=1 td=$&tclk
+else
+  meas tran tq2 when v(q2)=$&half fall=1 td=$&tclk
+end
+let failed = failed + (tq2 lt tclk)
+let slowest = max(slowest, tq2)
+let tq3 = -1
+if $bit_3_3
+  meas tran tq3 when v(q3)=$&half rise=1 td=$&tclk
+else
+  meas tran tq3 when v(q3)=$&half fall=1 td=$&tclk
+end
+let failed = failed + (tq3 lt tclk)
+let slowest = max(slowest, tq3)
+
+* linearize opens a new plot, so the figures so far travel as strings
+let read_ns = (slowest - tclk) / 1n
+set read_ns = "$&read_ns"
+set failed = "$&failed"
+set half = "$&half"
+
+* Q of every column just before each next rising CLK, against the cells and the stand-in data
+linearize v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+let step = time[1] - time[0]
+let read_errors = 0
+let checked = 0
+* read 0, row 0
+let index = floor(49.8n / step + 0.5)
+let read_errors = read_errors + ((v(q0)[index] gt $half) ne $bit_0_0)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q1)[index] gt $half) ne $bit_0_1)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q2)[index] gt $half) ne $bit_0_2)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q3)[index] gt $half) ne $bit_0_3)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q4)[index] gt $half) ne 0)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q5)[index] gt $half) ne 1)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q6)[index] gt $half) ne 0)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q7)[index] gt $half) ne 1)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q8)[index] gt $half) ne 0)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q9)[index] gt $half) ne 1)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q10)[index] gt $half) ne 0)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q11)[index] gt $half) ne 1)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q12)[index] gt $half) ne 0)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q13)[index] gt $half) ne 1)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q14)[index] gt $half) ne 0)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q15)[index] gt $half) ne 1)
+let checked = checked + 1
+* read 1, row 1
+let index = floor(69.8n / step + 0.5)
+let read_errors = read_errors + ((v(q0)[index] gt $half) ne $bit_1_0)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q1)[index] gt $half) ne $bit_1_1)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q2)[index] gt $half) ne $bit_1_2)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q3)[index] gt $half) ne $bit_1_3)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q4)[index] gt $half) ne 1)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q5)[index] gt $half) ne 0)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q6)[index] gt $half) ne 1)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q7)[index] gt $half) ne 0)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q8)[index] gt $half) ne 1)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q9)[index] gt $half) ne 0)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q10)[index] gt $half) ne 1)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q11)[index] gt $half) ne 0)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q12)[index] gt $half) ne 1)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q13)[index] gt $half) ne 0)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q14)[index] gt $half) ne 1)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q15)[index] gt $half) ne 0)
+let checked = checked + 1
+* read 2, row 2
+let index = floor(89.8n / step + 0.5)
+let read_errors = read_errors + ((v(q0)[index] gt $half) ne $bit_2_0)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q1)[index] gt $half) ne $bit_2_1)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q2)[index] gt $half) ne $bit_2_2)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q3)[index] gt $half) ne $bit_2_3)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q4)[index] gt $half) ne 0)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q5)[index] gt $half) ne 1)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q6)[index] gt $half) ne 0)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q7)[index] gt $half) ne 1)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q8)[index] gt $half) ne 0)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q9)[index] gt $half) ne 1)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q10)[index] gt $half) ne 0)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q11)[index] gt $half) ne 1)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q12)[index] gt $half) ne 0)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q13)[index] gt $half) ne 1)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q14)[index] gt $half) ne 0)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q15)[index] gt $half) ne 1)
+let checked = checked + 1
+* read 3, row 4
+let index = floor(109.8n / step + 0.5)
+let read_errors = read_errors + ((v(q0)[index] gt $half) ne (1 - $bit_3_0))
+let checked = checked + 1
+let read_errors = read_errors + ((v(q1)[index] gt $half) ne (1 - $bit_3_1))
+let checked = checked + 1
+let read_errors = read_errors + ((v(q2)[index] gt $half) ne (1 - $bit_3_2))
+let checked = checked + 1
+let read_errors = read_errors + ((v(q3)[index] gt $half) ne (1 - $bit_3_3))
+let checked = checked + 1
+let read_errors = read_errors + ((v(q4)[index] gt $half) ne 0)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q5)[index] gt $half) ne 1)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q6)[index] gt $half) ne 0)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q7)[index] gt $half) ne 1)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q8)[index] gt $half) ne 0)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q9)[index] gt $half) ne 1)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q10)[index] gt $half) ne 0)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q11)[index] gt $half) ne 1)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q12)[index] gt $half) ne 0)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q13)[index] gt $half) ne 1)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q14)[index] gt $half) ne 0)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q15)[index] gt $half) ne 1)
+let checked = checked + 1
+* read 4, row 3
+let index = floor(129.8n / step + 0.5)
+let read_errors = read_errors + ((v(q0)[index] gt $half) ne $bit_3_0)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q1)[index] gt $half) ne $bit_3_1)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q2)[index] gt $half) ne $bit_3_2)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q3)[index] gt $half) ne $bit_3_3)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q4)[index] gt $half) ne 1)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q5)[index] gt $half) ne 0)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q6)[index] gt $half) ne 1)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q7)[index] gt $half) ne 0)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q8)[index] gt $half) ne 1)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q9)[index] gt $half) ne 0)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q10)[index] gt $half) ne 1)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q11)[index] gt $half) ne 0)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q12)[index] gt $half) ne 1)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q13)[index] gt $half) ne 0)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q14)[index] gt $half) ne 1)
+let checked = checked + 1
+let read_errors = read_errors + ((v(q15)[index] gt $half) ne 0)
+let checked = checked + 1
+
+if $failed eq 0 and checked eq 80
+  echo "read_ns = $read_ns"
+  echo "read_errors = $&read_errors"
+else
+  echo "tile_read: $failed timing measurements failed or Q was checked only $&checked times, no figures printed"
+end
+rusage
+.endc
+.end
