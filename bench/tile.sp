@@ -40,6 +40,10 @@ while condition lt 2
   op
   let supply = v(vdda)
 
+  * Devices of an extraction carry no names to probe, so the mean pair current is the VDDA current over the
+  * tile's 80 pairs. The dummy gates and the read ports draw none of it.
+  let pair = -i(Vdda) / 80
+
   * cell outputs and first nodes, row by row
   let out = vector(16) * 0 - 1
   let node = vector(16) * 0 - 1
@@ -104,6 +108,7 @@ while condition lt 2
     set corner_code = "$&code"
     set corner_ones = "$&ones"
     set corner_headroom = "$&headroom"
+    set corner_pair = "$&pair"
     set corner_margin = "$&margin"
     let node_mean = mean(node)
     set corner_node = "$&node_mean"
@@ -132,12 +137,16 @@ let vds_min_mv = 1000 * $corner_headroom
 let vds_min_nominal_mv = 1000 * $nominal_headroom
 let out_margin_v = $corner_margin
 let n0_mean_v = $corner_node
+let pair_mean_pa = 1e12 * $corner_pair
+let gmin_ratio = $corner_pair / (1e-15 * $corner_node)
 echo "flip_pct = $&flip_pct"
 echo "one_pct = $&one_pct"
 echo "vds_min_mv = $&vds_min_mv"
 echo "vds_min_nominal_mv = $&vds_min_nominal_mv"
 echo "out_margin_v = $&out_margin_v"
 echo "n0_mean_v = $&n0_mean_v"
+echo "pair_mean_pa = $&pair_mean_pa"
+echo "gmin_ratio = $&gmin_ratio"
 rusage
 .endc
 .end
