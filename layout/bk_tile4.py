@@ -30,7 +30,6 @@ LAYERS = {
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
 }
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5)}
-PINS = {"met1": (68, 16), "met2": (69, 16)}
 
 GRID = 0.005
 CONTACT = 0.17
@@ -68,6 +67,7 @@ DUMMY_X = MAIN_X + PMOS_SPAN + 0.50
 PORT_X = MARGIN + (STAGES - 1) * PITCH + NMOS_SPAN + 0.97
 STRAP = 0.30
 STRAP_SPACE = 0.30
+BITLINE_X = PORT_X + PORT_GATE_W / 2
 WIDTH = PORT_X + 0.34 + 3 * (STRAP + STRAP_SPACE) + 0.25
 
 
@@ -287,26 +287,18 @@ def bk_cell():
         box(cell, "met1", 0, low, WIDTH, high)
 
     # bitline and supply straps, abutting top and bottom
-    bitline_x = PORT_X + PORT_GATE_W / 2
-    box(cell, "met2", bitline_x - 0.13, 0, bitline_x + 0.13, HEIGHT)
-
-    # The wordline's li drop to XMB coupled about 10 aF into the next cell's n0, so a VSS li line
-    # stands between them.
-    shield_x = bitline_x + 0.13 + 3 * STRAP_SPACE + 2 * STRAP + STRAP / 2
-    box(cell, "li", shield_x - CONTACT / 2, PTAP[0], shield_x + CONTACT / 2, WORDLINE[1])
-    strap_x = bitline_x + 0.13 + STRAP_SPACE
+    box(cell, "met2", BITLINE_X - 0.13, 0, BITLINE_X + 0.13, HEIGHT)
+    strap_x = BITLINE_X + 0.13 + STRAP_SPACE
     for low, high in (VDDA_RAIL, VNW_RAIL, VSS_RAIL):
         box(cell, "met2", strap_x, 0, strap_x + STRAP, HEIGHT)
         square(cell, "via", strap_x + STRAP / 2, (low + high) / 2, VIA)
         strap_x += STRAP + STRAP_SPACE
+
+    # The wordline's li drop to XMB coupled about 10 aF into the next cell's n0, so a VSS li line
+    # under the VSS strap stands between them.
+    shield_x = strap_x - STRAP_SPACE - STRAP / 2
+    box(cell, "li", shield_x - CONTACT / 2, PTAP[0], shield_x + CONTACT / 2, WORDLINE[1])
     return cell
-
-
-def straps():
-    """x of the bitline and of the VDDA, VNW and VSS straps within a cell."""
-    bitline_x = PORT_X + PORT_GATE_W / 2
-    first = bitline_x + 0.13 + STRAP_SPACE + STRAP / 2
-    return bitline_x, [first + index * (STRAP + STRAP_SPACE) for index in range(3)]
 
 
 def tile():
@@ -318,12 +310,11 @@ def tile():
             top.add(gdstk.Reference(cell, (column * snap(WIDTH), row * HEIGHT)))
 
     # port labels
-    bitline_x, strap_xs = straps()
     for row in range(ROWS):
         y = row * HEIGHT + (WORDLINE[0] + WORDLINE[1]) / 2
         label(top, "met1", f"WL{row}", 1.0, y)
     for column in range(COLUMNS):
-        label(top, "met2", f"BL{column}", column * snap(WIDTH) + bitline_x, HEIGHT / 2)
+        label(top, "met2", f"BL{column}", column * snap(WIDTH) + BITLINE_X, HEIGHT / 2)
     label(top, "met1", "VSS", 1.0, (VSS_RAIL[0] + VSS_RAIL[1]) / 2)
     label(top, "met1", "VDDA", 1.0, (VDDA_RAIL[0] + VDDA_RAIL[1]) / 2)
     label(top, "met1", "VNW", 1.0, (VNW_RAIL[0] + VNW_RAIL[1]) / 2)
