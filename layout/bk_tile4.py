@@ -55,20 +55,22 @@ VNW_RAIL = (6.35, 6.85)
 NWELL_TOP = 7.00
 WORDLINE = (7.05, 7.40)
 
-# Horizontal plan: five stage columns, then the read port with the bitline and the supply straps.
+# Horizontal plan: five stage columns, then the read port with the bitline and the VSS strap. The VDDA and
+# VNW straps run over the last stage, whose output is the only chain node beneath them.
 MARGIN = 0.25
 END = 0.30                      # outer source length of the NMOS, and PMOS source and drain length
 INNER = 0.28                    # shared NMOS source or drain between two gates
 NMOS_SPAN = 2 * END + (NMOS_FINGERS - 1) * INNER + NMOS_FINGERS * NMOS_L
-PITCH = NMOS_SPAN + 0.27
+PITCH = NMOS_SPAN - END         # neighbouring stages share their outer VSS source
 PMOS_SPAN = 2 * END + PMOS_L
-MAIN_X = 0.20                   # stage PMOS within its column
-DUMMY_X = MAIN_X + PMOS_SPAN + 0.50
+MAIN_X = 0.15                   # stage PMOS within its column
+DUMMY_X = MAIN_X + PMOS_SPAN + 0.30
 PORT_X = MARGIN + (STAGES - 1) * PITCH + NMOS_SPAN + 0.97
 STRAP = 0.30
 STRAP_SPACE = 0.30
 BITLINE_X = PORT_X + PORT_GATE_W / 2
-WIDTH = PORT_X + 0.34 + 3 * (STRAP + STRAP_SPACE) + 0.25
+VSS_STRAP_X = PORT_X + 0.92
+WIDTH = VSS_STRAP_X + STRAP + 0.25
 
 
 def snap(value):
@@ -138,14 +140,14 @@ def nmos():
 
 
 def nmos_contacts():
-    centres = [END - 0.055 - CONTACT / 2]
+    centres = [END / 2]
     x = END
     for finger in range(NMOS_FINGERS):
         x += NMOS_L
         if finger < NMOS_FINGERS - 1:
             centres.append(x + INNER / 2)
             x += INNER
-    centres.append(x + 0.055 + CONTACT / 2)
+    centres.append(x + END / 2)
     return centres
 
 
@@ -288,15 +290,17 @@ def bk_cell():
 
     # bitline and supply straps, abutting top and bottom
     box(cell, "met2", BITLINE_X - 0.13, 0, BITLINE_X + 0.13, HEIGHT)
-    strap_x = BITLINE_X + 0.13 + STRAP_SPACE
-    for low, high in (VDDA_RAIL, VNW_RAIL, VSS_RAIL):
+    strap_x = columns[-1] + DUMMY_X + 0.05
+    for low, high in (VDDA_RAIL, VNW_RAIL):
         box(cell, "met2", strap_x, 0, strap_x + STRAP, HEIGHT)
         square(cell, "via", strap_x + STRAP / 2, (low + high) / 2, VIA)
         strap_x += STRAP + STRAP_SPACE
+    box(cell, "met2", VSS_STRAP_X, 0, VSS_STRAP_X + STRAP, HEIGHT)
+    square(cell, "via", VSS_STRAP_X + STRAP / 2, (VSS_RAIL[0] + VSS_RAIL[1]) / 2, VIA)
 
     # The wordline's li drop to XMB coupled about 10 aF into the next cell's n0, so a VSS li line
     # under the VSS strap stands between them.
-    shield_x = strap_x - STRAP_SPACE - STRAP / 2
+    shield_x = VSS_STRAP_X + STRAP / 2
     box(cell, "li", shield_x - CONTACT / 2, PTAP[0], shield_x + CONTACT / 2, WORDLINE[1])
     return cell
 
