@@ -9,57 +9,113 @@ _spec = importlib.util.spec_from_file_location("gen_array", HERE.parent / "spice
 gen_array = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(gen_array)
 
-ROWS = 16
 COLUMNS = 16
 PERIOD_NS = 20
 FIRST_EDGE_NS = 10
-# the first rising edge runs with RE low, to bring the latches out of their power-up state
-IDLE_CYCLES = 1
-FIRST_READ_NS = FIRST_EDGE_NS + IDLE_CYCLES * PERIOD_NS
 EDGE_NS = 0.1
-SAMPLE_BEFORE_NS = 0.2
+
+# The first rising edge runs with RE low, to bring the latches out of their power-up state. Five reads
+# follow back to back, then CLK stays low with RE high for the idle gap, then one more read.
+BACK_TO_BACK = [3, 8, 12, 5, 14]
+IDLE_ROW = 9
+IDLE_GAP_NS = 5000
+
+# time step held by breakpoints, set off by half a step from every edge: STEP_NS through the first
+# ACTIVE_NS of the two measured reads, twice that in the others, COARSE_NS to the next edge. The idle gap
+# runs at the simulator's own step.
 STEP_NS = 0.1
+ACTIVE_NS = 12
+COARSE_NS = 1
+MAX_STEP_NS = 50
+SAMPLE_BEFORE_NS = 0.2
+SETTLE_MV = 10
 
-# every row once, then back to back so that the last two reads of column 0 give a 1 and then a 0
-SEQUENCE = list(range(ROWS)) + [5, 6, 13, 14]
-
-# window before SAE in which a line's own slope is taken, to separate it from the kick
-KICK_SLOPE_NS = 0.2
+PERIPH = "xperiph"
+READ = f"{PERIPH}.xread"
 
 
 def data(row, column):
     return gen_array.read_data(row, column)
 
 
-def edges(levels):
-    """PWL points for a pin that takes levels[k] from the falling CLK edge before read k."""
+def word(row):
+    return [data(row, column) for column in range(COLUMNS)]
+
+
+def clock_edges():
+    """Rising CLK times (ns): the RE-low edge, the back-to-back reads, and the read after the gap."""
+    edges = [FIRST_EDGE_NS + PERIOD_NS * k for k in range(1 + len(BACK_TO_BACK))]
+    edges.append(edges[-1] + IDLE_GAP_NS)
+    return edges
+
+
+def clock_pwl(edges):
+    points = ["0 0"]
+    for edge in edges:
+        high = edge + PERIOD_NS / 2
+        points.append(f"{edge:g}n 0 {edge + EDGE_NS:g}n {{vddd}} {high:g}n {{vddd}} {high + EDGE_NS:g}n 0")
+    return " ".join(points)
+
+
+def address_pwl(levels, edges):
+    """A pin that takes levels[k] from the falling CLK edge before read k, and holds it through the read."""
     points = [f"0 {{{'vddd' if levels[0] else '0'}}}"]
     for k in range(1, len(levels)):
         if levels[k] == levels[k - 1]:
             continue
-        change = FIRST_READ_NS + PERIOD_NS * k - PERIOD_NS / 2
+        change = edges[k] - PERIOD_NS / 2
         before = "vddd" if levels[k - 1] else "0"
         after = "vddd" if levels[k] else "0"
-        points.append(f"{change}n {{{before}}} {change + EDGE_NS:.2f}n {{{after}}}")
+        points.append(f"{change:g}n {{{before}}} {change + EDGE_NS:g}n {{{after}}}")
     return " ".join(points)
 
 
-def deck():
-    reads = len(SEQUENCE)
-    stop_ns = FIRST_READ_NS + PERIOD_NS * reads
-    last_row = SEQUENCE[-1]
-    one_column = next(c for c in range(COLUMNS) if data(last_row, c) == 1)
-    zero_column = 0
-    assert [data(row, 0) for row in SEQUENCE[-3:]] == [0, 1, 0]
+def step_pwl(edges, measured):
+    """Breakpoints through every read: fine in the first part of each read, coarse to the next edge."""
+    times = set()
+    for edge in edges:
+        fine = STEP_NS if edge in measured else 2 * STEP_NS
+        start = edge - 0.5 + STEP_NS / 2
+        times.update(start + index * fine for index in range(int(round(ACTIVE_NS / fine)) + 1))
+        times.update(start + ACTIVE_NS + index * COARSE_NS
+                     for index in range(int((PERIOD_NS - ACTIVE_NS) / COARSE_NS) + 1))
+    points = [f"{time:.3f}n {index % 2}m" for index, time in enumerate(sorted(times))]
+    return " ".join(points)
 
-    wordlines = " ".join(f"wl{row}" for row in range(ROWS))
+
+def toggled(previous, current):
+    return [column for column in range(COLUMNS) if previous[column] != current[column]]
+
+
+def q_settle(name, read_index, previous, current):
+    """Control lines that set `name` to the latest Q crossing of the columns that change in this read."""
+    lines = [f"let {name} = 0"]
+    for column in toggled(previous, current):
+        direction = "rise" if current[column] else "fall"
+        lines += [f"let tcross = -1",
+                  f"meas tran tcross when v(q{column})=$&half {direction}=1 td=$&tclk{read_index}",
+                  f"let failed = failed + (tcross lt tclk{read_index})",
+                  f"let {name} = max({name}, tcross - tclk{read_index})"]
+    return lines
+
+
+def deck():
+    edges = clock_edges()
+    reads = BACK_TO_BACK + [IDLE_ROW]
+    words = [word(row) for row in reads]
+    last = len(BACK_TO_BACK)
+    assert toggled(words[last - 2], words[last - 1]) and toggled(words[last - 1], words[last])
+    zero_column = words[last - 1].index(0)
+    one_column = words[last - 1].index(1)
+    stop_ns = edges[-1] + PERIOD_NS
+
+    wordlines = " ".join(f"wl{row}" for row in range(16))
     bitlines = " ".join(f"bl{column}" for column in range(COLUMNS))
     outputs = " ".join(f"q{column}" for column in range(COLUMNS))
     lines = [
-        "read cycle of one row, 20 back-to-back reads at 50 MHz (written by bench/gen_read.py)",
+        "read cycle of one row, five back-to-back reads at 50 MHz and one after an idle gap (written by bench/gen_read.py)",
         ".include $ROOT/spice/bk_periph.spice",
         ".include $ROOT/spice/bk_array_bench.spice",
-        ".include $ROOT/bench/tb_io.spice",
         "",
         "* supplies",
         "VDD vdd 0 {vdd}",
@@ -71,174 +127,126 @@ def deck():
         "",
         "* controller side, awake from the start",
         "VEN en_s 0 {vddd}",
+        f"VCLK clk_s 0 pwl({clock_pwl(edges)})",
+        f"VRE re_s 0 pwl(0 0 {edges[1] - PERIOD_NS / 2:g}n 0 {edges[1] - PERIOD_NS / 2 + EDGE_NS:g}n {{vddd}})",
     ]
-    clock = (f"VCLK clk_s 0 pulse(0 {{vddd}} {FIRST_EDGE_NS}n {EDGE_NS}n {EDGE_NS}n "
-             f"{PERIOD_NS / 2 - EDGE_NS}n {PERIOD_NS}n)")
-    lines.append(clock)
-    lines.append(f"VRE re_s 0 pwl(0 0 {FIRST_READ_NS - PERIOD_NS / 2}n 0 {FIRST_READ_NS - PERIOD_NS / 2 + EDGE_NS:.2f}n {{vddd}})")
     for bit in range(4):
-        levels = [(row >> bit) & 1 for row in SEQUENCE]
-        lines.append(f"VRA{bit} ra{bit}_s 0 pwl({edges(levels)})")
-    lines.append(f"Xio vddd en_s clk_s re_s ra0_s ra1_s ra2_s ra3_s en clk re ra0 ra1 ra2 ra3 {outputs} tb_io")
+        levels = [(row >> bit) & 1 for row in [reads[0]] + reads]
+        lines.append(f"VRA{bit} ra{bit}_s 0 pwl({address_pwl(levels, edges)})")
+    lines += ["", "* kit buffers on VDDD drive the pins; each Q sees the input of a kit gate on VDDD, the size of the",
+              "* controller flop's D input, in place of the whole flop",
+              "Xbuf_en en_s 0 0 vddd vddd en sky130_fd_sc_hd__buf_2",
+              "Xbuf_clk clk_s 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2",
+              "Xbuf_re re_s 0 0 vddd vddd re sky130_fd_sc_hd__buf_2"]
+    lines += [f"Xbuf_ra{bit} ra{bit}_s 0 0 vddd vddd ra{bit} sky130_fd_sc_hd__buf_2" for bit in range(4)]
+    lines += [f"Xload_q{column} q{column} 0 0 vddd vddd taken{column} sky130_fd_sc_hd__inv_1" for column in range(COLUMNS)]
+    lines += ["", "* step limit in the read windows", f"VSTEP step 0 pwl({step_pwl(edges, edges[last:last + 2])})", "RSTEP step 0 1k"]
 
-    saved = ["clk", "vddd", "xperiph.wle", "xperiph.pch_b", "xperiph.sae", "xperiph.done", "xperiph.ref",
-             "xperiph.vddp", "wl" + str(SEQUENCE[-1]), "wl" + str(SEQUENCE[-2]),
-             f"bl{zero_column}", f"bl{one_column}", "xperiph.xrefcol.rbl"]
-    saved += [f"q{c}" for c in range(COLUMNS)]
+    saved = ["clk", "vddd", f"{PERIPH}.vddp", f"{READ}.pch_b", f"{READ}.sae", f"{READ}.done", f"{READ}.ref",
+             f"{READ}.xrefcol.rbl", f"wl{reads[last - 1]}", f"wl{reads[last]}"]
+    saved += [f"bl{column}" for column in range(COLUMNS)]
+    saved += [f"q{column}" for column in range(COLUMNS)]
     lines += ["", ".save " + " ".join(f"v({node})" for node in saved), ""]
 
-    expected = []
-    for k, row in enumerate(SEQUENCE):
-        expected.append(" ".join(str(data(row, c)) for c in range(COLUMNS)))
+    control = [".control", "set num_threads=1", f"tran 1n {stop_ns:g}n 0 {MAX_STEP_NS}n", "",
+               "* every figure starts invalid, so a failed meas is caught",
+               "let failed = 0",
+               "let half_vddd = v(vddd)[0] / 2"]
+    for k in range(1, len(edges)):
+        control += [f"let tclk{k} = -1",
+                    f"meas tran tclk{k} when v(clk)=$&half_vddd rise={k + 1}",
+                    f"let failed = failed + (tclk{k} lt 0)"]
+    control += [f"let vddp_start = -1",
+                f"meas tran vddp_start find v({PERIPH}.vddp) at=$&tclk1",
+                "let failed = failed + (vddp_start lt 0)",
+                "let half = vddp_start / 2",
+                "* the wordline stops short of the rail, so its rise is timed at a quarter of VDDP",
+                "let quarter = vddp_start / 4",
+                "",
+                "* Q of the columns that change, last back-to-back read and the read after the gap"]
+    control += q_settle("read_s", last, words[last - 2], words[last - 1])
+    control += q_settle("idle_s", last + 1, words[last - 1], words[last])
 
-    control = f"""
-.control
-set num_threads=1
-tran {STEP_NS}n {stop_ns}n
+    control += ["", "* phases of the last back-to-back read",
+                "let tpch_rise = -1", "let twl = -1", "let tdone = -1", "let tsae = -1", "let tpch_fall = -1",
+                f"meas tran tpch_rise when v({READ}.pch_b)=$&half rise=1 td=$&tclk{last}",
+                f"meas tran twl when v(wl{reads[last - 1]})=$&quarter rise=1 td=$&tclk{last}",
+                f"meas tran tdone when v({READ}.done)=$&half rise=1 td=$&tclk{last}",
+                f"meas tran tsae when v({READ}.sae)=$&half rise=1 td=$&tclk{last}",
+                f"meas tran tpch_fall when v({READ}.pch_b)=$&half fall=1 td=$&tpch_rise",
+                "let failed = failed + (tpch_rise lt tclk{0}) + (twl lt tpch_rise) + (tdone lt twl)".format(last),
+                "let failed = failed + (tsae lt tdone) + (tpch_fall lt tsae)",
+                "",
+                "* lines at SAE",
+                "let bl0_sae = -1", "let bl1_sae = -1", "let ref_sae = -1", "let vddp_sae = -1",
+                f"meas tran bl0_sae find v(bl{zero_column}) at=$&tsae",
+                f"meas tran bl1_sae find v(bl{one_column}) at=$&tsae",
+                f"meas tran ref_sae find v({READ}.ref) at=$&tsae",
+                f"meas tran vddp_sae find v({PERIPH}.vddp) at=$&tsae",
+                "let failed = failed + (bl0_sae lt 0) + (bl1_sae lt 0) + (ref_sae lt 0) + (vddp_sae lt 0)",
+                "",
+                "* precharge back on the bitline read as 1",
+                f"let restore_level = vddp_sae - {SETTLE_MV}m",
+                "let trestore = -1",
+                f"meas tran trestore when v(bl{one_column})=$&restore_level rise=1 td=$&tpch_fall",
+                "let failed = failed + (trestore lt tpch_fall)",
+                "",
+                "* lines at the end of the idle gap, and the deepest bitline of every read",
+                f"let tgap_end = tclk{last + 1} - 1n",
+                "let vddp_gap = -1", "let ref_gap = -1", "let rbl_gap = -1",
+                f"meas tran vddp_gap find v({PERIPH}.vddp) at=$&tgap_end",
+                f"meas tran ref_gap find v({READ}.ref) at=$&tgap_end",
+                f"meas tran rbl_gap find v({READ}.xrefcol.rbl) at=$&tgap_end",
+                "let failed = failed + (vddp_gap lt 0) + (ref_gap lt 0) + (rbl_gap lt 0)",
+                "let gap_droop = max(vddp_gap - ref_gap, vddp_gap - rbl_gap)",
+                f"let window = time ge tclk1"]
+    control.append("let bl_drop = 0")
+    for column in range(COLUMNS):
+        control += [f"let bl_gap = -1",
+                    f"meas tran bl_gap find v(bl{column}) at=$&tgap_end",
+                    "let failed = failed + (bl_gap lt 0)",
+                    "let gap_droop = max(gap_droop, vddp_gap - bl_gap)",
+                    f"let bl_drop = max(bl_drop, vecmax((v({PERIPH}.vddp) - v(bl{column})) * window))"]
 
-* every figure starts invalid, so a failed meas is caught
-let failed = 0
-let half_vddd = v(vddd)[0] / 2
-let tclk = -1
-let tclk_previous = -1
-meas tran tclk when v(clk)=$&half_vddd rise={reads + IDLE_CYCLES}
-meas tran tclk_previous when v(clk)=$&half_vddd rise={reads + IDLE_CYCLES - 1}
-let failed = failed + (tclk lt 0) + (tclk_previous lt 0)
-let half = v(xperiph.vddp)[0] / 2
-
-let tpch_fall = -1
-let tpch_rise = -1
-let twl = -1
-let tdone = -1
-let tsae = -1
-let tq = -1
-let tq_previous = -1
-meas tran tpch_fall when v(xperiph.pch_b)=$&half fall=1 td=$&tclk
-meas tran tpch_rise when v(xperiph.pch_b)=$&half rise=1 td=$&tclk
-meas tran twl when v(wl{last_row})=$&half rise=1 td=$&tclk
-meas tran tdone when v(xperiph.done)=$&half rise=1 td=$&tclk
-meas tran tsae when v(xperiph.sae)=$&half rise=1 td=$&tclk
-meas tran tq when v(q{zero_column})=$&half fall=1 td=$&tclk
-meas tran tq_previous when v(q{zero_column})=$&half rise=1 td=$&tclk_previous
-let failed = failed + (tpch_fall lt 0) + (tpch_rise lt tpch_fall) + (twl lt tpch_rise) + (tdone lt twl)
-let failed = failed + (tsae lt tdone) + (tq lt tdone) + (tq_previous lt tclk_previous) + (tq_previous gt tclk)
-
-* lines at SAE, and the precharge left undone when PCH_B rises
-let bl0_sae = -1
-let bl1_sae = -1
-let ref_sae = -1
-let vddp_sae = -1
-meas tran bl0_sae find v(bl{zero_column}) at=$&tsae
-meas tran bl1_sae find v(bl{one_column}) at=$&tsae
-meas tran ref_sae find v(xperiph.ref) at=$&tsae
-meas tran vddp_sae find v(xperiph.vddp) at=$&tsae
-let failed = failed + (bl0_sae lt 0) + (bl1_sae lt 0) + (ref_sae lt 0) + (vddp_sae lt 0)
-
-let bl1_pre = -1
-let ref_pre = -1
-let rbl_pre = -1
-let vddp_pre = -1
-meas tran bl1_pre find v(bl{one_column}) at=$&tpch_rise
-meas tran ref_pre find v(xperiph.ref) at=$&tpch_rise
-meas tran rbl_pre find v(xperiph.xrefcol.rbl) at=$&tpch_rise
-meas tran vddp_pre find v(xperiph.vddp) at=$&tpch_rise
-let failed = failed + (bl1_pre lt 0) + (ref_pre lt 0) + (rbl_pre lt 0) + (vddp_pre lt 0)
-
-* kick of SAE on the bitline read as 0 and on REF: each line's fall while SAE rises from 10% to 90%,
-* less the fall that its own slope just before would give
-let low_sae = v(xperiph.vddp)[0] / 10
-let high_sae = v(xperiph.vddp)[0] * 0.9
-let tsae_start = -1
-let tsae_end = -1
-* SAE buffers DONE, so at fast corners its 10% point comes before DONE's 50% point: search from the wordline
-meas tran tsae_start when v(xperiph.sae)=$&low_sae rise=1 td=$&twl
-meas tran tsae_end when v(xperiph.sae)=$&high_sae rise=1 td=$&twl
-let failed = failed + (tsae_start lt twl) + (tsae_end lt tsae_start)
-let tslope = tsae_start - {KICK_SLOPE_NS}n
-let bl0_slope_start = -1
-let bl0_kick_start = -1
-let bl0_kick_end = -1
-let ref_slope_start = -1
-let ref_kick_start = -1
-let ref_kick_end = -1
-meas tran bl0_slope_start find v(bl{zero_column}) at=$&tslope
-meas tran bl0_kick_start find v(bl{zero_column}) at=$&tsae_start
-meas tran bl0_kick_end find v(bl{zero_column}) at=$&tsae_end
-meas tran ref_slope_start find v(xperiph.ref) at=$&tslope
-meas tran ref_kick_start find v(xperiph.ref) at=$&tsae_start
-meas tran ref_kick_end find v(xperiph.ref) at=$&tsae_end
-let failed = failed + (bl0_slope_start lt 0) + (bl0_kick_start lt 0) + (bl0_kick_end lt 0)
-let failed = failed + (ref_slope_start lt 0) + (ref_kick_start lt 0) + (ref_kick_end lt 0)
-
-let bl1_low = -1
-let vddp_low = -1
-let tend = {stop_ns}n
-meas tran bl1_low min v(bl{one_column}) from=$&tclk to=$&tend
-meas tran vddp_low min v(xperiph.vddp) from={FIRST_READ_NS}n to=$&tend
-let failed = failed + (bl1_low lt 0) + (vddp_low lt 0)
-
-if failed eq 0
-  let read_ns = (tq - tclk) / 1n
-  let read_rise_ns = (tq_previous - tclk_previous) / 1n
-  let precharge_ns = (tpch_rise - tclk) / 1n
-  let wordline_ns = (twl - tpch_rise) / 1n
-  let done_ns = (tdone - twl) / 1n
-  let sense_ns = (tq - tdone) / 1n
-  let bl0_margin_mv = (bl0_sae - ref_sae) / 1m
-  let bl1_margin_mv = (ref_sae - bl1_sae) / 1m
-  let margin_ratio = bl0_margin_mv / bl1_margin_mv
-  let bl1_swing_mv = (vddp_sae - bl1_low) / 1m
-  let kick_share = (tsae_end - tsae_start) / {KICK_SLOPE_NS}n
-  let bl0_kick_mv = (bl0_kick_start - bl0_kick_end - kick_share * (bl0_slope_start - bl0_kick_start)) / 1m
-  let ref_kick_mv = (ref_kick_start - ref_kick_end - kick_share * (ref_slope_start - ref_kick_start)) / 1m
-  let precharge_short_mv = (vddp_pre - min(bl1_pre, min(ref_pre, rbl_pre))) / 1m
-  echo "read_ns = $&read_ns"
-  echo "read_rise_ns = $&read_rise_ns"
-  echo "precharge_ns = $&precharge_ns"
-  echo "wordline_ns = $&wordline_ns"
-  echo "done_ns = $&done_ns"
-  echo "sense_ns = $&sense_ns"
-  echo "bl0_sae_v = $&bl0_sae"
-  echo "bl1_sae_v = $&bl1_sae"
-  echo "ref_sae_v = $&ref_sae"
-  echo "bl0_margin_mv = $&bl0_margin_mv"
-  echo "bl1_margin_mv = $&bl1_margin_mv"
-  echo "margin_ratio = $&margin_ratio"
-  echo "bl1_swing_mv = $&bl1_swing_mv"
-  echo "bl1_low_v = $&bl1_low"
-  echo "bl0_kick_mv = $&bl0_kick_mv"
-  echo "ref_kick_mv = $&ref_kick_mv"
-  echo "precharge_short_mv = $&precharge_short_mv"
-  echo "vddp_low_v = $&vddp_low"
-else
-  echo "read bench: $&failed measurements failed, no timing printed"
-end
-
-* Q of every column just before the next rising CLK
-* linearize opens a new plot, so the threshold travels as a string
-let half_q = vddp_low / 2
-set half_q = "$&half_q"
-linearize {' '.join(f'v(q{c})' for c in range(COLUMNS))}
-let step = time[1] - time[0]
-let read_errors = 0
-let checked = 0
-"""
-    for k in range(reads):
-        sample = FIRST_READ_NS + PERIOD_NS * (k + 1) - SAMPLE_BEFORE_NS
-        bits = expected[k].split()
-        control += f"let index = floor({sample}n / step + 0.5)\n"
+    control += ["",
+                "if failed eq 0",
+                "  let read_ns = read_s / 1n",
+                "  let read_idle_ns = idle_s / 1n",
+                f"  let precharge_ns = (tpch_rise - tclk{last}) / 1n",
+                "  let wordline_ns = (twl - tpch_rise) / 1n",
+                "  let done_ns = (tdone - twl) / 1n",
+                f"  let sense_ns = (tclk{last} + read_s - tdone) / 1n",
+                "  let restore_ns = (trestore - tpch_fall) / 1n",
+                "  let bl0_margin_mv = (bl0_sae - ref_sae) / 1m",
+                "  let bl1_margin_mv = (ref_sae - bl1_sae) / 1m",
+                "  let margin_ratio = bl0_margin_mv / bl1_margin_mv",
+                "  let bl_low_mv = bl_drop / 1m",
+                "  let gap_droop_mv = gap_droop / 1m"]
+    for name in ["read_ns", "read_idle_ns", "precharge_ns", "wordline_ns", "done_ns", "sense_ns", "restore_ns",
+                 "bl0_margin_mv", "bl1_margin_mv", "margin_ratio", "bl_low_mv", "gap_droop_mv"]:
+        control.append(f'  echo "{name} = ${name}"'.replace("$", "$&"))
+    control += ["else",
+                '  echo "read bench: $&failed measurements failed, no timing printed"',
+                "end",
+                "",
+                "* every Q just before the next rising CLK, and at the end for the read after the gap",
+                "let read_errors = 0",
+                "let checked = 0"]
+    samples = [edges[k + 2] - SAMPLE_BEFORE_NS for k in range(len(reads) - 1)] + [stop_ns - SAMPLE_BEFORE_NS]
+    for k, sample in enumerate(samples):
         for column in range(COLUMNS):
-            control += f"let read_errors = read_errors + ((v(q{column})[index] gt $half_q) ne {bits[column]})\n"
-            control += "let checked = checked + 1\n"
-    control += f"""
-if checked eq {reads * COLUMNS}
-  echo "read_errors = $&read_errors"
-else
-  echo "read bench: Q checked only $&checked times, no read_errors printed"
-end
-.endc
-"""
-    lines.append(control)
+            control += ["let level = -1",
+                        f"meas tran level find v(q{column}) at={sample:g}n",
+                        f"let read_errors = read_errors + ((level gt half) ne {words[k][column]}) + (level lt 0)",
+                        "let checked = checked + 1"]
+    control += [f"if checked eq {len(samples) * COLUMNS}",
+                '  echo "read_errors = $&read_errors"',
+                "else",
+                '  echo "read bench: Q checked only $&checked times, no read_errors printed"',
+                "end",
+                "rusage totcputime",
+                ".endc"]
+    lines += control
     lines.append(".end")
     return "\n".join(lines) + "\n"
 

@@ -1,28 +1,37 @@
-bobkey power: back-to-back reads at 50 MHz of a row that discharges every bitline
+bobkey power: back-to-back reads at 50 MHz of a row that discharges every bitline, with each block's share
 .include $ROOT/spice/bk_periph.spice
 .include $ROOT/spice/bk_array_bench.spice
-.include $ROOT/bench/tb_io.spice
 
-* awake from the start, 10 reads to settle, then 20 measured
+* awake from the start, 5 reads to settle, then 5 measured
 .param tclk=20n
 .param tedge=100p
-.param tfirst=1u
-.param tstart={tfirst + 10*tclk}
-.param tstop={tfirst + 30*tclk}
+.param tfirst=10n
+.param tstart={tfirst + 5*tclk - 1n}
+.param tstop={tfirst + 10*tclk - 1n}
 .csparam tstart={tstart}
 .csparam tstop={tstop}
 .csparam tclk={tclk}
 
-* supplies; VNW shares the macro supply, so its current is counted
+* macro supply; every branch below it has its own zero-volt source, so each block's share is measured
 VDD vdd 0 {vdd}
+Vheader vdd header_in 0
+Vwell vdd vnw 0
+Varray vdda_out vdda 0
+Vleg vddp_leg vddp 0
+Vtiming vddp vddp_timing 0
+Vrowdec vddp vddp_rowdec 0
+Vrefcol vddp vddp_refcol 0
+Vprecharge vddp vddp_precharge 0
+Vsense vddp vddp_sense 0
 VDDD vddd 0 {vddd}
 
-* macro: periphery and read ports only, row 15 holding ones
-Xperiph vdd 0 en clk re ra0 ra1 ra2 ra3
+* macro: header and read path, read ports only with row 15 holding ones
+Xheader header_in en vdda_out vddp_leg 0 bk_header
+Xread vddp_timing vddp_rowdec vddp_refcol vddp_precharge vddp_sense 0 clk re ra0 ra1 ra2 ra3
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-+ vdda wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 bk_periph
-Xarray vdda vdd 0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 bk_readpath
+Xarray vdda vnw 0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 bk_array_ones
 
 * controller side
@@ -33,41 +42,93 @@ Vra0 ra0_s 0 {vddd}
 Vra1 ra1_s 0 {vddd}
 Vra2 ra2_s 0 {vddd}
 Vra3 ra3_s 0 {vddd}
-Xio vddd en_s clk_s re_s ra0_s ra1_s ra2_s ra3_s en clk re ra0 ra1 ra2 ra3
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tb_io
+
+* kit buffers on VDDD drive the pins; each Q sees the input of a kit gate on VDDD, the size of the
+* controller flop's D input, in place of the whole flop
+Xbuf_en en_s 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
+Xbuf_clk clk_s 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2
+Xbuf_re re_s 0 0 vddd vddd re sky130_fd_sc_hd__buf_2
+Xbuf_ra0 ra0_s 0 0 vddd vddd ra0 sky130_fd_sc_hd__buf_2
+Xbuf_ra1 ra1_s 0 0 vddd vddd ra1 sky130_fd_sc_hd__buf_2
+Xbuf_ra2 ra2_s 0 0 vddd vddd ra2 sky130_fd_sc_hd__buf_2
+Xbuf_ra3 ra3_s 0 0 vddd vddd ra3 sky130_fd_sc_hd__buf_2
+Xload_q0 q0 0 0 vddd vddd taken0 sky130_fd_sc_hd__inv_1
+Xload_q1 q1 0 0 vddd vddd taken1 sky130_fd_sc_hd__inv_1
+Xload_q2 q2 0 0 vddd vddd taken2 sky130_fd_sc_hd__inv_1
+Xload_q3 q3 0 0 vddd vddd taken3 sky130_fd_sc_hd__inv_1
+Xload_q4 q4 0 0 vddd vddd taken4 sky130_fd_sc_hd__inv_1
+Xload_q5 q5 0 0 vddd vddd taken5 sky130_fd_sc_hd__inv_1
+Xload_q6 q6 0 0 vddd vddd taken6 sky130_fd_sc_hd__inv_1
+Xload_q7 q7 0 0 vddd vddd taken7 sky130_fd_sc_hd__inv_1
+Xload_q8 q8 0 0 vddd vddd taken8 sky130_fd_sc_hd__inv_1
+Xload_q9 q9 0 0 vddd vddd taken9 sky130_fd_sc_hd__inv_1
+Xload_q10 q10 0 0 vddd vddd taken10 sky130_fd_sc_hd__inv_1
+Xload_q11 q11 0 0 vddd vddd taken11 sky130_fd_sc_hd__inv_1
+Xload_q12 q12 0 0 vddd vddd taken12 sky130_fd_sc_hd__inv_1
+Xload_q13 q13 0 0 vddd vddd taken13 sky130_fd_sc_hd__inv_1
+Xload_q14 q14 0 0 vddd vddd taken14 sky130_fd_sc_hd__inv_1
+Xload_q15 q15 0 0 vddd vddd taken15 sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save i(vdd) bl0 bl7 bl15 q0
-tran 0.2n $&tstop
-meas tran charge integ i(vdd) from=$&tstart to=$&tstop
-let iread_ua = -charge / (tstop - tstart) * 1e6
-echo "iread_ua = $&iread_ua"
+save i(VDD) i(Vheader) i(Vwell) i(Varray) i(Vleg) i(Vtiming) i(Vrowdec) i(Vrefcol) i(Vprecharge) i(Vsense) bl0 bl7 bl15 vddp
+tran 0.1n $&tstop
+rusage totcputime
 
-* lowest bitline voltage of each measured cycle; a failed meas leaves low at 99, which voids the figures
-let cycle = 0
-let deepest = 99
-let shallowest = -99
+* average of each branch over the measured cycles; every figure starts invalid, so a failed meas is caught
 let failed = 0
-while cycle < 20
-  let from = tstart + cycle * tclk
-  let to = from + tclk
-  let low = 99
-  meas tran low min v(bl0) from=$&from to=$&to
-  if low > 50
-    let failed = 1
-  end
-  if low < deepest
-    let deepest = low
-  end
-  if low > shallowest
-    let shallowest = low
-  end
-  let cycle = cycle + 1
+let window = tstop - tstart
+let charge = 1
+meas tran charge integ i(VDD) from=$&tstart to=$&tstop
+let failed = failed + (charge ge 0)
+let iread_ua = -charge / window * 1e6
+let parts = 0
+foreach branch header well array leg timing rowdec refcol precharge sense
+  let part = 1
+  meas tran part integ i(V$branch) from=$&tstart to=$&tstop
+  let failed = failed + (part eq 1)
+  let $branch = part / window * 1e6
 end
-if failed = 0
-  echo "bl_low_min_v = $&deepest"
-  echo "bl_low_max_v = $&shallowest"
+
+* the header's own share is what enters it less what leaves on VDDA and VDDP
+let header_ua = header - array - leg
+let array_ua = array + well
+let shares_ua = header_ua + array_ua + timing + rowdec + refcol + precharge + sense
+
+* VDDP at both ends of the window, which should agree if the decap has reached its steady state
+let vddp_first = -1
+let vddp_last = -1
+meas tran vddp_first find v(vddp) at=$&tstart
+meas tran vddp_last find v(vddp) at=$&tstop
+let failed = failed + (vddp_first lt 0) + (vddp_last lt 0)
+
+* lowest bitline below VDDP over the measured cycles
+let window_mask = time ge tstart
+let bl_drop = vecmax((v(vddp) - v(bl0)) * window_mask)
+let bl_drop = max(bl_drop, vecmax((v(vddp) - v(bl7)) * window_mask))
+let bl_drop = max(bl_drop, vecmax((v(vddp) - v(bl15)) * window_mask))
+
+if failed eq 0
+  let timing_ua = timing
+  let rowdec_ua = rowdec
+  let refcol_ua = refcol
+  let precharge_ua = precharge
+  let sense_ua = sense
+  let bl_low_mv = bl_drop / 1m
+  let vddp_drift_mv = (vddp_last - vddp_first) / 1m
+  echo "iread_ua = $&iread_ua"
+  echo "timing_ua = $&timing_ua"
+  echo "rowdec_ua = $&rowdec_ua"
+  echo "refcol_ua = $&refcol_ua"
+  echo "precharge_ua = $&precharge_ua"
+  echo "sense_ua = $&sense_ua"
+  echo "array_ua = $&array_ua"
+  echo "header_ua = $&header_ua"
+  echo "shares_ua = $&shares_ua"
+  echo "bl_low_mv = $&bl_low_mv"
+  echo "vddp_drift_mv = $&vddp_drift_mv"
+else
+  echo "power bench: $&failed measurements failed, no current printed"
 end
 .endc
 .end

@@ -75,7 +75,7 @@ SENSE_DECK = f"""
 VIN in 0 {{vdd-{PORT_DROP}}} ac 1
 VD d 0 {{vdd}}
 VS s 0 {{vdd-0.5}}
-XM d in s 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 {diffusion(1.0)}
+XM d in s 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 {diffusion(0.84)}
 .control
 set num_threads=1
 ac lin 1 {FREQUENCY} {FREQUENCY}
