@@ -8,7 +8,7 @@ import gdstk
 
 # read port, as in spice/bk_port.spice (XMB on the wordline, XMG on the cell output)
 PORT_WORDLINE_W = 0.42
-PORT_WORDLINE_L = 3.0
+PORT_WORDLINE_L = 0.5
 PORT_GATE_W = 0.42
 PORT_GATE_L = 0.15
 
