@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Read back what the macro-level decks wrote and print their figures."""
 
-import math
 import os
 import re
 import sys
@@ -13,8 +12,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "spice"))
 import gen_array  # noqa: E402
 
 CELL = re.compile(r"^xarray\.xcell_(\d+)_(\d+)\.n4$")
-SAMPLE_BEFORE_EDGE = 0.3e-9
-READ_PERIOD = 20e-9
+CLOCK_PERIOD = 20e-9
+# the flops are sampled this long after the edge that clocked them, well before the next edge
+SAMPLE_AFTER_CAPTURE = 5e-9
+# the two CLK edges of one wake read are a period apart, the reads themselves a wake gap apart
+PAIR_SPACING_LIMIT = 1e-6
 
 
 class BenchError(Exception):
@@ -34,8 +36,8 @@ def load_wrdata(path):
         values = np.array([[float(word) for word in line] for line in lines[1:]])
     except ValueError as error:
         raise BenchError(f"{path}: unreadable number ({error})") from error
-    if values.shape[1] != len(names) or not np.all(np.isfinite(values)):
-        raise BenchError(f"{path}: {len(names)} names but rows of {values.shape[1]}, or a value that is not finite")
+    if values.ndim != 2 or values.shape[1] != len(names) or not np.all(np.isfinite(values)):
+        raise BenchError(f"{path}: {len(names)} names but ragged rows, or a value that is not finite")
     return {name: values[:, index] for index, name in enumerate(names)}
 
 
@@ -50,8 +52,23 @@ def load_op(path):
     numbers = body.split()
     if not names or len(numbers) != len(names) + 1:
         raise BenchError(f"{path}: {len(names)} variables but {len(numbers)} values")
-    values = [float(word) for word in numbers[1:]]
+    try:
+        values = [float(word) for word in numbers[1:]]
+    except ValueError as error:
+        raise BenchError(f"{path}: unreadable number ({error})") from error
     return {re.sub(r"^v\((.*)\)$", r"\1", name.lower()): value for name, value in zip(names, values)}
+
+
+def cell_outputs(op):
+    """Each cell's DC output voltage by (row, column)."""
+    outputs = {}
+    for name, value in op.items():
+        match = CELL.match(name)
+        if match:
+            outputs[(int(match.group(1)), int(match.group(2)))] = value
+    if not outputs:
+        raise BenchError("the operating point holds no cell output")
+    return outputs
 
 
 def cell_bits(op):
@@ -59,14 +76,7 @@ def cell_bits(op):
     if "vdda" not in op:
         raise BenchError("the operating point has no vdda")
     half = op["vdda"] / 2
-    bits = {}
-    for name, value in op.items():
-        match = CELL.match(name)
-        if match:
-            bits[(int(match.group(1)), int(match.group(2)))] = int(value > half)
-    if not bits:
-        raise BenchError("the operating point holds no cell output")
-    return bits
+    return {cell: int(value > half) for cell, value in cell_outputs(op).items()}
 
 
 def rising_edges(time, signal, level):
@@ -89,21 +99,72 @@ def expected_row(row, cells):
     return [cells.get((row, column), gen_array.load_value(row, column)) for column in range(gen_array.COLUMNS)]
 
 
-def latched_row(tran, when, level):
-    return [int(value_at(tran["time"], tran[f"v(q{column})"], when) > level) for column in range(gen_array.COLUMNS)]
+def taken_row(tran, when, level):
+    """The row held by the controller-side flops at one instant."""
+    row = []
+    for column in range(gen_array.COLUMNS):
+        name = f"v(xio.taken{column})"
+        if name not in tran:
+            raise BenchError(f"the transient has no {name}")
+        row.append(int(value_at(tran["time"], tran[name], when) > level))
+    return row
 
 
-def macro_errors(op, tran, supply):
-    """Latched bits that differ from the cells' outputs over one read of each row, row k on the k-th CLK edge."""
-    cells = cell_bits(op)
+def enable_time(tran, supply):
+    enables = rising_edges(tran["time"], tran["v(en)"], supply / 2)
+    if len(enables) != 1:
+        raise BenchError(f"EN rose {len(enables)} times, once expected")
+    return float(enables[0])
+
+
+def macro_reads(op, tran, supply):
+    """One record per read cell: row k is read on the k-th CLK edge and taken by the flops on the next.
+
+    Each record holds the cell's DC output, its output when the read starts and the bit
+    taken."""
+    outputs = cell_outputs(op)
+    bits = cell_bits(op)
     edges = rising_edges(tran["time"], tran["v(clk)"], supply / 2)
     if len(edges) < gen_array.ROWS + 1:
         raise BenchError(f"{len(edges)} CLK edges, {gen_array.ROWS + 1} needed")
-    errors = 0
+    records = []
     for row in range(gen_array.ROWS):
-        latched = latched_row(tran, edges[row + 1] - SAMPLE_BEFORE_EDGE, supply / 2)
-        errors += sum(a != b for a, b in zip(latched, expected_row(row, cells)))
-    return errors
+        taken = taken_row(tran, edges[row + 1] + SAMPLE_AFTER_CAPTURE, supply / 2)
+        wanted = expected_row(row, bits)
+        for column in range(gen_array.COLUMNS):
+            record = {"row": row, "column": column, "expected": wanted[column], "taken": taken[column]}
+            if (row, column) in outputs:
+                name = f"v(xarray.xcell_{row}_{column}.n4)"
+                if name not in tran:
+                    raise BenchError(f"the transient has no {name}")
+                record["dc_v"] = outputs[(row, column)]
+                record["read_v"] = value_at(tran["time"], tran[name], edges[row])
+                record["read_vdda"] = value_at(tran["time"], tran["v(vdda)"], edges[row])
+            records.append(record)
+    return records
+
+
+def macro_errors(op, tran, supply):
+    """Latched bits that differ from the cells' outputs over one read of each row."""
+    return sum(record["taken"] != record["expected"] for record in macro_reads(op, tran, supply))
+
+
+def unsettled_reads(records):
+    """Read cells whose output, when the read started, stood on the other side of mid-rail from its DC bit."""
+    count = 0
+    for record in records:
+        if "read_v" in record:
+            count += int((record["read_v"] > record["read_vdda"] / 2) != record["expected"])
+    return count
+
+
+def write_reads(records, path):
+    lines = ["row column expected taken dc_v read_v"]
+    for record in records:
+        if "read_v" in record:
+            lines.append(f"{record['row']} {record['column']} {record['expected']} {record['taken']} "
+                         f"{record['dc_v']:.6g} {record['read_v']:.6g}")
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def vdda_drop_mv(tran, supply, after):
@@ -116,62 +177,89 @@ def vdda_drop_mv(tran, supply, after):
     return (supply - float(np.min(tran["v(vdda)"][late]))) * 1e3
 
 
+def wake_reads(tran, supply):
+    """Each wake read as (start, capture): the CLK edge that starts it and the one that takes its row."""
+    edges = rising_edges(tran["time"], tran["v(clk)"], supply / 2)
+    if len(edges) == 0 or len(edges) % 2:
+        raise BenchError(f"{len(edges)} CLK edges, pairs expected")
+    starts, captures = edges[0::2], edges[1::2]
+    if np.any(captures - starts > PAIR_SPACING_LIMIT) or np.any(starts[1:] - captures[:-1] < PAIR_SPACING_LIMIT):
+        raise BenchError("the CLK edges do not come in read pairs")
+    return list(zip(starts, captures))
+
+
 def wake_ms(op, tran, supply, row):
-    """Time from the rising EN to the first read whose latched row equals the row's DC-resolved bits."""
-    enables = rising_edges(tran["time"], tran["v(en)"], supply / 2)
-    if len(enables) != 1:
-        raise BenchError(f"EN rose {len(enables)} times, once expected")
-    enable_time = enables[0]
-    cells = cell_bits(op)
-    wanted = expected_row(row, cells)
-    for edge in rising_edges(tran["time"], tran["v(clk)"], supply / 2):
-        when = edge + READ_PERIOD - SAMPLE_BEFORE_EDGE
-        if when > tran["time"][-1]:
-            break
-        if latched_row(tran, when, supply / 2) == wanted:
-            return (when - enable_time) * 1e3
-    return math.nan
+    """Time from the rising EN to the first read whose taken row equals the row's DC-resolved bits.
+
+    None when no read in the window gives that row."""
+    enabled = enable_time(tran, supply)
+    wanted = expected_row(row, cell_bits(op))
+    for start, capture in wake_reads(tran, supply):
+        if taken_row(tran, capture + SAMPLE_AFTER_CAPTURE, supply / 2) == wanted:
+            return (capture - enabled) * 1e3
+    return None
 
 
-def settle_ms(tran, row, enable_time):
-    """Each cell's settle time: the last crossing of half of VDDA by its output, from enable on."""
+def window_end_ms(tran, supply):
+    return (tran["time"][-1] - enable_time(tran, supply)) * 1e3
+
+
+def settle_ms(op, tran, row, enabled):
+    """Each cell's settle time: the last crossing of half of VDDA by its output, from enable on.
+
+    A cell that ends on the other side from its DC-resolved bit has not settled, and gets the window's end."""
+    bits = cell_bits(op)
+    end = (tran["time"][-1] - enabled) * 1e3
     times = []
     for column in range(gen_array.COLUMNS):
         name = f"v(xarray.xcell_{row}_{column}.n4)"
-        if name not in tran:
-            raise BenchError(f"the transient has no {name}")
+        if name not in tran or (row, column) not in bits:
+            raise BenchError(f"no output of cell {row} {column}")
         side = tran[name] > tran["v(vdda)"] / 2
+        if int(side[-1]) != bits[(row, column)]:
+            times.append(end)
+            continue
         changes = np.nonzero(side[1:] != side[:-1])[0]
-        last = tran["time"][changes[-1] + 1] if len(changes) else enable_time
-        times.append(max(last - enable_time, 0.0) * 1e3)
+        last = tran["time"][changes[-1] + 1] if len(changes) else enabled
+        times.append(max(last - enabled, 0.0) * 1e3)
     return times
+
+
+def report_macro(op, tran, supply, vdd, folder):
+    records = macro_reads(op, tran, supply)
+    write_reads(records, folder / "reads.txt")
+    errors = sum(record["taken"] != record["expected"] for record in records)
+    print(f"bit_errors = {errors}")
+    print(f"unsettled_reads = {unsettled_reads(records)}")
+    first_read = rising_edges(tran["time"], tran["v(clk)"], supply / 2)[0]
+    print(f"vdda_drop_mv = {vdda_drop_mv(tran, vdd, first_read):.3f}")
+
+
+def report_wake(op, tran, supply):
+    figure = wake_ms(op, tran, supply, gen_array.WAKE_ROW)
+    if figure is None:
+        figure = window_end_ms(tran, supply)
+        print(f"wake: no read in the {figure:.1f} ms window gave the DC-resolved row")
+    print(f"wake_ms = {figure:.4f}")
+    times = settle_ms(op, tran, gen_array.WAKE_ROW, enable_time(tran, supply))
+    for column, time in enumerate(times):
+        print(f"settle_ms_{column} = {time:.4f}")
+    print(f"settle_max_ms = {max(times):.4f}")
 
 
 def main(argv):
     if len(argv) != 2 or argv[1] not in ("macro", "wake"):
         raise SystemExit("usage: readout.py macro|wake")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    supply = float(os.environ["SIGNOFF_VDDD"]) if "SIGNOFF_VDDD" in os.environ else None
     try:
+        supply = float(os.environ["SIGNOFF_VDDD"])
         op = load_op(folder / "dc.raw")
         tran = load_wrdata(folder / "tran.txt")
-        if supply is None:
-            supply = float(np.max(tran["v(clk)"]))
         if argv[1] == "macro":
-            print(f"bit_errors = {macro_errors(op, tran, supply)}")
-            first_read = rising_edges(tran["time"], tran["v(clk)"], supply / 2)[0]
-            print(f"vdda_drop_mv = {vdda_drop_mv(tran, float(os.environ['SIGNOFF_VDD']), first_read):.3f}")
+            report_macro(op, tran, supply, float(os.environ["SIGNOFF_VDD"]), folder)
         else:
-            figure = wake_ms(op, tran, supply, gen_array.WAKE_ROW)
-            if math.isnan(figure):
-                raise BenchError("no read gave the DC-resolved row")
-            print(f"wake_ms = {figure:.4f}")
-            enable_time = rising_edges(tran["time"], tran["v(en)"], supply / 2)[0]
-            times = settle_ms(tran, gen_array.WAKE_ROW, enable_time)
-            for column, time in enumerate(times):
-                print(f"settle_ms_{column} = {time:.4f}")
-            print(f"settle_max_ms = {max(times):.4f}")
-    except (BenchError, KeyError) as error:
+            report_wake(op, tran, supply)
+    except (BenchError, KeyError, ValueError) as error:
         print(f"readout: {error}", file=sys.stderr)
         return 1
     return 0

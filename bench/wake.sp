@@ -1,30 +1,42 @@
-bobkey wake: one row from a long sleep, read every 100 us
+bobkey wake: one row from a long sleep, read every 0.5 ms to 20 ms
 .include $ROOT/spice/bk_periph.spice
 .include $ROOT/spice/bk_array_bench.spice
 .include $ROOT/bench/tb_io.spice
 
-* EN at 2 us, a single read of row 15 every 100 us, run on well past the 10 ms limit
+* EN at 2 us, then a read of row 15 every 0.5 ms
+* Each read is two CLK cycles: the first with RE high starts the read, the second with RE low returns the
+* bitlines to precharge and clocks Q into the controller-side flops. CLK is still in between, so the step grows.
 .param tedge=100p
-.param tgap=100u
-.param tstop=50m
+.param tclk=20n
+.param tgap=0.5m
+.param reads=40
+.param tstop={reads*tgap + 200n}
+.csparam read_gap={tgap}
+.csparam read_count={reads}
+.csparam clock_period={tclk}
+.csparam controller_supply={vddd}
 
 * supplies
 VDD vdd 0 {vdd}
 VDDD vddd 0 {vddd}
 
-* macro: periphery and the reduced array, row 15 as cells
+* macro: periphery and the array row, the idle ports folded
 Xperiph vdd 0 en clk re ra0 ra1 ra2 ra3
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + vdda wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 bk_periph
 Xarray vdda vdd 0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 bk_array_row
++ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 bk_array_wake
 
-* controller side: RE high and RA at 15 throughout
-.param en0=0
-Ven en_s 0 PWL(0 {en0*vddd} 2u {en0*vddd} {2u + tedge} {vddd})
-Vclk clk_s 0 PULSE(0 {vddd} {tgap} {tedge} {tedge} {10n - tedge} {tgap})
-Vre re_s 0 {vddd}
+* controller side
+* Ven_awake holds EN high for the operating point only. Switching it with alter rather than alterparam
+* avoids a reset, which reloads the kit's models and costs more CPU than the whole transient.
+Ven_awake en_s en_wake 0
+Ven en_wake 0 PWL(0 0 2u 0 {2u + tedge} {vddd})
+* two pulse trains in series make the pair of CLK cycles of every read
+Vclk_read clk_s clk_second PULSE(0 {vddd} {tgap} {tedge} {tedge} {tclk/2 - tedge} {tgap})
+Vclk_capture clk_second 0 PULSE(0 {vddd} {tgap + tclk} {tedge} {tedge} {tclk/2 - tedge} {tgap})
+Vre re_s 0 PULSE(0 {vddd} {tgap - tclk/2} {tedge} {tedge} {tclk - tedge} {tgap})
 Vra0 ra0_s 0 {vddd}
 Vra1 ra1_s 0 {vddd}
 Vra2 ra2_s 0 {vddd}
@@ -32,6 +44,7 @@ Vra3 ra3_s 0 {vddd}
 Xio vddd en_s clk_s re_s ra0_s ra1_s ra2_s ra3_s en clk re ra0 ra1 ra2 ra3
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tb_io
 
+.option klu
 .tran 10u {tstop}
 
 .control
@@ -41,13 +54,12 @@ set wr_vecnames
 set wr_singlescale
 
 * Where the chains defeat the stepping methods, ngspice falls back to a pseudo-transient operating point.
-* Its default 10 us is far too short for picoamp nodes, so it runs 300 ms (the slowest chain takes about
+* Its default 10 us is far too short for picoamp nodes, so it runs 300 ms (the slowest chain took about
 * 40 ms at ss_1v40_0c).
-optran 0 0 0 50u 300m 0
+optran 0 1 1 50u 300m 0
 
 * DC-resolved cell outputs, macro awake
-alterparam en0=1
-reset
+alter ven_awake dc = $&controller_supply
 op
 write dc.raw
 let half = v(vdda) / 2
@@ -85,85 +97,88 @@ let expect = v(xarray.xcell_15_15.n4) gt half
 set expect15 = "$&expect"
 destroy all
 
-* From sleep, a read every 100 us. The run stops halfway to the next read once a row equals the DC-resolved
-* one, because simulating the whole 50 ms at every corner would take hours. bench/readout.py then finds that read
-* in what was written.
-alterparam en0=0
-reset
-save en clk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdda
-+ xarray.xcell_15_0.n4 xarray.xcell_15_1.n4 xarray.xcell_15_2.n4 xarray.xcell_15_3.n4 xarray.xcell_15_4.n4 xarray.xcell_15_5.n4 xarray.xcell_15_6.n4 xarray.xcell_15_7.n4 xarray.xcell_15_8.n4 xarray.xcell_15_9.n4 xarray.xcell_15_10.n4 xarray.xcell_15_11.n4 xarray.xcell_15_12.n4 xarray.xcell_15_13.n4 xarray.xcell_15_14.n4 xarray.xcell_15_15.n4
+* From sleep. The run pauses 100 ns after each read starts, well after its capture edge, and stops at the
+* first read whose taken row is right, because the reads cost most of the CPU. The pause is a round 100 ns
+* because stop takes its time through a substitution that keeps six digits. bench/readout.py finds that read again in
+* what was written, or prints the window's end.
+alter ven_awake dc = 0
+save en clk vdda xio.taken0 xio.taken1 xio.taken2 xio.taken3 xio.taken4 xio.taken5 xio.taken6 xio.taken7
++ xio.taken8 xio.taken9 xio.taken10 xio.taken11 xio.taken12 xio.taken13 xio.taken14 xio.taken15
++ xarray.xcell_15_0.n4 xarray.xcell_15_1.n4 xarray.xcell_15_2.n4 xarray.xcell_15_3.n4 xarray.xcell_15_4.n4 xarray.xcell_15_5.n4 xarray.xcell_15_6.n4 xarray.xcell_15_7.n4
++ xarray.xcell_15_8.n4 xarray.xcell_15_9.n4 xarray.xcell_15_10.n4 xarray.xcell_15_11.n4 xarray.xcell_15_12.n4 xarray.xcell_15_13.n4 xarray.xcell_15_14.n4 xarray.xcell_15_15.n4
 let read = 1
-let searching = 1
-stop when time > 150u
+let pause = read_gap + 100e-9
+stop when time > $&pause
 run
+let searching = 1
 while searching = 1
   let last = length(time) - 1
-  let half = v(vdda)[last] / 2
+  let half = controller_supply / 2
   let wrong = 0
-  if (v(q0)[last] gt half) ne $expect0
+  if (v(xio.taken0)[last] gt half) ne $expect0
     let wrong = wrong + 1
   end
-  if (v(q1)[last] gt half) ne $expect1
+  if (v(xio.taken1)[last] gt half) ne $expect1
     let wrong = wrong + 1
   end
-  if (v(q2)[last] gt half) ne $expect2
+  if (v(xio.taken2)[last] gt half) ne $expect2
     let wrong = wrong + 1
   end
-  if (v(q3)[last] gt half) ne $expect3
+  if (v(xio.taken3)[last] gt half) ne $expect3
     let wrong = wrong + 1
   end
-  if (v(q4)[last] gt half) ne $expect4
+  if (v(xio.taken4)[last] gt half) ne $expect4
     let wrong = wrong + 1
   end
-  if (v(q5)[last] gt half) ne $expect5
+  if (v(xio.taken5)[last] gt half) ne $expect5
     let wrong = wrong + 1
   end
-  if (v(q6)[last] gt half) ne $expect6
+  if (v(xio.taken6)[last] gt half) ne $expect6
     let wrong = wrong + 1
   end
-  if (v(q7)[last] gt half) ne $expect7
+  if (v(xio.taken7)[last] gt half) ne $expect7
     let wrong = wrong + 1
   end
-  if (v(q8)[last] gt half) ne $expect8
+  if (v(xio.taken8)[last] gt half) ne $expect8
     let wrong = wrong + 1
   end
-  if (v(q9)[last] gt half) ne $expect9
+  if (v(xio.taken9)[last] gt half) ne $expect9
     let wrong = wrong + 1
   end
-  if (v(q10)[last] gt half) ne $expect10
+  if (v(xio.taken10)[last] gt half) ne $expect10
     let wrong = wrong + 1
   end
-  if (v(q11)[last] gt half) ne $expect11
+  if (v(xio.taken11)[last] gt half) ne $expect11
     let wrong = wrong + 1
   end
-  if (v(q12)[last] gt half) ne $expect12
+  if (v(xio.taken12)[last] gt half) ne $expect12
     let wrong = wrong + 1
   end
-  if (v(q13)[last] gt half) ne $expect13
+  if (v(xio.taken13)[last] gt half) ne $expect13
     let wrong = wrong + 1
   end
-  if (v(q14)[last] gt half) ne $expect14
+  if (v(xio.taken14)[last] gt half) ne $expect14
     let wrong = wrong + 1
   end
-  if (v(q15)[last] gt half) ne $expect15
+  if (v(xio.taken15)[last] gt half) ne $expect15
     let wrong = wrong + 1
   end
-  let read = read + 1
   if wrong = 0
     let searching = 0
   end
-  if read gt 499
+  if read ge read_count
     let searching = 0
   end
   if searching = 1
-    let next = read * 100u + 50u
+    let read = read + 1
+    let pause = read * read_gap + 100e-9
     delete all
-    stop when time > $&next
+    stop when time > $&pause
     resume
   end
 end
-wrdata tran.txt v(en) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
-+ v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(vdda)
+wrdata tran.txt v(en) v(clk) v(vdda) v(xio.taken0) v(xio.taken1) v(xio.taken2) v(xio.taken3) v(xio.taken4) v(xio.taken5) v(xio.taken6) v(xio.taken7)
++ v(xio.taken8) v(xio.taken9) v(xio.taken10) v(xio.taken11) v(xio.taken12) v(xio.taken13) v(xio.taken14) v(xio.taken15)
 + v(xarray.xcell_15_0.n4) v(xarray.xcell_15_1.n4) v(xarray.xcell_15_2.n4) v(xarray.xcell_15_3.n4) v(xarray.xcell_15_4.n4) v(xarray.xcell_15_5.n4) v(xarray.xcell_15_6.n4) v(xarray.xcell_15_7.n4)
 + v(xarray.xcell_15_8.n4) v(xarray.xcell_15_9.n4) v(xarray.xcell_15_10.n4) v(xarray.xcell_15_11.n4) v(xarray.xcell_15_12.n4) v(xarray.xcell_15_13.n4) v(xarray.xcell_15_14.n4) v(xarray.xcell_15_15.n4)
 .endc

@@ -62,6 +62,56 @@ def read_data(row, column):
     return READ_PATTERN[(row + 5 * column) % ROWS] ^ (column % 2)
 
 
+# sizes that add up when ports are folded side by side
+FOLDED = ("w", "ad", "as", "pd", "ps")
+
+
+def port_devices():
+    """The read port's two devices from spice/bk_port.spice: pins, model and sizes, in netlist order."""
+    devices = []
+    for line in (HERE / "bk_port.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0].upper().startswith("XM"):
+            sizes = dict(word.split("=") for word in words[6:])
+            devices.append({"pins": words[1:5], "model": words[5],
+                            "sizes": {key: float(value) for key, value in sizes.items()}})
+    if len(devices) != 2:
+        raise SystemExit(f"bk_port.spice: {len(devices)} devices, two expected")
+    return devices
+
+
+def lumped_idle_rows(name, text, row):
+    """One row of cells, and each column's other 15 read ports folded into two wide ports per data value.
+
+    The idle ports never see their wordlines rise in the benches that use this array, so their wordline
+    gates sit on VSS, and only their bitline junctions, overlaps and leakage are kept. Folding them cuts 416
+    devices, which matters because ngspice loads the kit's per-instance binned models in a time that grows
+    with the square of the device count."""
+    lines = header(name, text)
+    for column in range(COLUMNS):
+        lines.append(f"Xcell_{row}_{column} VDDA VNW VSS WL{row} BL{column} bk_cell")
+    lines += ["", "* idle ports, folded"]
+    devices = port_devices()
+    for column in range(COLUMNS):
+        others = [other for other in range(ROWS) if other != row]
+        for value, gate in ((1, "VDDA"), (0, "VSS")):
+            count = sum(load_value(other, column) == value for other in others)
+            if not count:
+                continue
+            nets = {"G": gate, "WL": "VSS", "BL": f"BL{column}", "VSS": "VSS", "MID": f"idle_{column}_{value}"}
+            for index, device in enumerate(devices):
+                pins = " ".join(nets[pin.upper()] for pin in device["pins"])
+                sizes = " ".join(f"{key}={value * (count if key in FOLDED else 1):.4g}"
+                                 for key, value in device["sizes"].items())
+                lines.append(f"XMidle{index}_{column}_{value} {pins} {device['model']} {sizes}")
+    missing = (ROWS - 1) * COLUMNS
+    lines += ["", f"* static current of the {missing} cells left out"]
+    lines += [f"Xload{index} VDDA VNW VSS bk_load" for index in range(round(missing / LOAD_CELLS))]
+    lines += wires()
+    lines += [f".ends {name}", ""]
+    return "\n".join(lines)
+
+
 def checkerboard(row, column):
     return "VDDA" if load_value(row, column) else "VSS"
 
@@ -84,7 +134,8 @@ def arrays():
     read = array("bk_array_data", "read ports only, holding the read bench's data",
                  lambda row, column: False,
                  lambda row, column: "VDDA" if read_data(row, column) else "VSS")
-    return full, "\n".join([cross, wake, ones, read])
+    wake_lumped = lumped_idle_rows("bk_array_wake", f"cells on row {WAKE_ROW}, the idle ports folded", WAKE_ROW)
+    return full, "\n".join([cross, wake, ones, read, wake_lumped])
 
 
 if __name__ == "__main__":

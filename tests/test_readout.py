@@ -1,4 +1,3 @@
-import math
 import sys
 from pathlib import Path
 
@@ -11,6 +10,75 @@ import readout  # noqa: E402
 CASES = Path(__file__).resolve().parent / "cases" / "readout"
 SUPPLY = 1.8
 PERIOD = 20e-9
+STEP = 1e-9
+# the flops' outputs and Q change this long after the CLK edge that moves them
+DELAY = 2e-9
+
+
+def step_wave(time, events, initial):
+    """A signal that holds each value from its event time on."""
+    wave = np.full_like(time, float(initial))
+    for when, value in sorted(events):
+        wave[time >= when] = value
+    return wave
+
+
+def clock(time, edges):
+    events = []
+    for edge in edges:
+        events += [(edge, SUPPLY), (edge + PERIOD / 2, 0.0)]
+    return step_wave(time, events, 0.0)
+
+
+def flops(tran, captures, rows, prefix="v(xio.taken"):
+    """Each capture edge puts its row on the outputs named prefix0 to prefix15."""
+    for column in range(16):
+        events = [(edge + DELAY, SUPPLY * row[column]) for edge, row in zip(captures, rows)]
+        tran[f"{prefix}{column})"] = step_wave(tran["time"], events, 0.0)
+
+
+def full_cells(value):
+    cells = {}
+    for column in range(16):
+        cells[(15, column)] = value(15, column)
+    for row in range(15):
+        cells[(row, 15)] = value(row, 15)
+    return cells
+
+
+def op_from(cells, level=SUPPLY):
+    op = {"vdda": SUPPLY}
+    for (row, column), bit in cells.items():
+        op[f"xarray.xcell_{row}_{column}.n4"] = level * bit
+    return op
+
+
+def cell_waves(tran, cells, value=None):
+    """Every cell output held at its DC level, or at value(row, column) where that is given."""
+    for (row, column), bit in cells.items():
+        level = SUPPLY * bit if value is None else value(row, column)
+        tran[f"v(xarray.xcell_{row}_{column}.n4)"] = np.full_like(tran["time"], level)
+
+
+def macro_tran(rows, start=1e-6):
+    """Sixteen back-to-back reads from start, row k taken by the flops on edge k + 1."""
+    edges = [start + k * PERIOD for k in range(len(rows) + 1)]
+    time = np.arange(0, edges[-1] + PERIOD, STEP)
+    tran = {"time": time, "v(clk)": clock(time, edges), "v(en)": step_wave(time, [(0.2e-6, SUPPLY)], 0.0),
+            "v(vdda)": np.full_like(time, SUPPLY)}
+    flops(tran, edges[1:], rows)
+    return tran
+
+
+def wake_tran(rows, enable=0.5e-6, gap=5e-6):
+    """One read every gap: the first edge starts it, the second a period later takes its row."""
+    starts = [gap * (k + 1) for k in range(len(rows))]
+    captures = [start + PERIOD for start in starts]
+    time = np.arange(0, captures[-1] + 2 * PERIOD, STEP)
+    tran = {"time": time, "v(clk)": clock(time, sorted(starts + captures)),
+            "v(en)": step_wave(time, [(enable, SUPPLY)], 0.0), "v(vdda)": np.full_like(time, SUPPLY)}
+    flops(tran, captures, rows)
+    return tran
 
 
 def test_op_file_gives_cell_bits():
@@ -28,6 +96,8 @@ def test_missing_and_garbled_files_fail(tmp_path):
         readout.load_wrdata(tmp_path / "absent.txt")
     with pytest.raises(readout.BenchError):
         readout.load_wrdata(CASES / "tran_garbled.txt")
+    with pytest.raises(readout.BenchError):
+        readout.load_op(tmp_path / "absent.raw")
 
 
 def test_rising_edges_interpolate_and_ignore_falls():
@@ -36,73 +106,141 @@ def test_rising_edges_interpolate_and_ignore_falls():
     assert readout.rising_edges(time, signal, 0.9) == pytest.approx([0.5, 4.0])
 
 
-def clocked(rows_latched, start=1e-6, en_at=0.2e-6, step=0.1e-9):
-    """A CLK with one rising edge per read from start, Q holding each read's row until the next edge."""
-    end = start + (len(rows_latched) + 1) * PERIOD
-    time = np.arange(0, end, step)
-    phase = np.mod(time - start, PERIOD)
-    clock = np.where((time >= start) & (phase < PERIOD / 2), SUPPLY, 0.0)
-    tran = {"time": time, "v(clk)": clock, "v(en)": np.where(time > en_at, SUPPLY, 0.0)}
-    read = np.floor((time - start) / PERIOD).astype(int)
-    for column in range(16):
-        bits = np.array([rows_latched[k][column] if 0 <= k < len(rows_latched) else 0 for k in read])
-        # data appears 12 ns after the edge that started the read
-        late = np.mod(time - start, PERIOD) >= 12e-9
-        shown = np.where(late, bits, np.roll(bits, int(PERIOD / step)))
-        tran[f"v(q{column})"] = shown * SUPPLY
-    return tran
-
-
-def full_cells(value):
-    cells = {}
-    for column in range(16):
-        cells[(15, column)] = value(15, column)
-    for row in range(15):
-        cells[(row, 15)] = value(row, 15)
-    return cells
-
-
-def op_from(cells):
-    op = {"vdda": SUPPLY}
-    for (row, column), bit in cells.items():
-        op[f"xarray.xcell_{row}_{column}.n4"] = SUPPLY * bit
-    return op
-
-
-def test_macro_reads_match_and_count_each_wrong_bit():
+def test_macro_counts_each_wrong_bit_the_flops_took():
     cells = full_cells(lambda row, column: (row * 7 + column * 3) % 2)
     rows = [readout.expected_row(row, cells) for row in range(16)]
-    assert readout.macro_errors(op_from(cells), clocked(rows), SUPPLY) == 0
+    tran = macro_tran(rows)
+    cell_waves(tran, cells)
+    assert readout.macro_errors(op_from(cells), tran, SUPPLY) == 0
 
     wrong = [list(row) for row in rows]
     wrong[15][4] ^= 1
     wrong[2][15] ^= 1
     wrong[2][0] ^= 1
-    assert readout.macro_errors(op_from(cells), clocked(wrong), SUPPLY) == 3
+    tran = macro_tran(wrong)
+    cell_waves(tran, cells)
+    assert readout.macro_errors(op_from(cells), tran, SUPPLY) == 3
 
 
-def test_macro_needs_every_read():
+def test_macro_judges_the_flops_not_q():
+    cells = full_cells(lambda row, column: 1)
+    rows = [readout.expected_row(row, cells) for row in range(16)]
+    wrong = [[1 - bit for bit in row] for row in rows]
+    tran = macro_tran(wrong)
+    cell_waves(tran, cells)
+    # Q right all along, but the flops took the opposite
+    for column in range(16):
+        tran[f"v(q{column})"] = np.full_like(tran["time"], SUPPLY)
+    assert readout.macro_errors(op_from(cells), tran, SUPPLY) == 256
+
+
+def test_macro_needs_every_read_and_every_flop():
     cells = full_cells(lambda row, column: 1)
     rows = [readout.expected_row(row, cells) for row in range(15)]
+    tran = macro_tran(rows)
+    cell_waves(tran, cells)
     with pytest.raises(readout.BenchError):
-        readout.macro_errors(op_from(cells), clocked(rows), SUPPLY)
+        readout.macro_errors(op_from(cells), tran, SUPPLY)
+
+    rows = [readout.expected_row(row, cells) for row in range(16)]
+    tran = macro_tran(rows)
+    cell_waves(tran, cells)
+    del tran["v(xio.taken9)"]
+    with pytest.raises(readout.BenchError):
+        readout.macro_errors(op_from(cells), tran, SUPPLY)
 
 
-def test_wake_time_is_first_correct_read_after_enable():
+def test_unsettled_reads_count_cells_on_the_wrong_side_at_their_read():
+    cells = full_cells(lambda row, column: column % 2)
+    rows = [readout.expected_row(row, cells) for row in range(16)]
+    tran = macro_tran(rows)
+    # cells (15, 3) and (4, 15) should both end high, but sit below mid-rail when read
+    cell_waves(tran, cells, lambda row, column: {(15, 3): 0.4, (4, 15): 0.5}.get((row, column),
+                                                                                 SUPPLY * cells[(row, column)]))
+    records = readout.macro_reads(op_from(cells), tran, SUPPLY)
+    assert readout.unsettled_reads(records) == 2
+    cell = next(record for record in records if (record["row"], record["column"]) == (15, 3))
+    assert cell["read_v"] == pytest.approx(0.4)
+    assert cell["dc_v"] == pytest.approx(SUPPLY)
+
+
+def test_wake_time_is_the_first_read_the_flops_take_right():
     cells = full_cells(lambda row, column: column % 2)
     good = readout.expected_row(15, cells)
     bad = [1 - bit for bit in good]
-    tran = clocked([bad, bad, good, bad, good], start=1e-6, en_at=0.2e-6)
-    # the third read starts at 1.04 us and is sampled 0.3 ns before 1.06 us
-    expected = (1e-6 + 3 * PERIOD - 0.3e-9 - 0.2e-6) * 1e3
-    assert readout.wake_ms(op_from(cells), tran, SUPPLY, 15) == pytest.approx(expected, rel=1e-3)
+    tran = wake_tran([bad, bad, good, bad, good])
+    # third read captured at 15.02 us, EN at 0.5 us
+    assert readout.wake_ms(op_from(cells), tran, SUPPLY, 15) == pytest.approx(14.52e-3, abs=2e-6)
 
 
-def test_wake_never_correct_is_nan():
+def test_wake_judges_the_flops_not_q():
     cells = full_cells(lambda row, column: 1)
-    bad = [0] * 16
-    tran = clocked([bad, bad], start=1e-6)
-    assert math.isnan(readout.wake_ms(op_from(cells), tran, SUPPLY, 15))
+    good = readout.expected_row(15, cells)
+    tran = wake_tran([[0] * 16, [0] * 16])
+    for column in range(16):
+        tran[f"v(q{column})"] = np.full_like(tran["time"], SUPPLY * good[column])
+    assert readout.wake_ms(op_from(cells), tran, SUPPLY, 15) is None
+
+
+def test_wake_miss_prints_the_window_end(capsys):
+    cells = full_cells(lambda row, column: 1)
+    tran = wake_tran([[0] * 16, [0] * 16])
+    cell_waves(tran, cells)
+    readout.report_wake(op_from(cells), tran, SUPPLY)
+    out = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    # last time point 10.06 us, EN at 0.5 us
+    assert float(figures["wake_ms"]) == pytest.approx(9.56e-3, abs=1e-4)
+    assert "no read" in out
+
+
+def test_wake_needs_read_pairs():
+    cells = full_cells(lambda row, column: 1)
+    tran = wake_tran([[1] * 16, [1] * 16])
+    tran["v(clk)"] = np.where(tran["time"] > 10.01e-6, 0.0, tran["v(clk)"])
+    with pytest.raises(readout.BenchError):
+        readout.wake_ms(op_from(cells), tran, SUPPLY, 15)
+
+
+def settle_case(crossings, late=None):
+    """Row 15 outputs: cell k rises through mid-rail at crossings[k], and cell late[0] falls back at late[1]."""
+    time = np.linspace(0, 10e-3, 1001)
+    tran = {"time": time, "v(vdda)": np.full_like(time, 1.8)}
+    cells = {}
+    for column, crossing in enumerate(crossings):
+        output = np.where(time > crossing, 1.8, 0.0)
+        if late and column == late[0]:
+            output = np.where(time > late[1], 0.0, output)
+        tran[f"v(xarray.xcell_15_{column}.n4)"] = output
+        cells[(15, column)] = int(output[-1] > 0.9)
+    return tran, op_from(cells)
+
+
+def test_settle_time_is_the_last_crossing_of_each_cell():
+    tran, op = settle_case([column * 0.5e-3 for column in range(16)], late=(3, 8e-3))
+    times = readout.settle_ms(op, tran, 15, 1e-3)
+    assert times[0] == pytest.approx(0.0)
+    assert times[10] == pytest.approx(4.01, abs=0.02)
+    assert times[3] == pytest.approx(7.01, abs=0.02)
+    assert times[15] == pytest.approx(6.5, abs=0.02)
+    assert max(times) == times[3]
+
+    # the slowest cell picked in the other order
+    tran, op = settle_case([(15 - column) * 0.5e-3 for column in range(16)], late=(12, 9e-3))
+    times = readout.settle_ms(op, tran, 15, 1e-3)
+    assert max(times) == times[12] == pytest.approx(8.01, abs=0.02)
+
+    del tran["v(xarray.xcell_15_7.n4)"]
+    with pytest.raises(readout.BenchError):
+        readout.settle_ms(op, tran, 15, 1e-3)
+
+
+def test_cell_on_the_wrong_side_at_the_end_gets_the_window_end():
+    tran, op = settle_case([column * 0.5e-3 for column in range(16)])
+    op["xarray.xcell_15_5.n4"] = 0.0
+    times = readout.settle_ms(op, tran, 15, 1e-3)
+    assert times[5] == pytest.approx(9.0)
+    assert times[6] == pytest.approx(2.01, abs=0.02)
 
 
 def test_vdda_drop_takes_the_lowest_point_after_the_start():
@@ -114,22 +252,13 @@ def test_vdda_drop_takes_the_lowest_point_after_the_start():
         readout.vdda_drop_mv({"time": time}, 1.8, 0.0)
 
 
-def test_settle_time_is_the_last_crossing_of_each_cell():
-    time = np.linspace(0, 10e-3, 1001)
-    tran = {"time": time, "v(vdda)": np.full_like(time, 1.8)}
-    for column in range(16):
-        # cell k crosses mid-rail at k/2 ms, cell 3 crosses back again at 8 ms
-        crossing = column * 0.5e-3
-        output = np.where(time > crossing, 1.8, 0.0)
-        if column == 3:
-            output = np.where(time > 8e-3, 0.0, output)
-        tran[f"v(xarray.xcell_15_{column}.n4)"] = output
-    times = readout.settle_ms(tran, 15, 1e-3)
-    assert times[0] == pytest.approx(0.0)
-    assert times[10] == pytest.approx(4.01, abs=0.02)
-    assert times[3] == pytest.approx(7.01, abs=0.02)
-    assert times[15] == pytest.approx(6.5, abs=0.02)
-    assert max(times) == times[3]
-    del tran["v(xarray.xcell_15_7.n4)"]
-    with pytest.raises(readout.BenchError):
-        readout.settle_ms(tran, 15, 1e-3)
+def test_main_fails_without_its_inputs(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.delenv("SIGNOFF_VDDD", raising=False)
+    assert readout.main(["readout.py", "wake"]) == 1
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
+    assert readout.main(["readout.py", "wake"]) == 1
+    (tmp_path / "dc.raw").write_text((CASES / "dc_op.txt").read_text())
+    (tmp_path / "tran.txt").write_text((CASES / "tran_garbled.txt").read_text())
+    assert readout.main(["readout.py", "macro"]) == 1
