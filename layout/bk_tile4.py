@@ -40,7 +40,7 @@ VIA = 0.15
 # Vertical plan of a cell, bottom to top: VSS rail over the substrate tap, NMOS gate bar, NMOS fingers,
 # drain bar (level A), gate pads and chain wires (level B), PMOS row, VDDA rail, VNW rail over the
 # well tap, wordline.
-HEIGHT = 7.50
+HEIGHT = 8.10
 VSS_RAIL = (0.10, 0.53)
 PTAP = (0.15, 0.48)
 GATE_BAR = (0.62, 1.00)
@@ -53,7 +53,9 @@ VDDA_RAIL = (5.75, 6.15)
 NTAP = (6.40, 6.80)
 VNW_RAIL = (6.35, 6.85)
 NWELL_TOP = 7.00
-WORDLINE = (7.05, 7.40)
+# The wordline keeps 0.45 um from the VNW rail and 0.7 um from the next row's VSS rail. At 0.2 um gaps it
+# carried 22 fF over four cells, and 15 fF here.
+WORDLINE = (7.30, 7.50)
 
 # Horizontal plan: five stage columns, then the read port with the bitline and the VSS strap. The VDDA and
 # VNW straps run over the last stage, whose output is the only chain node beneath them.
@@ -221,6 +223,7 @@ def port():
     mcon_y = (WORDLINE[0] + WORDLINE[1]) / 2
     box(cell, "li", width + 0.21, licon_y - CONTACT / 2 - 0.08, width + 0.38, mcon_y + CONTACT / 2)
     square(cell, "mcon", width + 0.295, mcon_y, CONTACT)
+    box(cell, "met1", width + 0.15, mcon_y - 0.115, width + 0.44, mcon_y + 0.115)
 
     # bitline contact up to met2
     contact_y = top - 0.065 - CONTACT / 2

@@ -9,6 +9,7 @@ from pathlib import Path
 
 LINE = re.compile(r"^(wl|bl)\d+$", re.IGNORECASE)
 FIRST_NODE = re.compile(r"^xcell_(\d+)_(\d+)_(n0|n1)$", re.IGNORECASE)
+RAILS = {"vss", "vdda", "vnw", "0", "gnd"}
 SUFFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([afpnum]?)f?$", re.IGNORECASE)
 
@@ -42,10 +43,12 @@ def read(path):
 
 
 def couplings(path, cells):
-    """Coupling in farads of every (line, first node) pair, and the first nodes that devices touch."""
+    """Coupling in farads of every (line, first node) pair of the given (row, column) cells."""
     lines = read(path)
     pairs = defaultdict(float)
     device_nets = set()
+    coupled = set()
+    lines_present = set()
     capacitors = 0
     for line in lines:
         words = line.split()
@@ -56,17 +59,26 @@ def couplings(path, cells):
             a, b = net_of(words[1]), net_of(words[2])
             value = value_of(words[3])
             capacitors += 1
+            lines_present.update(net for net in (a, b) if LINE.match(net))
             for line_net, node in ((a, b), (b, a)):
+                if LINE.match(line_net) and node not in RAILS:
+                    coupled.add(line_net)
                 if LINE.match(line_net) and FIRST_NODE.match(node):
                     pairs[(line_net, node)] += value
         elif kind in "XM":
             device_nets.update(net_of(word) for word in words[1:] if "=" not in word)
+    lines_present.update(net for net in device_nets if LINE.match(net))
     if capacitors == 0:
         raise NetlistError(f"{path}: no capacitors, so the netlist holds no extracted parasitics")
     expected = {f"xcell_{row}_{column}_{node}" for row, column in cells for node in ("n0", "n1")}
     missing = sorted(expected - device_nets)
     if missing:
         raise NetlistError(f"{path}: first nodes missing from the devices: {' '.join(missing[:4])}")
+    # Lines that couple to no signal at all mean an extraction without coupling capacitors, which would
+    # read as a perfect zero.
+    uncoupled = sorted(lines_present - coupled)
+    if not lines_present or uncoupled:
+        raise NetlistError(f"{path}: no coupling extracted for {' '.join(uncoupled) or 'any wordline or bitline'}")
     return dict(pairs)
 
 

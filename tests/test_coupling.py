@@ -35,7 +35,7 @@ def test_prints_attofarads(monkeypatch, capsys):
     assert "coupling_n1_max_af = 2.500" in printed
 
 
-@pytest.mark.parametrize("name", ["garbled_value.spice", "no_capacitors.spice", "missing_cell.spice",
+@pytest.mark.parametrize("name", ["garbled_value.spice", "no_capacitors.spice", "missing_cell.spice", "no_coupling.spice",
                                   "absent.spice"])
 def test_bad_netlist_fails(monkeypatch, name):
     monkeypatch.setenv("TILE_ROWS", "1")
