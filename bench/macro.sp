@@ -3,12 +3,14 @@ bobkey macro: wake, then read every row once
 .include $ROOT/spice/bk_array_bench.spice
 .include $ROOT/bench/tb_io.spice
 
-* wake wait with CLK still, long enough for the slowest chain at ss_1v40_0c, then 16 reads at 50 MHz
-.param twake=100m
+* wake wait with CLK still, then 16 reads at 50 MHz and one more cycle for the flops to take the last row
+* The wait is three times the specification's wake-up limit. A cell still on the wrong side of mid-rail
+* when its row is read shows in unsettled_reads, which tells a slow wake from a misread.
+.param twake=30m
 .param tclk=20n
 .param tedge=100p
 .param tread={twake}
-.param tstop={tread + 17*tclk + 2n}
+.param tstop={tread + 16.5*tclk + 1n}
 
 * supplies
 VDD vdd 0 {vdd}
@@ -23,11 +25,14 @@ Xarray vdda vdd 0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 bk_array_cross
 
 * controller side: sources into kit buffers on VDDD
-* en0 = 1 holds EN high from the start, for the operating point
-.param en0=0
-Ven en_s 0 PWL(0 {en0*vddd} 2u {en0*vddd} {2u + tedge} {vddd})
+* Ven_awake holds EN high for the operating point only. Switching it with alter rather than alterparam
+* avoids a reset, which would parse and expand the whole netlist again.
+.csparam controller_supply={vddd}
+Ven_awake en_s en_wake 0
+Ven en_wake 0 PWL(0 0 2u 0 {2u + tedge} {vddd})
 Vclk clk_s 0 PULSE(0 {vddd} {tread} {tedge} {tedge} {tclk/2 - tedge} {tclk})
-Vre re_s 0 PWL(0 0 {tread - tclk/2} 0 {tread - tclk/2 + tedge} {vddd})
+* RE covers the 16 reads and is low again for the edge that takes the last row
+Vre re_s 0 PWL(0 0 {tread - tclk/2} 0 {tread - tclk/2 + tedge} {vddd} {tread + 15.5*tclk} {vddd} {tread + 15.5*tclk + tedge} 0)
 * RA counts one row per read: bit k toggles every 2^k reads, on the falling CLK
 Vra0 ra0_s 0 PULSE(0 {vddd} {tread - tclk/2 + 1*tclk} {tedge} {tedge} {1*tclk - tedge} {2*tclk})
 Vra1 ra1_s 0 PULSE(0 {vddd} {tread - tclk/2 + 2*tclk} {tedge} {tedge} {2*tclk - tedge} {4*tclk})
@@ -36,15 +41,16 @@ Vra3 ra3_s 0 PULSE(0 {vddd} {tread - tclk/2 + 8*tclk} {tedge} {tedge} {8*tclk - 
 Xio vddd en_s clk_s re_s ra0_s ra1_s ra2_s ra3_s en clk re ra0 ra1 ra2 ra3
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tb_io
 
-* Time step in the read window. This pulse train was meant to place a breakpoint every 50 ps from one cycle
-* before the first read, but with zero pulse width ngspice places none after its first edge, so the reads run on
-* ngspice's own step control (0.25 ns on average, up to 4.6 ns). It is kept as it is until the window gets a real
-* step limit, because removing it moves the sign-off figures; signoff/pending lists it.
-Vstep step 0 PULSE(0 1 {tread - tclk} 25p 25p 0 50p)
+* read window step limit
+* ngspice has no maximum step for part of a run, so this train puts a breakpoint every tlimit from one cycle
+* before the first read, and the step can never span more. The wake before it keeps the .tran step.
+.param tlimit=100p
+Vstep step 0 PULSE(0 1 {tread - tclk} {tlimit} {tlimit} {tlimit} {4*tlimit})
 Rstep step 0 1meg
 
 * the stop time needs more digits than a control line carries, so the transient is a card
-.tran 50u {tstop}
+.option klu
+.tran 100u {tstop}
 
 .control
 set num_threads=1
@@ -53,23 +59,30 @@ set wr_vecnames
 set wr_singlescale
 
 * Where the chains defeat the stepping methods, ngspice falls back to a pseudo-transient operating point.
-* Its default 10 us is far too short for picoamp nodes, so it runs 300 ms (the slowest chain takes about
+* Its default 10 us is far too short for picoamp nodes, so it runs 300 ms (the slowest chain took about
 * 40 ms at ss_1v40_0c).
-optran 0 0 0 50u 300m 0
+optran 0 1 1 50u 300m 0
 
 * DC-resolved cell outputs, macro awake
-alterparam en0=1
-reset
+alter ven_awake dc = $&controller_supply
 op
 write dc.raw
 destroy all
 
 * from sleep: wake, then read
-alterparam en0=0
-reset
-save en clk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdda
+alter ven_awake dc = 0
+save en clk vdda xio.taken0 xio.taken1 xio.taken2 xio.taken3 xio.taken4 xio.taken5 xio.taken6 xio.taken7
++ xio.taken8 xio.taken9 xio.taken10 xio.taken11 xio.taken12 xio.taken13 xio.taken14 xio.taken15
++ xarray.xcell_15_0.n4 xarray.xcell_15_1.n4 xarray.xcell_15_2.n4 xarray.xcell_15_3.n4 xarray.xcell_15_4.n4 xarray.xcell_15_5.n4 xarray.xcell_15_6.n4 xarray.xcell_15_7.n4
++ xarray.xcell_15_8.n4 xarray.xcell_15_9.n4 xarray.xcell_15_10.n4 xarray.xcell_15_11.n4 xarray.xcell_15_12.n4 xarray.xcell_15_13.n4 xarray.xcell_15_14.n4 xarray.xcell_15_15.n4
++ xarray.xcell_0_15.n4 xarray.xcell_1_15.n4 xarray.xcell_2_15.n4 xarray.xcell_3_15.n4 xarray.xcell_4_15.n4 xarray.xcell_5_15.n4 xarray.xcell_6_15.n4 xarray.xcell_7_15.n4
++ xarray.xcell_8_15.n4 xarray.xcell_9_15.n4 xarray.xcell_10_15.n4 xarray.xcell_11_15.n4 xarray.xcell_12_15.n4 xarray.xcell_13_15.n4 xarray.xcell_14_15.n4
 run
-wrdata tran.txt v(en) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
-+ v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(vdda)
+wrdata tran.txt v(en) v(clk) v(vdda) v(xio.taken0) v(xio.taken1) v(xio.taken2) v(xio.taken3) v(xio.taken4) v(xio.taken5) v(xio.taken6) v(xio.taken7)
++ v(xio.taken8) v(xio.taken9) v(xio.taken10) v(xio.taken11) v(xio.taken12) v(xio.taken13) v(xio.taken14) v(xio.taken15)
++ v(xarray.xcell_15_0.n4) v(xarray.xcell_15_1.n4) v(xarray.xcell_15_2.n4) v(xarray.xcell_15_3.n4) v(xarray.xcell_15_4.n4) v(xarray.xcell_15_5.n4) v(xarray.xcell_15_6.n4) v(xarray.xcell_15_7.n4)
++ v(xarray.xcell_15_8.n4) v(xarray.xcell_15_9.n4) v(xarray.xcell_15_10.n4) v(xarray.xcell_15_11.n4) v(xarray.xcell_15_12.n4) v(xarray.xcell_15_13.n4) v(xarray.xcell_15_14.n4) v(xarray.xcell_15_15.n4)
++ v(xarray.xcell_0_15.n4) v(xarray.xcell_1_15.n4) v(xarray.xcell_2_15.n4) v(xarray.xcell_3_15.n4) v(xarray.xcell_4_15.n4) v(xarray.xcell_5_15.n4) v(xarray.xcell_6_15.n4) v(xarray.xcell_7_15.n4)
++ v(xarray.xcell_8_15.n4) v(xarray.xcell_9_15.n4) v(xarray.xcell_10_15.n4) v(xarray.xcell_11_15.n4) v(xarray.xcell_12_15.n4) v(xarray.xcell_13_15.n4) v(xarray.xcell_14_15.n4)
 .endc
 .end

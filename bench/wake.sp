@@ -30,7 +30,7 @@ Xarray vdda vdd 0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl
 
 * controller side
 * Ven_awake holds EN high for the operating point only. Switching it with alter rather than alterparam
-* avoids a reset, which reloads the kit's models and costs more CPU than the whole transient.
+* avoids a reset, which would parse and expand the whole netlist again.
 Ven_awake en_s en_wake 0
 Ven en_wake 0 PWL(0 0 2u 0 {2u + tedge} {vddd})
 * two pulse trains in series make the pair of CLK cycles of every read

@@ -84,9 +84,8 @@ def lumped_idle_rows(name, text, row):
     """One row of cells, and each column's other 15 read ports folded into two wide ports per data value.
 
     The idle ports never see their wordlines rise in the benches that use this array, so their wordline
-    gates sit on VSS, and only their bitline junctions, overlaps and leakage are kept. Folding them cuts 416
-    devices, which matters because ngspice loads the kit's per-instance binned models in a time that grows
-    with the square of the device count."""
+    gates sit on VSS, and only their bitline junctions, overlaps and leakage are kept. Folding them takes 416
+    devices out of every time point and out of the netlist that ngspice expands."""
     lines = header(name, text)
     for column in range(COLUMNS):
         lines.append(f"Xcell_{row}_{column} VDDA VNW VSS WL{row} BL{column} bk_cell")
