@@ -13,8 +13,8 @@ tile_read: back-to-back reads through the extracted tile's wordlines and bitline
 * columns, holding a checkerboard, except that row 4 holds the complement of tile row 3, which the control
 * block sets from the operating point. Reading row 4 and then row 3 moves every tile column's Q.
 * The other columns carry ports only on the rows read (0 to 4), and the drains of their other 11 ports as
-* part of the line's wire load. Every port costs setup time in a mismatch run, which ngspice spends mostly
-* on model lookups, and those 132 ports would double it.
+* part of the line's wire load. Every port costs setup time in a mismatch run (ngspice spends it mostly on
+* model lookups), and those 132 ports cost about 30 s of CPU in every run.
 
 * ports of another column on the rows read, and the part of a tile column outside the tile
 .subckt ports5 WL0 WL1 WL2 WL3 WL4 BL VSS G0 G1 G2 G3 G4
@@ -89,40 +89,41 @@ Xports14 wl0 wl1 wl2 wl3 wl4 bl14 0
 Xports15 wl0 wl1 wl2 wl3 wl4 bl15 0
 + vdda 0 vdda 0 vdda ports5
 
-* wire loads outside the tile, 21 fF a line (about 105 um of met1 or met2), three quarters on the lines
-* that cross the tile, which carries its own extracted quarter, and 4 fF more for 11 port drains
-Cwire_wl0 wl0 0 16f
-Cwire_wl1 wl1 0 16f
-Cwire_wl2 wl2 0 16f
-Cwire_wl3 wl3 0 16f
-Cwire_wl4 wl4 0 21f
-Cwire_wl5 wl5 0 21f
-Cwire_wl6 wl6 0 21f
-Cwire_wl7 wl7 0 21f
-Cwire_wl8 wl8 0 21f
-Cwire_wl9 wl9 0 21f
-Cwire_wl10 wl10 0 21f
-Cwire_wl11 wl11 0 21f
-Cwire_wl12 wl12 0 21f
-Cwire_wl13 wl13 0 21f
-Cwire_wl14 wl14 0 21f
-Cwire_wl15 wl15 0 21f
-Cwire_bl0 bl0 0 16f
-Cwire_bl1 bl1 0 16f
-Cwire_bl2 bl2 0 16f
-Cwire_bl3 bl3 0 16f
-Cwire_bl4 bl4 0 25f
-Cwire_bl5 bl5 0 25f
-Cwire_bl6 bl6 0 25f
-Cwire_bl7 bl7 0 25f
-Cwire_bl8 bl8 0 25f
-Cwire_bl9 bl9 0 25f
-Cwire_bl10 bl10 0 25f
-Cwire_bl11 bl11 0 25f
-Cwire_bl12 bl12 0 25f
-Cwire_bl13 bl13 0 25f
-Cwire_bl14 bl14 0 25f
-Cwire_bl15 bl15 0 25f
+* Wire loads outside the tile, scaled from the extracted tile (15 fF a wordline and 5 fF a bitline across
+* four cells): three times that on the lines that cross the tile, four times on the others, and 4 fF more
+* on the other columns for the drains of their 11 ports left out.
+Cwire_wl0 wl0 0 46f
+Cwire_wl1 wl1 0 46f
+Cwire_wl2 wl2 0 46f
+Cwire_wl3 wl3 0 46f
+Cwire_wl4 wl4 0 61f
+Cwire_wl5 wl5 0 61f
+Cwire_wl6 wl6 0 61f
+Cwire_wl7 wl7 0 61f
+Cwire_wl8 wl8 0 61f
+Cwire_wl9 wl9 0 61f
+Cwire_wl10 wl10 0 61f
+Cwire_wl11 wl11 0 61f
+Cwire_wl12 wl12 0 61f
+Cwire_wl13 wl13 0 61f
+Cwire_wl14 wl14 0 61f
+Cwire_wl15 wl15 0 61f
+Cwire_bl0 bl0 0 15f
+Cwire_bl1 bl1 0 15f
+Cwire_bl2 bl2 0 15f
+Cwire_bl3 bl3 0 15f
+Cwire_bl4 bl4 0 24f
+Cwire_bl5 bl5 0 24f
+Cwire_bl6 bl6 0 24f
+Cwire_bl7 bl7 0 24f
+Cwire_bl8 bl8 0 24f
+Cwire_bl9 bl9 0 24f
+Cwire_bl10 bl10 0 24f
+Cwire_bl11 bl11 0 24f
+Cwire_bl12 bl12 0 24f
+Cwire_bl13 bl13 0 24f
+Cwire_bl14 bl14 0 24f
+Cwire_bl15 bl15 0 24f
 
 * controller side, awake from the start; reads of rows 0, 1, 2, 4, 3
 VEN en_s 0 {vddd}
@@ -211,7 +212,7 @@ alter Vcomplement2 dc = $&level
 let level = (1 - $bit_3_3) * supply
 alter Vcomplement3 dc = $&level
 
-save clk vddd xperiph.vddp q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
+save clk vddd xperiph.vddp wl3 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 tran 0.1n 130n
 
 * every figure starts invalid, so a failed meas is caught
@@ -255,7 +256,12 @@ end
 let failed = failed + (tq3 lt tclk)
 let slowest = max(slowest, tq3)
 
+* highest level of the last wordline read, which shows a read cut short
+let wordline_peak = -1
+meas tran wordline_peak max v(wl3) from=$&tclk to=130n
+
 * linearize opens a new plot, so the figures so far travel as strings
+set wordline_peak = "$&wordline_peak"
 let read_ns = (slowest - tclk) / 1n
 set read_ns = "$&read_ns"
 set failed = "$&failed"
@@ -437,12 +443,17 @@ let checked = checked + 1
 let read_errors = read_errors + ((v(q15)[index] gt $half) ne 0)
 let checked = checked + 1
 
-if $failed eq 0 and checked eq 80
-  echo "read_ns = $read_ns"
+if checked eq 80
   echo "read_errors = $&read_errors"
 else
-  echo "tile_read: $failed timing measurements failed or Q was checked only $&checked times, no figures printed"
+  echo "tile_read: Q was checked only $&checked times, no read_errors printed"
 end
+if $failed eq 0
+  echo "read_ns = $read_ns"
+else
+  echo "tile_read: $failed timing measurements failed, no read_ns printed"
+end
+echo "wordline_peak_v = $wordline_peak"
 rusage
 .endc
 .end
