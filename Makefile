@@ -6,13 +6,13 @@ BENCH ?= chain
 CORNER ?= tt_1v80_27c
 SAMPLES ?= 0
 
-.PHONY: all netlists tables sizes test sim signoff clean
+.PHONY: all netlists layout tables sizes test sim signoff crossings clean
 
-all: netlists
+all: netlists layout
 
 netlists: spice/bk_array.spice spice/bk_array_bench.spice bench/read.sp spice/bk_tile4.spice
 
-spice/bk_array.spice spice/bk_array_bench.spice: spice/gen_array.py
+spice/bk_array.spice spice/bk_array_bench.spice: spice/gen_array.py spice/bk_port.spice
 	$(PYTHON) spice/gen_array.py
 
 bench/read.sp: bench/gen_read.py
@@ -21,7 +21,6 @@ bench/read.sp: bench/gen_read.py
 spice/bk_tile4.spice: spice/gen_tile.py spice/bk_cell.spice spice/bk_port.spice
 	$(PYTHON) spice/gen_tile.py
 
-.PHONY: layout
 layout:
 	$(PYTHON) layout/bk_tile4.py build/gds/bk_tile4.gds
 
@@ -40,8 +39,20 @@ test: netlists
 sim: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
-signoff: netlists
-	signoff run $(CONFIG)
+signoff: netlists layout
+	signoff run signoff/bobkey.toml
+	signoff run signoff/bobkey_tile.toml
+
+# each block's shortest bench once at the crossings beside the locked corners (doc/crossings.rst)
+CROSSINGS := ss_1v95_0c ff_1v40_70c tt_1v80_27c_rc_high tt_1v80_27c_rc_low
+crossings: netlists
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	  signoff sim -j 4 $(CONFIG) chain --corner $$corner --samples 20 > build/crossings/chain_$$corner.log 2>&1; \
+	  for bench in read sleep wake; do \
+	    signoff sim -j 4 $(CONFIG) $$bench --corner $$corner --samples 0 > build/crossings/$${bench}_$$corner.log 2>&1; \
+	  done; \
+	done
 
 clean:
 	rm -rf build
