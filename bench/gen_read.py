@@ -133,9 +133,13 @@ def deck():
     for bit in range(4):
         levels = [(row >> bit) & 1 for row in [reads[0]] + reads]
         lines.append(f"VRA{bit} ra{bit}_s 0 pwl({address_pwl(levels, edges)})")
+    lines += ["", "* The stimulus nodes carry a resistor each. With only a gate on it, a source's branch current sits",
+              "* near abstol, and ngspice stopped with its time step too small on that branch in one sample.",
+              "Ren en_s 0 100k", "Rclk clk_s 0 100k", "Rre re_s 0 100k"]
+    lines += [f"Rra{bit} ra{bit}_s 0 100k" for bit in range(4)]
     lines += ["", "* kit buffers on VDDD drive the pins; each Q sees the input of a kit gate on VDDD, the size of the",
-              "* controller flop's D input, in place of the whole flop",
-              "Xbuf_en en_s 0 0 vddd vddd en sky130_fd_sc_hd__buf_2",
+              "* controller flop's D input, in place of the whole flop"]
+    lines += ["Xbuf_en en_s 0 0 vddd vddd en sky130_fd_sc_hd__buf_2",
               "Xbuf_clk clk_s 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2",
               "Xbuf_re re_s 0 0 vddd vddd re sky130_fd_sc_hd__buf_2"]
     lines += [f"Xbuf_ra{bit} ra{bit}_s 0 0 vddd vddd ra{bit} sky130_fd_sc_hd__buf_2" for bit in range(4)]

@@ -43,6 +43,16 @@ Vra1 ra1_s 0 {vddd}
 Vra2 ra2_s 0 {vddd}
 Vra3 ra3_s 0 {vddd}
 
+* The stimulus nodes carry a resistor each. With only a gate on it, a source's branch current sits near
+* abstol, and ngspice could stop with its time step too small on that branch.
+Ren en_s 0 100k
+Rclk clk_s 0 100k
+Rre re_s 0 100k
+Rra0 ra0_s 0 100k
+Rra1 ra1_s 0 100k
+Rra2 ra2_s 0 100k
+Rra3 ra3_s 0 100k
+
 * kit buffers on VDDD drive the pins; each Q sees the input of a kit gate on VDDD, the size of the
 * controller flop's D input, in place of the whole flop
 Xbuf_en en_s 0 0 vddd vddd en sky130_fd_sc_hd__buf_2

@@ -19,6 +19,16 @@ VRA1 ra1_s 0 pwl(0 {vddd} 40n {vddd} 40.1n {0} 100n {0} 100.1n {vddd} 5100n {vdd
 VRA2 ra2_s 0 pwl(0 {0} 60n {0} 60.1n {vddd} 5100n {vddd} 5100.1n {0})
 VRA3 ra3_s 0 pwl(0 {0} 40n {0} 40.1n {vddd} 80n {vddd} 80.1n {0} 100n {0} 100.1n {vddd})
 
+* The stimulus nodes carry a resistor each. With only a gate on it, a source's branch current sits
+* near abstol, and ngspice stopped with its time step too small on that branch in one sample.
+Ren en_s 0 100k
+Rclk clk_s 0 100k
+Rre re_s 0 100k
+Rra0 ra0_s 0 100k
+Rra1 ra1_s 0 100k
+Rra2 ra2_s 0 100k
+Rra3 ra3_s 0 100k
+
 * kit buffers on VDDD drive the pins; each Q sees the input of a kit gate on VDDD, the size of the
 * controller flop's D input, in place of the whole flop
 Xbuf_en en_s 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
