@@ -214,9 +214,30 @@ Q read at the wrong times after linearize
 `linearize` resamples at its own step rather than the transient's, so indices taken from the transient's step
 read Q at the wrong times. The read bench now takes the index from the linearized time vector.
 
-The sleep bench ran out of memory at tt_1v80_27c
-------------------------------------------------
+The sleep bench ran out of memory
+---------------------------------
 
 In the sign-off run the tt_1v80_27c run of the sleep bench grew to 4.5 GB and was killed by the kernel while seven
-other runs shared the machine. The other four corners finished with at most 0.2 nA. The cause is not found yet;
-the run saves only five vectors, so the transient is taking far more points than at the other corners.
+other runs shared the machine. A rerun alone reached 5 GB before its first time point. Every kit device instance
+carries its own copy of the binned models, and the bench held all 256 cells, about 8,000 devices. It did not
+depend on the corner: the other corners were simply luckier with their neighbours. The sleep bench now holds one
+row of cells, read ports and bk_load stand-ins that carry the junction areas of the cells left out, and a run
+takes about 1.5 minutes in under 1.5 GB (0.0045 nA at tt_1v80_27c, 0.30 nA at ff_1v95_70c).
+
+A wordline coupled into the next cell's first node
+--------------------------------------------------
+
+In the first drawing of the tile, the wordline's li drop to the port device sat about 2.4 um from the next cell's
+n0 wiring and coupled 11.7 aF into it, over the 10 aF limit, while cells with no left neighbour read 1.4 aF. A VSS
+li line under the VSS strap, between the port and the next cell, shields it, and the worst coupling to n0 or n1 is
+now 1.33 aF.
+
+Drawn wordlines carry three times the estimate
+----------------------------------------------
+
+The schematic benches load each wordline with 21 fF of wire, but the first drawing gave 22 fF over four cells, about
+89 fF over 16, because the cell is 18.6 um wide and the line ran 0.2 um from the VNW rail and the next row's VSS
+rail. A 0.2 um line with 0.45 and 0.7 um gaps gives 15 fF over four cells. A met3 wordline gave only 14.4 fF,
+because the met1 fringe to the substrate and the port's wordline drop dominate. The bitline estimate of 21 fF
+agrees with the drawn 20 fF. The chain nodes carry 1.7 to 1.9 fF of drawn wire against the 0.6 fF estimate.
+

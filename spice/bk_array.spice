@@ -259,22 +259,22 @@ Xcell_15_14 VDDA VNW VSS WL15 BL14 bk_cell
 Xcell_15_15 VDDA VNW VSS WL15 BL15 bk_cell
 
 * wire loads
-Cwire_wl0 WL0 VSS 21f
-Cwire_wl1 WL1 VSS 21f
-Cwire_wl2 WL2 VSS 21f
-Cwire_wl3 WL3 VSS 21f
-Cwire_wl4 WL4 VSS 21f
-Cwire_wl5 WL5 VSS 21f
-Cwire_wl6 WL6 VSS 21f
-Cwire_wl7 WL7 VSS 21f
-Cwire_wl8 WL8 VSS 21f
-Cwire_wl9 WL9 VSS 21f
-Cwire_wl10 WL10 VSS 21f
-Cwire_wl11 WL11 VSS 21f
-Cwire_wl12 WL12 VSS 21f
-Cwire_wl13 WL13 VSS 21f
-Cwire_wl14 WL14 VSS 21f
-Cwire_wl15 WL15 VSS 21f
+Cwire_wl0 WL0 VSS 60f
+Cwire_wl1 WL1 VSS 60f
+Cwire_wl2 WL2 VSS 60f
+Cwire_wl3 WL3 VSS 60f
+Cwire_wl4 WL4 VSS 60f
+Cwire_wl5 WL5 VSS 60f
+Cwire_wl6 WL6 VSS 60f
+Cwire_wl7 WL7 VSS 60f
+Cwire_wl8 WL8 VSS 60f
+Cwire_wl9 WL9 VSS 60f
+Cwire_wl10 WL10 VSS 60f
+Cwire_wl11 WL11 VSS 60f
+Cwire_wl12 WL12 VSS 60f
+Cwire_wl13 WL13 VSS 60f
+Cwire_wl14 WL14 VSS 60f
+Cwire_wl15 WL15 VSS 60f
 Cwire_bl0 BL0 VSS 21f
 Cwire_bl1 BL1 VSS 21f
 Cwire_bl2 BL2 VSS 21f

@@ -47,12 +47,12 @@ XD1 VDDA n1 VDDA VNW sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1
 XD2 VDDA n2 VDDA VNW sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XD3 VDDA n3 VDDA VNW sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* wire loads, equal on the compared nodes
-Cwire_n0 n0 VSS 0.6f
-Cwire_n1 n1 VSS 0.6f
-Cwire_n2 n2 VSS 0.6f
-Cwire_n3 n3 VSS 0.6f
-Cwire_n4 n4 VSS 0.6f
+* wire loads, equal on the compared nodes, as extracted from the drawn tile
+Cwire_n0 n0 VSS 1.7f
+Cwire_n1 n1 VSS 1.7f
+Cwire_n2 n2 VSS 1.7f
+Cwire_n3 n3 VSS 1.7f
+Cwire_n4 n4 VSS 1.9f
 
 * read port
 Xport n4 WL BL VSS bk_port

@@ -55,8 +55,8 @@ Xport n4 WL BL VSS bk_port
 
 .subckt bk_port G WL BL VSS
 
-* WL device at l=0.5 keeps each wordline near 55 fF with its wire, while the bitline still falls slowly
-* enough for DONE to stop it near 0.3 V
+* WL device l=0.5 puts a sixth of the first cut's gate charge on every wordline, and with the slow wordline
+* rise a read still ends with a bitline read as 1 about 0.25 V down
 XMB BL WL mid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.063 pd=1.42 ps=0.72
 
 * G device stays minimum because it loads the chain output

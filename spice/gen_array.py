@@ -7,8 +7,9 @@ ROWS = 16
 COLUMNS = 16
 LOAD_CELLS = 16
 
-# Wire loads per line, from a cell pitch of about 6.5 um and 0.2 fF/um for met1 and met2 over the array
-WORDLINE_WIRE_FF = 21
+# Wire loads per line, from the extracted 4 by 4 tile: 15 fF on a wordline and 5 fF on a bitline over four
+# cells. The drawn cell is 22 um wide, so a wordline carries about three times the first estimate.
+WORDLINE_WIRE_FF = 60
 BITLINE_WIRE_FF = 21
 
 HERE = Path(__file__).resolve().parent
