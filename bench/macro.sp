@@ -44,7 +44,7 @@ Xio vddd en_s clk_s re_s ra0_s ra1_s ra2_s ra3_s en clk re ra0 ra1 ra2 ra3
 * read window step limit
 * ngspice has no maximum step for part of a run, so this train puts a breakpoint every tlimit from one cycle
 * before the first read, and the step can never span more. The wake before it keeps the .tran step.
-.param tlimit=100p
+.param tlimit=200p
 Vstep step 0 PULSE(0 1 {tread - tclk} {tlimit} {tlimit} {tlimit} {4*tlimit})
 Rstep step 0 1meg
 

@@ -5,7 +5,8 @@ bobkey wake: one row from a long sleep, read every 0.5 ms to 20 ms
 
 * EN at 2 us, then a read of row 15 every 0.5 ms
 * Each read is two CLK cycles: the first with RE high starts the read, the second with RE low returns the
-* bitlines to precharge and clocks Q into the controller-side flops. CLK is still in between, so the step grows.
+* bitlines to precharge and clocks Q into the controller-side flops. CLK is still in between, so the step grows,
+* and a breakpoint train holds the step to 0.2 ns around every read (bench/wake_steps.spice).
 .param tedge=100p
 .param tclk=20n
 .param tgap=0.5m
@@ -43,6 +44,8 @@ Vra2 ra2_s 0 {vddd}
 Vra3 ra3_s 0 {vddd}
 Xio vddd en_s clk_s re_s ra0_s ra1_s ra2_s ra3_s en clk re ra0 ra1 ra2 ra3
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tb_io
+
+.include $ROOT/bench/wake_steps.spice
 
 .option klu
 .tran 10u {tstop}
