@@ -60,8 +60,10 @@ part of the project that will, where that part is not built yet.
    * - DR-8
      - A bitline under the first node couples 0.2 fF into 61 fF, so each read moves neighbouring first nodes.
      - serious
-     - First node on the MIM top plate, the lower plate carrying the return as a shield.
-     - the drawn tile's extracted coupling (tile not drawn yet, listed in signoff/pending)
+     - The MIM is gone (DR-17), so the tile keeps bitlines and wordlines away from n0 and n1 and puts a VSS li
+       line between the port and the next cell.
+     - the tile configuration's coupling bench reads the extraction (largest coupling to n0 or n1, limit 10 aF).
+       The step run of one bitline at ss_1v40_0c is not built, listed in signoff/pending
    * - DR-9
      - A pair current floor at ss_1v40_0c and a ceiling at ff_1v95_70c cannot both hold, because the lvt leak rises
        by hundreds of times between them.
@@ -78,7 +80,7 @@ part of the project that will, where that part is not built yet.
        stage's output and flicker noise were not budgeted.
      - minor
      - The target is 0.015, split between the first node, the first stage output and flicker noise.
-     - noise bench (each node's share, with and without the capacitor, at two lower frequency limits)
+     - noise bench (each node's share at two lower frequency limits; the capacitor is gone since DR-17)
    * - DR-12
      - gmin across 2,560 junctions adds 4.5 nA in the sleep bench, the hvt legs leak 2 nA per um at ff_1v95_70c,
        and a transient that starts awake reads low.
@@ -111,3 +113,49 @@ part of the project that will, where that part is not built yet.
        with bk_load stand-ins for the cells it leaves out.
      - macro, wake and power benches (bk_load); the macro bench prints VDDA's drop during the reads (under 0.5 mV
        at every corner before the sign-off run); `python3 -m sizing.size_header` prints the leg drops
+   * - DR-16
+     - While RE stayed high, bk_timing released the precharge outside its window, so the bitlines, REF and the
+       replica floated between reads, and at ff_1v95_70c a cell at 1.95 V read 0 on reads 100 us apart.
+     - serious
+     - The precharge is off only from WLE until a delayed copy of DONE, so every line is held whenever no read
+       is in progress.
+     - read bench (a read after a 5 us idle gap at every corner, read_idle_ns and gap_droop_mv), wake bench
+   * - DR-17
+     - At wake the heavier of n0 and n1 arrives later. The MIM on n0 let n1 overshoot to a rail, and without it
+       n0 still carried one more PMOS gate than n1.
+     - serious
+     - No MIM on n0. n1, n2 and n3 each carry a dummy PMOS gate drawn like XP1, and the drawn tile gives every
+       chain node 1.7 fF of wire.
+     - wake bench at every corner (fourth wake-up attempt in doc/wake_up.rst), tile bench on the extraction
+   * - DR-18
+     - The first cut drew 104 uA reading at 50 MHz against 60 uA, mostly clocked gate charge in the periphery.
+     - serious
+     - The read path is resized for charge per read: a 0.5 um port wordline device, the wordline turned off by
+       DONE in its own driver, WLE gated at the high predecode, a small StrongARM latch and a 0.42 um precharge.
+     - power bench, read_current at tt_1v80_27c, with each block's share from its own supply branch
+   * - DR-19
+     - With the wordline turned off from DONE through three gates the bitline swing stayed near 0.6 V.
+     - serious
+     - Each wordline driver is a NOR of its select and DONE, so one gate ends the read.
+     - read bench (bl_low_mv, lowest bitline below VDDP), power bench
+   * - DR-20
+     - CI took 4,158 s, wake runs at ss_1v40_0c reached their 30-minute limit without a figure, and the tile,
+       model, controller and faults were still to come.
+     - serious
+     - Wake reads every 0.5 ms to 20 ms and stops at the first right row, the read bench reads 5 times and once
+       after a gap, the power bench runs 10 cycles, and the sleep bench holds one row of cells.
+     - CI wall time printed by .ci/run, each bench's CPU time in the README
+   * - DR-21
+     - The macro bench's zero-width pulse train set no breakpoints, so its reads ran at ngspice's own step (up to
+       4.6 ns), and one bit at sf_1v95_0c was latched wrong.
+     - serious
+     - A breakpoint train in the read window limits the step (macro and wake benches). With ngspice's own step
+       the first-cut circuit misread 9 bits at sf_1v95_0c sample 2 and with a 0.1 ns limit none, every cell
+       output being equal to its DC value at its read, so the time step was the cause.
+     - macro bench at every corner, and one run outside CI with the limit halved
+   * - DR-22
+     - Q swings on VDDP while the controller's flops run on VDDD, 0.55 V higher at fs_1v40_70c, and the benches
+       compared Q itself.
+     - minor
+     - The macro and wake benches judge the bits that the flops in bench/tb_io.spice captured.
+     - function_corners at fs_1v40_70c, wake bench

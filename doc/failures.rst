@@ -241,3 +241,92 @@ rail. A 0.2 um line with 0.45 and 0.7 um gaps gives 15 fF over four cells. A met
 because the met1 fringe to the substrate and the port's wordline drop dominate. The bitline estimate of 21 fF
 agrees with the drawn 20 fF. The chain nodes carry 1.7 to 1.9 fF of drawn wire against the 0.6 fF estimate.
 
+The time step misread the first cut at sf_1v95_0c
+-------------------------------------------------
+
+The first cut latched one wrong bit at sf_1v95_0c, sample 2, in the macro bench. Rerun on the first-cut circuit
+with ngspice's own step (up to 3.8 ns in the read window) it gave 9 wrong bits, although every read cell's output
+at its read equalled its DC value. With a breakpoint every 0.1 ns the same run gave none. The macro and wake
+benches now hold the step in the read windows with a breakpoint train, and the wake bench's reads, which had run
+at ngspice's own step and read 0 on every bit at tt_1v80_27c, got the same train.
+
+The operating point skipped its stepping methods
+------------------------------------------------
+
+Once the macro and wake benches stopped calling `reset` (EN is now switched for the operating point by a series
+source and `alter`, so the netlist is parsed once), `optran 0 0 0` sent every operating point straight to the
+300 ms pseudo-transient. The decks use `optran 0 1 1`, so gmin and source stepping come first and the
+pseudo-transient is the last resort.
+
+Pauses fell before the read
+---------------------------
+
+`stop when time > $&pause` passes the time through a substitution that keeps six digits, so a pause meant for
+20.00004 ms came before the read, the early stop judged the previous read and the last capture was cut. The wake
+bench pauses a round 100 ns after each read starts.
+
+Plain reruns drew other mismatch and parsed slowly
+--------------------------------------------------
+
+Without the sign-off's start-up file (`set ngbehavior=hsa`), plain ngspice reruns drew another mismatch (18 of 31
+cell bits differed at sf_1v95_0c, sample 2) and took 210 s rather than 21 s to expand the netlist. Local reruns
+now point `SPICE_USERINIT_DIR` at the sign-off's `.spiceinit`, and need `set ng_nomodcheck` for the delay cell's
+hvt PMOS at ss_1v40_0c.
+
+A wake run without mismatch never ends right
+--------------------------------------------
+
+With no mismatch every chain sits at mid-rail, so no row ever comes right and one run cost 14.5 minutes. The wake
+and macro rows only make sense with samples.
+
+Breakpoints on the address edges
+--------------------------------
+
+A 0.05 ns breakpoint grid that landed on the address edges stopped ngspice with "timestep too small", and
+overlapping windows gave time points that did not increase. The read bench's grid is a sorted set, offset by half
+a step from every edge.
+
+A latch with grounded input sources decided alone
+-------------------------------------------------
+
+An NMOS-input latch with its sources on ground removes the SAE kick into REF, but its input devices sat in deep
+triode and held their drains at 0 V, so the cross-coupled pair decided alone and every column read 0. The sense
+latch went back to the StrongARM form with REF built as 16 bitlines in one.
+
+REF on the replica wordline
+---------------------------
+
+With REF's ports on the replica wordline, REF's rate depended on WLR against the addressed wordline near
+threshold, and a wordline's load depends on its row's data, so 9 fF more or less on WLR flipped every bit. REF's
+ports now sit on every wordline (eight a row), so REF sees the addressed wordline's own rise.
+
+A light replica turned DONE into a threshold detector
+-----------------------------------------------------
+
+A replica bitline with about 12 fF made DONE a threshold detector on WLR. A 1.5 um WLR driver misread and a 3 um
+one gave a 1.2 V swing. The replica bitline carries a bitline's load again.
+
+The RE flop raced the delay cell
+--------------------------------
+
+At ss_1v40_0c the RE flop's clock-to-Q took as long as the delay cell, so the first read after RE rose was
+skipped (6 errors). RE goes straight into the WLE flop, which the delayed clock clocks. RE only changes on the
+falling CLK, so the delay costs no setup.
+
+The replica predecode line was lighter
+--------------------------------------
+
+The replica's predecode line drove one select input against four on the row lines, so WLR led the wordline and
+REF ran ahead. Three dummy select inputs balance it.
+
+Stimulus branches near abstol
+-----------------------------
+
+A stimulus source that drove only a gate carried a branch current near abstol (1e-17 A), and one mismatch sample
+stopped with "timestep too small" on it. A 100 kohm resistor on every stimulus node cured it.
+
+A wider select PMOS doubled the swing
+-------------------------------------
+
+Widening the row select PMOS to 0.84 um at the same W/L, to cut its mismatch, moved the nominal bitline swing to
+0.52 V, and it was reverted.
