@@ -24,7 +24,10 @@ REF_BITLINES = 16
 REF_PORTS = REF_BITLINES // 2
 IDLE_PER_DEVICE = 8
 
-REPLICA_PORTS = 8
+# Four of the replica bitline's 16 ports discharge it, with WLR loaded and driven exactly like a
+# wordline. The replica then trips the detector while a bitline read as 1 is about 0.2 V down, and the
+# bitline falls for about another 0.1 V before DONE has turned the wordline off.
+REPLICA_PORTS = 4
 
 # The DONE detector trips about this share of VDDP below the rail.
 DETECTOR_TRIP = 0.5

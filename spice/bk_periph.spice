@@ -12,7 +12,7 @@ Xread VDDP VDDP VDDP VDDP VDDP VSS CLK RE RA0 RA1 RA2 RA3 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q
 .subckt bk_readpath VDDT VDDR VDDC VDDPC VDDS VSS CLK RE RA0 RA1 RA2 RA3 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 
 * sequencing and rows
-Xtiming VDDT VSS CLK RE RA0 RA1 RA2 RA3 DONE RAL0 RAL1 RAL2 RAL3 PCH_B WLE SAE bk_timing
+Xtiming VDDT VSS CLK RE RA0 RA1 RA2 RA3 DONE REF RAL0 RAL1 RAL2 RAL3 PCH_B WLE SAE bk_timing
 Xrowdec VDDR VSS RAL0 RAL1 RAL2 RAL3 WLE DONE WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLR bk_rowdec
 Xrefcol VDDC VSS PCH_B WLR WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 REF DONE bk_refcol
 

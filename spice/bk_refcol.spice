@@ -1,26 +1,36 @@
 * bk_refcol: replica bitline with its DONE detector, and the reference line
 .subckt bk_refcol VDDP VSS PCH_B WLR WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 REF DONE
 
-* replica bitline, eight active ports and eight idle ones on a bitline's wire
-* The replica falls eight times as fast as a bitline read as 1 and so times DONE by the same port current
-* and capacitance. WLR carries only the replica ports, and its driver is weakened to match its rise to
-* that of a wordline.
+* replica bitline and replica wordline
+* WLR is loaded exactly like a wordline: 24 port gates (16 on the replica bitline and eight for the
+* reference ports) and a wordline's wire, and bk_rowdec drives it with a wordline's driver, so WLR rises
+* with the addressed wordline whatever the drawn wordline load. The replica bitline has a bitline's 16
+* ports and wire, and four of them discharge it, so it falls four times as fast as a bitline read as 1.
 Xreplica0 VDDP WLR rbl VSS bk_port
 Xreplica1 VDDP WLR rbl VSS bk_port
 Xreplica2 VDDP WLR rbl VSS bk_port
 Xreplica3 VDDP WLR rbl VSS bk_port
-Xreplica4 VDDP WLR rbl VSS bk_port
-Xreplica5 VDDP WLR rbl VSS bk_port
-Xreplica6 VDDP WLR rbl VSS bk_port
-Xreplica7 VDDP WLR rbl VSS bk_port
-Xreplica_idle0 VSS VSS rbl VSS bk_port
-Xreplica_idle1 VSS VSS rbl VSS bk_port
-Xreplica_idle2 VSS VSS rbl VSS bk_port
-Xreplica_idle3 VSS VSS rbl VSS bk_port
-Xreplica_idle4 VSS VSS rbl VSS bk_port
-Xreplica_idle5 VSS VSS rbl VSS bk_port
-Xreplica_idle6 VSS VSS rbl VSS bk_port
-Xreplica_idle7 VSS VSS rbl VSS bk_port
+Xreplica_idle0 VSS WLR rbl VSS bk_port
+Xreplica_idle1 VSS WLR rbl VSS bk_port
+Xreplica_idle2 VSS WLR rbl VSS bk_port
+Xreplica_idle3 VSS WLR rbl VSS bk_port
+Xreplica_idle4 VSS WLR rbl VSS bk_port
+Xreplica_idle5 VSS WLR rbl VSS bk_port
+Xreplica_idle6 VSS WLR rbl VSS bk_port
+Xreplica_idle7 VSS WLR rbl VSS bk_port
+Xreplica_idle8 VSS WLR rbl VSS bk_port
+Xreplica_idle9 VSS WLR rbl VSS bk_port
+Xreplica_idle10 VSS WLR rbl VSS bk_port
+Xreplica_idle11 VSS WLR rbl VSS bk_port
+* gate load of a wordline's eight reference ports
+Xreplica_dummy0 VSS WLR VDDP VSS bk_port
+Xreplica_dummy1 VSS WLR VDDP VSS bk_port
+Xreplica_dummy2 VSS WLR VDDP VSS bk_port
+Xreplica_dummy3 VSS WLR VDDP VSS bk_port
+Xreplica_dummy4 VSS WLR VDDP VSS bk_port
+Xreplica_dummy5 VSS WLR VDDP VSS bk_port
+Xreplica_dummy6 VSS WLR VDDP VSS bk_port
+Xreplica_dummy7 VSS WLR VDDP VSS bk_port
 Xreplica_pre VDDP PCH_B rbl bk_precharge
 
 * DONE detector
@@ -39,7 +49,8 @@ XMd3n DONE trip_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 * bitlines, and eight ports with their gates high on every wordline. REF then falls at half the rate of a
 * bitline read as 1 on the same wordline, however fast that wordline rises, and the charge that every latch
 * input kicks into its line when SAE fires moves REF and a bitline by the same voltage. The wire is drawn
-* as dummy bitline wire, so that it tracks the bitlines over the corners.
+* as dummy bitline wire, so that it tracks the bitlines over the corners. The replica sense latch in
+* bk_timing adds a 17th input, so SAE kicks REF a sixteenth further than a bitline.
 Xref0_0 VDDP WL0 REF VSS bk_port
 Xref0_1 VDDP WL0 REF VSS bk_port
 Xref0_2 VDDP WL0 REF VSS bk_port
@@ -192,7 +203,8 @@ Xref_pre2 VDDP PCH_B REF bk_precharge
 Xref_pre3 VDDP PCH_B REF bk_precharge
 
 * wire loads
+* WLR has the 60 fF of wordline wire extracted from the drawn tile (WORDLINE_WIRE_FF in gen_array.py).
 Cwire_rbl rbl VSS 21f
 Cwire_ref REF VSS 336f
-Cwire_wlr WLR VSS 21f
+Cwire_wlr WLR VSS 60f
 .ends bk_refcol

@@ -50,9 +50,8 @@ Xsel_replica_load2 VSS high_replica VSS VSS VDDP VDDP load2_b sky130_fd_sc_hd__n
 * Each is a NOR of its select and DONE, so that DONE turns the wordline off in one gate: every gate between
 * DONE and the wordline lets the bitlines fall further. The long select PMOS makes the wordline rise slowly,
 * so the bitlines are still falling slowly when DONE comes, and the wordline stops short of the rail.
-* The wide DONE NMOS pulls it down fast. WLR carries about half a wordline's load (the replica ports alone),
-* so its select PMOS is l=0.8 and WLR rises a little ahead of the addressed wordline. That lead makes up for
-* the detector's delay, and a bitline read as 1 ends the read about 0.25 V down at tt.
+* The wide DONE NMOS pulls it down fast. WLR carries a wordline's load (see bk_refcol) and has the same
+* driver, so the replica tracks the addressed wordline when the drawn wordline load changes.
 XMdone_p0 up0 DONE VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.72
 XMsel_p0 WL0 wl0_b up0 VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.063 pd=1.42 ps=0.72
 XMsel_n0 WL0 wl0_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -118,7 +117,7 @@ XMsel_p15 WL15 wl15_b up15 VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as
 XMsel_n15 WL15 wl15_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMdone_n15 WL15 DONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMdone_p_replica up_replica DONE VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.72
-XMsel_p_replica WLR wlr_b up_replica VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.122 as=0.063 pd=1.42 ps=0.72
+XMsel_p_replica WLR wlr_b up_replica VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.063 pd=1.42 ps=0.72
 XMsel_n_replica WLR wlr_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMdone_n_replica WLR DONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 .ends bk_rowdec

@@ -62,7 +62,7 @@ def test_idle_devices():
 
 
 def test_drop_at_done():
-    assert size_read.drop_at_done(1.8) == pytest.approx(1.8 * 0.5 / 8)
+    assert size_read.drop_at_done(1.8) == pytest.approx(1.8 * 0.5 / 4)
     assert size_read.drop_at_done(1.4) < size_read.drop_at_done(1.8)
 
 
