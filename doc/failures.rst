@@ -330,3 +330,30 @@ A wider select PMOS doubled the swing
 
 Widening the row select PMOS to 0.84 um at the same W/L, to cut its mismatch, moved the nominal bitline swing to
 0.52 V, and it was reverted.
+
+The replica wordline was matched to the estimate
+------------------------------------------------
+
+The replica wordline's driver had been weakened until WLR rose like a wordline with 21 fF of estimated wire. The
+drawn wordline carries about 60 fF, so on the extracted tile and then on every bench with the new estimate the
+wordlines reached only 0.55 V when DONE fired, the bitlines moved about 70 mV, mostly from the SAE kick, and 38
+to 54 bits misread at tt_1v80_27c. WLR now carries a wordline's load (24 port gates and the same 60 fF wire) and
+is driven by the same driver cell, so it follows the drawn wordline by construction.
+
+The sense latch leaned towards its last result
+----------------------------------------------
+
+With mismatch the read bench read a 0 as a 1 after a 1 (and later a 1 as a 0 after a 0) although BL and REF were
+125 to 145 mV apart at SAE. Holding the precharge until a replica latch had resolved did not remove it, nor did
+equalizing the latch's inner nodes. The waveforms showed obl and oref falling together to about 1.0 V before they
+split, while the PMOS inputs of the hold latch, whose gates sat on obl and oref, turned on at about 1.1 V. The
+side whose output had to change took Miller charge, so the latch leaned towards its previous result. Inverters
+between the latch and a NOR hold latch removed every error that depended on the previous read at tt_1v80_27c.
+
+The wordline driver is too weak at ss_1v40_0c
+---------------------------------------------
+
+With a 60 fF wordline, the driver's 0.42/0.5 um select PMOS in series with the DONE PMOS raises the wordline so
+slowly at 1.4 V that DONE comes about 11 ns after it, each read runs past the 20 ns cycle, and two samples
+misread 40 and 69 bits. This is still open: the next step is a stronger driver for every wordline and WLR alike,
+and then the replica port count again.

@@ -190,6 +190,41 @@ The kept cell is H, unchanged. Its slowest row at ss_1v40_0c is 16.9 to 39.5 ms 
 against the specification's 10 ms, so the wake-up row is out of reach at ss_1v40_0c after three attempts. The
 best figure measured on any variant is 30.9 ms (read) and 37.9 ms (settle) without the MIM.
 
+Attempt 4
+---------
+
+Attempt 4 takes the no-MIM variant and also balances the gate load. n0 carries the gates of both the generator
+PMOS and the first-stage PMOS, while n1 carried only the second stage's, so n1, n2 and n3 each get a dummy PMOS
+gate drawn like XP1 (source and drain on VDDA, well on VNW). The drawn tile then gives every chain node 1.7 fF
+of wire (n4 1.9 fF), and the coupling from any bitline or wordline to n0 or n1 is at most 1.33 aF, so the MIM's
+shield is not needed. The noise ratio is 0.0057 at tt_1v80_27c (noise bench, 1 Hz lower limit), and the chain
+rows are unchanged: 0% flipped and 48.5% ones at every corner over 200 samples.
+
+The wake bench (row 15 from sleep through the real header, a read every 0.5 ms to 20 ms, bits taken by the
+controller-side flops) gave at ss_1v40_0c, with the first-cut read path and the 0.6 fF wire estimate:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - wake_ms
+     - Slowest cells
+   * - 1
+     - no right row in 20 ms
+     - one cell on the wrong rail at 20 ms, others at 11.0 and 14.4 ms
+   * - 2
+     - 6.5
+     - 6.5 ms
+   * - 3
+     - no right row in 20 ms
+     - one cell on the wrong rail at 20 ms, the next at 5.7 ms
+
+So the balanced chain settles most cells within a few milliseconds at ss_1v40_0c, but a row of 16 still holds a
+cell that takes longer than 20 ms in two samples of three, and the row stays out of reach there. The remaining
+slow cells behave as in attempt 3: their offset at the nanoamp currents of the supply ramp has the other sign
+than at the picoamp bias, and they crawl back at gm times their offset. Some of those reads also ran at
+ngspice's own step, which the wake bench now limits to 0.2 ns around every read.
+
 In the macro
 ------------
 
