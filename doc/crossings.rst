@@ -1,0 +1,92 @@
+Crossings
+=========
+
+The locked corners pair slow devices with low supply and cold, and fast devices with high supply and hot. The
+specification's ranges also allow the other pairings, so each block's shortest bench was run once, outside CI,
+at four more corners that signoff/bobkey.toml defines and no row names. `make crossings` runs them and leaves
+its logs in build/crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - Supply, temperature
+     - Resistors and capacitors
+   * - ss_1v95_0c
+     - ss
+     - 1.95 V, 0 C (VDDD 1.60 V)
+     - high
+   * - ff_1v40_70c
+     - ff
+     - 1.40 V, 70 C (VDDD 1.95 V)
+     - low
+   * - tt_1v80_27c_rc_high
+     - tt
+     - 1.80 V, 27 C
+     - high
+   * - tt_1v80_27c_rc_low
+     - tt
+     - 1.80 V, 27 C
+     - low
+
+Cell
+----
+
+The chain bench ran 20 mismatch samples at each crossing (`signoff sim -j 2 signoff/bobkey.toml chain --corner C
+--samples 20`, on commit 836a300's cell).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Flipped
+     - Ones
+     - Pair current (pA)
+     - Smallest Vds (mV)
+     - Stage gain
+   * - ff_1v40_70c
+     - 0%
+     - 55%
+     - 177 to 211
+     - 389
+     - 48.8 to 49.9
+   * - tt_1v80_27c_rc_high
+     - 0%
+     - 55%
+     - 10.2 to 12.5
+     - 391
+     - 60.1 to 61.2
+   * - tt_1v80_27c_rc_low
+     - 0%
+     - 55%
+     - 10.2 to 12.5
+     - 391
+     - 60.1 to 61.2
+   * - ss_1v95_0c
+     - 8 of 20 runs stopped
+     -
+     -
+     -
+     -
+
+At ss_1v95_0c, 8 of the 20 runs stopped at the bench's own check that the output sits within 10% of a rail. Those
+are exactly the cells that resolve to 0, whose output rests at 0.19 to 0.21 V of 1.95 V. At 0 C the lvt NMOS of
+the last stage leaks only about 0.5 pA at that drain voltage, and the gate-induced drain leakage of the PMOS,
+whose gate sits at VDDA and drain near ground, supplies about as much, so the low level settles a little above
+10%. The read port's threshold is far above 0.2 V, so the cell still reads as 0. Rerun with the check at 25% of a
+rail, outside CI, all 20 samples agreed with their bits at 1.8 V and 27 C and the ones came to 55%. The chain
+holds no resistor or capacitor of the kit, so its two passive crossings equal tt_1v80_27c.
+
+Header and sleep
+----------------
+
+The sleep bench (`signoff sim -j 2 signoff/bobkey.toml sleep --corner C`) drew 0.0034 nA at ss_1v95_0c, 0.29 nA
+at ff_1v40_70c and 0.0045 nA at both passive crossings, against 20 nA. The periphery's decoupling MIM is the only
+kit capacitor on this path, and it changes no sleep current.
+
+Read path and wake-up
+---------------------
+
+The read and wake benches have not been run at the crossings yet, because the read path is still being reworked
+for the drawn wordline's load. signoff/pending lists them.
