@@ -47,38 +47,38 @@ while condition lt 2
   * cell outputs and first nodes, row by row
   let out = vector(16) * 0 - 1
   let node = vector(16) * 0 - 1
-  let out[0] = v(xtile.xcell_0_0.n4)
-  let out[1] = v(xtile.xcell_0_1.n4)
-  let out[2] = v(xtile.xcell_0_2.n4)
-  let out[3] = v(xtile.xcell_0_3.n4)
-  let out[4] = v(xtile.xcell_1_0.n4)
-  let out[5] = v(xtile.xcell_1_1.n4)
-  let out[6] = v(xtile.xcell_1_2.n4)
-  let out[7] = v(xtile.xcell_1_3.n4)
-  let out[8] = v(xtile.xcell_2_0.n4)
-  let out[9] = v(xtile.xcell_2_1.n4)
-  let out[10] = v(xtile.xcell_2_2.n4)
-  let out[11] = v(xtile.xcell_2_3.n4)
-  let out[12] = v(xtile.xcell_3_0.n4)
-  let out[13] = v(xtile.xcell_3_1.n4)
-  let out[14] = v(xtile.xcell_3_2.n4)
-  let out[15] = v(xtile.xcell_3_3.n4)
-  let node[0] = v(xtile.xcell_0_0.n0)
-  let node[1] = v(xtile.xcell_0_1.n0)
-  let node[2] = v(xtile.xcell_0_2.n0)
-  let node[3] = v(xtile.xcell_0_3.n0)
-  let node[4] = v(xtile.xcell_1_0.n0)
-  let node[5] = v(xtile.xcell_1_1.n0)
-  let node[6] = v(xtile.xcell_1_2.n0)
-  let node[7] = v(xtile.xcell_1_3.n0)
-  let node[8] = v(xtile.xcell_2_0.n0)
-  let node[9] = v(xtile.xcell_2_1.n0)
-  let node[10] = v(xtile.xcell_2_2.n0)
-  let node[11] = v(xtile.xcell_2_3.n0)
-  let node[12] = v(xtile.xcell_3_0.n0)
-  let node[13] = v(xtile.xcell_3_1.n0)
-  let node[14] = v(xtile.xcell_3_2.n0)
-  let node[15] = v(xtile.xcell_3_3.n0)
+  let out[0] = v(xtile.xcell_0_0_n4)
+  let out[1] = v(xtile.xcell_0_1_n4)
+  let out[2] = v(xtile.xcell_0_2_n4)
+  let out[3] = v(xtile.xcell_0_3_n4)
+  let out[4] = v(xtile.xcell_1_0_n4)
+  let out[5] = v(xtile.xcell_1_1_n4)
+  let out[6] = v(xtile.xcell_1_2_n4)
+  let out[7] = v(xtile.xcell_1_3_n4)
+  let out[8] = v(xtile.xcell_2_0_n4)
+  let out[9] = v(xtile.xcell_2_1_n4)
+  let out[10] = v(xtile.xcell_2_2_n4)
+  let out[11] = v(xtile.xcell_2_3_n4)
+  let out[12] = v(xtile.xcell_3_0_n4)
+  let out[13] = v(xtile.xcell_3_1_n4)
+  let out[14] = v(xtile.xcell_3_2_n4)
+  let out[15] = v(xtile.xcell_3_3_n4)
+  let node[0] = v(xtile.xcell_0_0_n0)
+  let node[1] = v(xtile.xcell_0_1_n0)
+  let node[2] = v(xtile.xcell_0_2_n0)
+  let node[3] = v(xtile.xcell_0_3_n0)
+  let node[4] = v(xtile.xcell_1_0_n0)
+  let node[5] = v(xtile.xcell_1_1_n0)
+  let node[6] = v(xtile.xcell_1_2_n0)
+  let node[7] = v(xtile.xcell_1_3_n0)
+  let node[8] = v(xtile.xcell_2_0_n0)
+  let node[9] = v(xtile.xcell_2_1_n0)
+  let node[10] = v(xtile.xcell_2_2_n0)
+  let node[11] = v(xtile.xcell_2_3_n0)
+  let node[12] = v(xtile.xcell_3_0_n0)
+  let node[13] = v(xtile.xcell_3_1_n0)
+  let node[14] = v(xtile.xcell_3_2_n0)
+  let node[15] = v(xtile.xcell_3_3_n0)
 
   * bits as one 16-bit code, and the smallest drain-source voltage of a generator
   let code = 0

@@ -143,22 +143,22 @@ set num_threads=1
 op
 let supply = v(vdda)
 let cell = vector(16) * 0 - 1
-let cell[0] = v(xtile.xcell_0_0.n4)
-let cell[1] = v(xtile.xcell_0_1.n4)
-let cell[2] = v(xtile.xcell_0_2.n4)
-let cell[3] = v(xtile.xcell_0_3.n4)
-let cell[4] = v(xtile.xcell_1_0.n4)
-let cell[5] = v(xtile.xcell_1_1.n4)
-let cell[6] = v(xtile.xcell_1_2.n4)
-let cell[7] = v(xtile.xcell_1_3.n4)
-let cell[8] = v(xtile.xcell_2_0.n4)
-let cell[9] = v(xtile.xcell_2_1.n4)
-let cell[10] = v(xtile.xcell_2_2.n4)
-let cell[11] = v(xtile.xcell_2_3.n4)
-let cell[12] = v(xtile.xcell_3_0.n4)
-let cell[13] = v(xtile.xcell_3_1.n4)
-let cell[14] = v(xtile.xcell_3_2.n4)
-let cell[15] = v(xtile.xcell_3_3.n4)
+let cell[0] = v(xtile.xcell_0_0_n4)
+let cell[1] = v(xtile.xcell_0_1_n4)
+let cell[2] = v(xtile.xcell_0_2_n4)
+let cell[3] = v(xtile.xcell_0_3_n4)
+let cell[4] = v(xtile.xcell_1_0_n4)
+let cell[5] = v(xtile.xcell_1_1_n4)
+let cell[6] = v(xtile.xcell_1_2_n4)
+let cell[7] = v(xtile.xcell_1_3_n4)
+let cell[8] = v(xtile.xcell_2_0_n4)
+let cell[9] = v(xtile.xcell_2_1_n4)
+let cell[10] = v(xtile.xcell_2_2_n4)
+let cell[11] = v(xtile.xcell_2_3_n4)
+let cell[12] = v(xtile.xcell_3_0_n4)
+let cell[13] = v(xtile.xcell_3_1_n4)
+let cell[14] = v(xtile.xcell_3_2_n4)
+let cell[15] = v(xtile.xcell_3_3_n4)
 let unresolved = 0
 let index = 0
 while index lt 16
