@@ -19,16 +19,50 @@ Xcell vdda vnw 0 wl bl bk_cell
 * Offset probe. A bench current forced into the first node moves it along the generator's own
 * diode curve, so the first-node voltage at which the output crosses mid-rail, less its voltage
 * with no current, is the chain's input-referred offset. Positive offset reads as a 1.
-* The sweep runs well past the generator's own current and lets the first node leave its diode
+* The probe range runs well past the generator's own current and lets the first node leave its diode
 * curve if it must.
-Iprobe 0 xcell.n0 0
+* The probe is set in picoamps, because ngspice ends a DC sweep only once it passes its stop value by
+* about 0.2 pA, far beyond a sweep a few femtoamps wide at ss_1v40_0c. The swept control steps finely
+* from -1 to 1 and five times coarser below -1, so one sweep can start well below the crossing and
+* still take its fine steps only through it.
+Vcentre centre 0 0
+Vwidth width 0 0
+Vprobe probe 0 0
+Bprobe 0 injected I = 1p * (v(centre) + v(width) * (v(probe) + 4 * min(v(probe) + 1, 0)))
+Vinjected injected xcell.n0 0
 
 .control
 set num_threads=1
 
-* Each analysis opens a new plot and vectors stay behind in the old one, so figures
-* cross from one analysis to the next as variables.
+* Vectors made before the first analysis live in the constant plot, which every later plot sees, so
+* they carry the figures from one analysis to the next.
 let condition = 0
+let supply = 0
+let node = 0
+let out = 0
+let pair = 0
+let leak = 0
+let headroom = 0
+let resolved = 0
+let half = 0
+let count = 0
+let level = 0
+let middle = 0
+let low_current = 0
+let low_n0 = 0
+let low_n4 = 0
+let high_current = 0
+let high_n0 = 0
+let high_n4 = 0
+let slope = 0
+let span = 0
+let attempt = 0
+let width = 0
+let offset = 0
+let gain = 0
+let first = 0
+let share = 0
+
 while condition lt 2
   if condition = 1
     option temp=27
@@ -38,7 +72,8 @@ while condition lt 2
   end
 
   * operating point with no probe current
-  alter Iprobe dc = 0
+  alter Vcentre dc = 0
+  alter Vwidth dc = 0
   op
   let supply = v(vdda)
   let node = v(xcell.n0)
@@ -62,57 +97,130 @@ while condition lt 2
     quit 1
   end
   let half = supply / 2
-  let low = -50 * pair
-  let high = 3 * pair
-  let step = (high - low) / 400
-  set supply = "$&supply"
-  set node = "$&node"
-  set out = "$&out"
-  set pair = "$&pair"
-  set leak = "$&leak"
-  set headroom = "$&headroom"
-  set resolved = "$&resolved"
-  set half = "$&half"
-  set step = "$&step"
 
-  * coarse sweep along the generator's diode curve
-  dc Iprobe $&low $&high $&step
-  let crossing = 1e9
-  meas dc crossing when v(xcell.n4)=$half
-  if crossing gt 1e8
+  * The output rises with the probe current, so the crossing lies between zero and the end of the
+  * probe range on the side that takes the output across mid-rail.
+  if resolved
+    let high_current = 0
+    let high_n0 = node
+    let high_n4 = out
+    let middle = -50e12 * pair
+  else
+    let low_current = 0
+    let low_n0 = node
+    let low_n4 = out
+    let middle = 3e12 * pair
+  end
+  set current = "$&middle"
+  alter Vcentre dc = $current
+  op
+  let level = v(xcell.n4)
+  let first = v(xcell.n0)
+  if (level gt half) eq resolved
     echo "chain: output never crosses mid-rail over the probe range"
     quit 1
   end
-  let low = crossing - $step
-  let high = crossing + $step
-  let fine = (high - low) / 200
-
-  * fine sweep around the crossing
-  dc Iprobe $&low $&high $&fine
-  let trip = 1e9
-  let stage_at = 1e9
-  let stage_high = 1e9
-  let stage_low = 1e9
-  meas dc trip find v(xcell.n0) when v(xcell.n4)=$half
-  meas dc stage_at find v(xcell.n1) when v(xcell.n4)=$half
-  if trip gt 1e8 or stage_at gt 1e8
-    echo "chain: the fine sweep missed the crossing"
+  if (first lt node) ne resolved
+    echo "chain: the operating point at the end of the probe range moved the first node the wrong way"
     quit 1
   end
-  let above = stage_at + 0.02
-  let below = stage_at - 0.02
-  meas dc stage_high find v(xcell.n0) when v(xcell.n1)=$&above
-  meas dc stage_low find v(xcell.n0) when v(xcell.n1)=$&below
+  if resolved
+    let low_current = $current
+    let low_n0 = first
+    let low_n4 = level
+  else
+    let high_current = $current
+    let high_n0 = first
+    let high_n4 = level
+  end
+
+  * Bisection on the crossing, down to 0.2 mV on the first node. Close to the crossing an operating
+  * point can fall back to a transient one, which is far too short for these picoamp nodes and leaves
+  * the first node outside the bracket. Such a point is dropped and the next one is taken off centre.
+  let count = 0
+  let share = 0.5
+  let slope = 0
+  while count lt 40 and abs(high_n0 - low_n0) ge 2e-4
+    let middle = low_current + share * (high_current - low_current)
+    set current = "$&middle"
+    alter Vcentre dc = $current
+    op
+    let level = v(xcell.n4)
+    let first = v(xcell.n0)
+    if first le low_n0 or first ge high_n0
+      if share eq 0.5
+        let share = 0.3
+      else
+        let share = 1 - share
+      end
+    else
+      let share = 0.5
+      if level gt half
+        let high_current = $current
+        let high_n0 = first
+        let high_n4 = level
+      else
+        let low_current = $current
+        let low_n0 = first
+        let low_n4 = level
+      end
+      if slope eq 0 and abs(high_n0 - low_n0) lt 2e-3
+        let slope = (high_n0 - low_n0) / (high_current - low_current)
+      end
+    end
+    let count = count + 1
+  end
+  if abs(high_n0 - low_n0) ge 2e-4 or slope le 0
+    echo "chain: the bisection missed the crossing"
+    quit 1
+  end
+
+  * One sweep through the crossing gives the trip point and the first stage's gain along a single
+  * solution path. It starts 6 mV of first node below the crossing, where the chain has one operating
+  * point, and takes 40 uV steps from 1 mV below to 1 mV above; the fine part is doubled if n1 does
+  * not reach 20 mV either side of the crossing.
+  let span = 1e-3
+  let attempt = 0
+  while attempt lt 2
+    let middle = (low_current + high_current) / 2
+    set current = "$&middle"
+    alter Vcentre dc = $current
+    let width = span / slope
+    alter Vwidth dc = $&width
+    dc Vprobe -2 1 0.04
+    let crossing = 1e9
+    let trip = 1e9
+    let stage_at = 1e9
+    let stage_high = 1e9
+    let stage_low = 1e9
+    meas dc crossing find i(vinjected) when v(xcell.n4)=$&half
+    meas dc trip find v(xcell.n0) when v(xcell.n4)=$&half
+    meas dc stage_at find v(xcell.n1) when v(xcell.n4)=$&half
+    if crossing gt 1e8 or trip gt 1e8 or stage_at gt 1e8
+      echo "chain: the fine sweep missed the crossing"
+      quit 1
+    end
+    let above = stage_at + 0.02
+    let below = stage_at - 0.02
+    meas dc stage_high find v(xcell.n0) when v(xcell.n1)=$&above
+    meas dc stage_low find v(xcell.n0) when v(xcell.n1)=$&below
+    if stage_high lt 1e8 and stage_low lt 1e8
+      let attempt = 2
+    else
+      let span = 2 * span
+      let attempt = attempt + 1
+    end
+  end
   if stage_high gt 1e8 or stage_low gt 1e8
     echo "chain: the first stage's gain could not be measured"
     quit 1
   end
-  let offset = $node - trip
+  let offset = node - trip
   let gain = 0.04 / abs(stage_low - stage_high)
 
   * the offset's sign must agree with the bit that the operating point resolved
   if abs(offset) gt 1e-4
-    if (offset gt 0) ne $resolved
+    if (offset gt 0) ne resolved
       echo "chain: offset sign disagrees with the resolved bit"
       quit 1
     end
@@ -121,16 +229,15 @@ while condition lt 2
   if condition = 0
     set corner_offset = "$&offset"
     set corner_gain = "$&gain"
-    set corner_bit = "$resolved"
-    set corner_out = "$out"
-    set corner_headroom = "$headroom"
-    set corner_pair = "$pair"
-    set corner_leak = "$leak"
-    set corner_supply = "$supply"
+    set corner_bit = "$&resolved"
+    set corner_out = "$&out"
+    set corner_headroom = "$&headroom"
+    set corner_pair = "$&pair"
+    set corner_leak = "$&leak"
   else
     set nominal_offset = "$&offset"
-    set nominal_bit = "$resolved"
-    set nominal_headroom = "$headroom"
+    set nominal_bit = "$&resolved"
+    set nominal_headroom = "$&headroom"
   end
   let condition = condition + 1
 end
