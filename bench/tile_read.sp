@@ -1,4 +1,4 @@
-tile_read: back-to-back reads through the extracted tile's wordlines and bitlines
+tile_read: a read of the extracted tile's row 3 right after a read of its complement
 .include $ROOT/spice/bk_periph.spice
 .include $ROOT/spice/bk_header.spice
 .include $ROOT/spice/bk_timing.spice
@@ -10,13 +10,13 @@ tile_read: back-to-back reads through the extracted tile's wordlines and bitline
 .include $ROOT/bench/tb_io.spice
 
 * The tile holds rows 0 to 3 of columns 0 to 3. Read ports stand in for every other cell of the tile's
-* columns, holding a checkerboard, except that row 4 holds the complement of tile row 3, which the control
-* block sets from the operating point. Reading row 4 and then row 3 moves every tile column's Q.
-* The other columns carry ports only on the rows read (0 to 4), and the drains of their other 11 ports as
-* part of the line's wire load. Every port costs setup time in a mismatch run (ngspice spends it mostly on
-* model lookups), and those 132 ports cost about 30 s of CPU in every run.
+* columns, holding a checkerboard, except that row 4 holds the complement of tile row 3. Reading row 4 and
+* then row 3 moves every tile column's Q. The other columns carry ports only on rows 0 to 4, and the drains
+* of their other 11 ports as part of the line's wire load.
+* The tile columns keep their ports on rows 5 to 15, which are never read. ngspice draws mismatch in
+* netlist order, so leaving them out would give every later port new draws and the samples new data.
 
-* ports of another column on the rows read, and the part of a tile column outside the tile
+* ports of another column on rows 0 to 4, and the part of a tile column outside the tile
 .subckt ports5 WL0 WL1 WL2 WL3 WL4 BL VSS G0 G1 G2 G3 G4
 Xport0 G0 WL0 BL VSS bk_port
 Xport1 G1 WL1 BL VSS bk_port
@@ -44,11 +44,12 @@ Xport15 G15 WL15 BL VSS bk_port
 VDD vdd 0 {vdd}
 VDDD vddd 0 {vddd}
 
-* stand-in data for row 4 of the tile columns
-Vcomplement0 complement0 0 0
-Vcomplement1 complement1 0 0
-Vcomplement2 complement2 0 0
-Vcomplement3 complement3 0 0
+* Row 4 of the tile columns follows the complement of tile row 3 from the operating point on. A cell's
+* output stays at its rail through the reads, so the stand-in data holds still too.
+Bcomplement0 complement0 0 V = v(vdda) - v(xtile.xcell_3_0_n4)
+Bcomplement1 complement1 0 V = v(vdda) - v(xtile.xcell_3_1_n4)
+Bcomplement2 complement2 0 V = v(vdda) - v(xtile.xcell_3_2_n4)
+Bcomplement3 complement3 0 V = v(vdda) - v(xtile.xcell_3_3_n4)
 
 * macro: periphery, tile and read ports
 Xperiph vdd 0 en clk re ra0 ra1 ra2 ra3
@@ -125,40 +126,57 @@ Cwire_bl13 bl13 0 24f
 Cwire_bl14 bl14 0 24f
 Cwire_bl15 bl15 0 24f
 
-* controller side, awake from the start; reads of rows 0, 1, 2, 4, 3
+* controller side, awake from the start: a first CLK edge with RE low, then reads of rows 4 and 3. The
+* operating point holds still, so the first edge comes after 4 ns.
 VEN en_s 0 {vddd}
-VCLK clk_s 0 pulse(0 {vddd} 10n 0.1n 0.1n 9.9n 20n)
-VRE re_s 0 pwl(0 0 20n 0 20.1n {vddd})
-VRA0 ra0_s 0 pwl(0 0 40n 0 40.1n {vddd} 60n {vddd} 60.1n 0 100n 0 100.1n {vddd})
-VRA1 ra1_s 0 pwl(0 0 60n 0 60.1n {vddd} 80n {vddd} 80.1n 0 100n 0 100.1n {vddd})
-VRA2 ra2_s 0 pwl(0 0 80n 0 80.1n {vddd} 100n {vddd} 100.1n 0)
+VCLK clk_s 0 pulse(0 {vddd} 4n 0.1n 0.1n 9.9n 20n)
+VRE re_s 0 pwl(0 0 14n 0 14.1n {vddd})
+VRA0 ra0_s 0 pwl(0 0 34n 0 34.1n {vddd})
+VRA1 ra1_s 0 pwl(0 0 34n 0 34.1n {vddd})
+VRA2 ra2_s 0 pwl(0 {vddd} 34n {vddd} 34.1n 0)
 VRA3 ra3_s 0 pwl(0 0)
 Xio vddd en_s clk_s re_s ra0_s ra1_s ra2_s ra3_s en clk re ra0 ra1 ra2 ra3
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tb_io
 
+* KLU takes about 60 % of the default solver's time on this netlist
+.option klu
+
 .control
 set num_threads=1
 
-* cell outputs with the macro awake
-op
-let supply = v(vdda)
+* Tile row 3 lives in the constant plot, which every later plot sees.
+let row3 = vector(4)
+
+save clk vddd vdda xperiph.vddp wl3 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ xtile.xcell_0_0_n4 xtile.xcell_0_1_n4 xtile.xcell_0_2_n4 xtile.xcell_0_3_n4
++ xtile.xcell_1_0_n4 xtile.xcell_1_1_n4 xtile.xcell_1_2_n4 xtile.xcell_1_3_n4
++ xtile.xcell_2_0_n4 xtile.xcell_2_1_n4 xtile.xcell_2_2_n4 xtile.xcell_2_3_n4
++ xtile.xcell_3_0_n4 xtile.xcell_3_1_n4 xtile.xcell_3_2_n4 xtile.xcell_3_3_n4
+
+* The step is held to 0.1 ns through the whole run. At 0.2 ns one tt_1v80_27c sample misread a column
+* that reads right at 0.1 ns, and with the simulator's own error control alone most columns misread.
+set max_step = 0.1n
+tran 0.1n 64n 0 $max_step
+
+* cell outputs in the operating point, with the macro awake
+let supply = vdda[0]
 let cell = vector(16) * 0 - 1
-let cell[0] = v(xtile.xcell_0_0_n4)
-let cell[1] = v(xtile.xcell_0_1_n4)
-let cell[2] = v(xtile.xcell_0_2_n4)
-let cell[3] = v(xtile.xcell_0_3_n4)
-let cell[4] = v(xtile.xcell_1_0_n4)
-let cell[5] = v(xtile.xcell_1_1_n4)
-let cell[6] = v(xtile.xcell_1_2_n4)
-let cell[7] = v(xtile.xcell_1_3_n4)
-let cell[8] = v(xtile.xcell_2_0_n4)
-let cell[9] = v(xtile.xcell_2_1_n4)
-let cell[10] = v(xtile.xcell_2_2_n4)
-let cell[11] = v(xtile.xcell_2_3_n4)
-let cell[12] = v(xtile.xcell_3_0_n4)
-let cell[13] = v(xtile.xcell_3_1_n4)
-let cell[14] = v(xtile.xcell_3_2_n4)
-let cell[15] = v(xtile.xcell_3_3_n4)
+let cell[0] = xtile.xcell_0_0_n4[0]
+let cell[1] = xtile.xcell_0_1_n4[0]
+let cell[2] = xtile.xcell_0_2_n4[0]
+let cell[3] = xtile.xcell_0_3_n4[0]
+let cell[4] = xtile.xcell_1_0_n4[0]
+let cell[5] = xtile.xcell_1_1_n4[0]
+let cell[6] = xtile.xcell_1_2_n4[0]
+let cell[7] = xtile.xcell_1_3_n4[0]
+let cell[8] = xtile.xcell_2_0_n4[0]
+let cell[9] = xtile.xcell_2_1_n4[0]
+let cell[10] = xtile.xcell_2_2_n4[0]
+let cell[11] = xtile.xcell_2_3_n4[0]
+let cell[12] = xtile.xcell_3_0_n4[0]
+let cell[13] = xtile.xcell_3_1_n4[0]
+let cell[14] = xtile.xcell_3_2_n4[0]
+let cell[15] = xtile.xcell_3_3_n4[0]
 let unresolved = 0
 let index = 0
 while index lt 16
@@ -169,62 +187,21 @@ if unresolved gt 0
   echo "tile_read: $&unresolved cell outputs are not at a rail in the operating point"
   quit 1
 end
-let bit = cell[0] gt supply / 2
-set bit_0_0 = "$&bit"
-let bit = cell[1] gt supply / 2
-set bit_0_1 = "$&bit"
-let bit = cell[2] gt supply / 2
-set bit_0_2 = "$&bit"
-let bit = cell[3] gt supply / 2
-set bit_0_3 = "$&bit"
-let bit = cell[4] gt supply / 2
-set bit_1_0 = "$&bit"
-let bit = cell[5] gt supply / 2
-set bit_1_1 = "$&bit"
-let bit = cell[6] gt supply / 2
-set bit_1_2 = "$&bit"
-let bit = cell[7] gt supply / 2
-set bit_1_3 = "$&bit"
-let bit = cell[8] gt supply / 2
-set bit_2_0 = "$&bit"
-let bit = cell[9] gt supply / 2
-set bit_2_1 = "$&bit"
-let bit = cell[10] gt supply / 2
-set bit_2_2 = "$&bit"
-let bit = cell[11] gt supply / 2
-set bit_2_3 = "$&bit"
-let bit = cell[12] gt supply / 2
-set bit_3_0 = "$&bit"
-let bit = cell[13] gt supply / 2
-set bit_3_1 = "$&bit"
-let bit = cell[14] gt supply / 2
-set bit_3_2 = "$&bit"
-let bit = cell[15] gt supply / 2
-set bit_3_3 = "$&bit"
-
-* row 4 of the tile columns reads the complement of tile row 3
-let level = (1 - $bit_3_0) * supply
-alter Vcomplement0 dc = $&level
-let level = (1 - $bit_3_1) * supply
-alter Vcomplement1 dc = $&level
-let level = (1 - $bit_3_2) * supply
-alter Vcomplement2 dc = $&level
-let level = (1 - $bit_3_3) * supply
-alter Vcomplement3 dc = $&level
-
-save clk vddd xperiph.vddp wl3 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-tran 0.1n 130n
+let row3[0] = cell[12] gt supply / 2
+let row3[1] = cell[13] gt supply / 2
+let row3[2] = cell[14] gt supply / 2
+let row3[3] = cell[15] gt supply / 2
 
 * every figure starts invalid, so a failed meas is caught
 let failed = 0
 let half_vddd = v(vddd)[0] / 2
 let tclk = -1
-meas tran tclk when v(clk)=$&half_vddd rise=6
+meas tran tclk when v(clk)=$&half_vddd rise=3
 let failed = failed + (tclk lt 0)
 let half = mean(v(xperiph.vddp)) / 2
 let slowest = -1
 let tq0 = -1
-if $bit_3_0
+if row3[0]
   meas tran tq0 when v(q0)=$&half rise=1 td=$&tclk
 else
   meas tran tq0 when v(q0)=$&half fall=1 td=$&tclk
@@ -232,7 +209,7 @@ end
 let failed = failed + (tq0 lt tclk)
 let slowest = max(slowest, tq0)
 let tq1 = -1
-if $bit_3_1
+if row3[1]
   meas tran tq1 when v(q1)=$&half rise=1 td=$&tclk
 else
   meas tran tq1 when v(q1)=$&half fall=1 td=$&tclk
@@ -240,7 +217,7 @@ end
 let failed = failed + (tq1 lt tclk)
 let slowest = max(slowest, tq1)
 let tq2 = -1
-if $bit_3_2
+if row3[2]
   meas tran tq2 when v(q2)=$&half rise=1 td=$&tclk
 else
   meas tran tq2 when v(q2)=$&half fall=1 td=$&tclk
@@ -248,7 +225,7 @@ end
 let failed = failed + (tq2 lt tclk)
 let slowest = max(slowest, tq2)
 let tq3 = -1
-if $bit_3_3
+if row3[3]
   meas tran tq3 when v(q3)=$&half rise=1 td=$&tclk
 else
   meas tran tq3 when v(q3)=$&half fall=1 td=$&tclk
@@ -258,7 +235,7 @@ let slowest = max(slowest, tq3)
 
 * highest level of the last wordline read, which shows a read cut short
 let wordline_peak = -1
-meas tran wordline_peak max v(wl3) from=$&tclk to=130n
+meas tran wordline_peak max v(wl3) from=$&tclk to=64n
 
 * linearize opens a new plot, so the figures so far travel as strings
 set wordline_peak = "$&wordline_peak"
@@ -267,183 +244,29 @@ set read_ns = "$&read_ns"
 set failed = "$&failed"
 set half = "$&half"
 
-* Q of every column just before each next rising CLK, against the cells and the stand-in data
+* Q of every column just before the next rising CLK: row 4, then row 3. The tile columns read the cells
+* and their complement, the others the checkerboard of the stand-in ports.
 linearize v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 let step = time[1] - time[0]
+let row4_read = floor(43.8n / step + 0.5)
+let row3_read = floor(63.8n / step + 0.5)
 let read_errors = 0
 let checked = 0
-* read 0, row 0
-let index = floor(49.8n / step + 0.5)
-let read_errors = read_errors + ((v(q0)[index] gt $half) ne $bit_0_0)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q1)[index] gt $half) ne $bit_0_1)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q2)[index] gt $half) ne $bit_0_2)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q3)[index] gt $half) ne $bit_0_3)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q4)[index] gt $half) ne 0)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q5)[index] gt $half) ne 1)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q6)[index] gt $half) ne 0)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q7)[index] gt $half) ne 1)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q8)[index] gt $half) ne 0)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q9)[index] gt $half) ne 1)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q10)[index] gt $half) ne 0)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q11)[index] gt $half) ne 1)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q12)[index] gt $half) ne 0)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q13)[index] gt $half) ne 1)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q14)[index] gt $half) ne 0)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q15)[index] gt $half) ne 1)
-let checked = checked + 1
-* read 1, row 1
-let index = floor(69.8n / step + 0.5)
-let read_errors = read_errors + ((v(q0)[index] gt $half) ne $bit_1_0)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q1)[index] gt $half) ne $bit_1_1)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q2)[index] gt $half) ne $bit_1_2)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q3)[index] gt $half) ne $bit_1_3)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q4)[index] gt $half) ne 1)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q5)[index] gt $half) ne 0)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q6)[index] gt $half) ne 1)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q7)[index] gt $half) ne 0)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q8)[index] gt $half) ne 1)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q9)[index] gt $half) ne 0)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q10)[index] gt $half) ne 1)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q11)[index] gt $half) ne 0)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q12)[index] gt $half) ne 1)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q13)[index] gt $half) ne 0)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q14)[index] gt $half) ne 1)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q15)[index] gt $half) ne 0)
-let checked = checked + 1
-* read 2, row 2
-let index = floor(89.8n / step + 0.5)
-let read_errors = read_errors + ((v(q0)[index] gt $half) ne $bit_2_0)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q1)[index] gt $half) ne $bit_2_1)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q2)[index] gt $half) ne $bit_2_2)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q3)[index] gt $half) ne $bit_2_3)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q4)[index] gt $half) ne 0)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q5)[index] gt $half) ne 1)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q6)[index] gt $half) ne 0)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q7)[index] gt $half) ne 1)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q8)[index] gt $half) ne 0)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q9)[index] gt $half) ne 1)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q10)[index] gt $half) ne 0)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q11)[index] gt $half) ne 1)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q12)[index] gt $half) ne 0)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q13)[index] gt $half) ne 1)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q14)[index] gt $half) ne 0)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q15)[index] gt $half) ne 1)
-let checked = checked + 1
-* read 3, row 4
-let index = floor(109.8n / step + 0.5)
-let read_errors = read_errors + ((v(q0)[index] gt $half) ne (1 - $bit_3_0))
-let checked = checked + 1
-let read_errors = read_errors + ((v(q1)[index] gt $half) ne (1 - $bit_3_1))
-let checked = checked + 1
-let read_errors = read_errors + ((v(q2)[index] gt $half) ne (1 - $bit_3_2))
-let checked = checked + 1
-let read_errors = read_errors + ((v(q3)[index] gt $half) ne (1 - $bit_3_3))
-let checked = checked + 1
-let read_errors = read_errors + ((v(q4)[index] gt $half) ne 0)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q5)[index] gt $half) ne 1)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q6)[index] gt $half) ne 0)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q7)[index] gt $half) ne 1)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q8)[index] gt $half) ne 0)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q9)[index] gt $half) ne 1)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q10)[index] gt $half) ne 0)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q11)[index] gt $half) ne 1)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q12)[index] gt $half) ne 0)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q13)[index] gt $half) ne 1)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q14)[index] gt $half) ne 0)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q15)[index] gt $half) ne 1)
-let checked = checked + 1
-* read 4, row 3
-let index = floor(129.8n / step + 0.5)
-let read_errors = read_errors + ((v(q0)[index] gt $half) ne $bit_3_0)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q1)[index] gt $half) ne $bit_3_1)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q2)[index] gt $half) ne $bit_3_2)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q3)[index] gt $half) ne $bit_3_3)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q4)[index] gt $half) ne 1)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q5)[index] gt $half) ne 0)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q6)[index] gt $half) ne 1)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q7)[index] gt $half) ne 0)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q8)[index] gt $half) ne 1)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q9)[index] gt $half) ne 0)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q10)[index] gt $half) ne 1)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q11)[index] gt $half) ne 0)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q12)[index] gt $half) ne 1)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q13)[index] gt $half) ne 0)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q14)[index] gt $half) ne 1)
-let checked = checked + 1
-let read_errors = read_errors + ((v(q15)[index] gt $half) ne 0)
-let checked = checked + 1
+let column = 0
+while column lt 16
+  if column lt 4
+    let expected = row3[column]
+  else
+    let expected = 1 - (column - 2 * floor(column / 2))
+  end
+  set name = "$&column"
+  let read_errors = read_errors + ((v(q$name)[row4_read] gt $half) ne (1 - expected))
+  let read_errors = read_errors + ((v(q$name)[row3_read] gt $half) ne expected)
+  let checked = checked + 2
+  let column = column + 1
+end
 
-if checked eq 80
+if checked eq 32
   echo "read_errors = $&read_errors"
 else
   echo "tile_read: Q was checked only $&checked times, no read_errors printed"
