@@ -4,9 +4,10 @@ bobkey macro: wake, then read every row once
 .include $ROOT/bench/tb_io.spice
 
 * wake wait with CLK still, then 16 reads at 50 MHz and one more cycle for the flops to take the last row
-* The wait is three times the specification's wake-up limit. A cell still on the wrong side of mid-rail
-* when its row is read shows in unsettled_reads, which tells a slow wake from a misread.
-.param twake=30m
+* The wait is the specification's wake-up limit, half as long again as the slowest wake the wake bench has
+* measured (6.5 ms at ss_1v40_0c). A cell still on the wrong side of mid-rail when its row is read shows in
+* unsettled_reads, which tells a slow wake from a misread.
+.param twake=10m
 .param tclk=20n
 .param tedge=100p
 .param tread={twake}
@@ -43,8 +44,10 @@ Xio vddd en_s clk_s re_s ra0_s ra1_s ra2_s ra3_s en clk re ra0 ra1 ra2 ra3
 
 * read window step limit
 * ngspice has no maximum step for part of a run, so this train puts a breakpoint every tlimit from one cycle
-* before the first read, and the step can never span more. The wake before it keeps the .tran step.
-.param tlimit=200p
+* before the first read, and the step can never span more. The wake before it keeps the .tran step. At
+* 0.5 ns a run with the limit halved latches the same bits and reads the same figures. At 1 ns vdda_drop_mv
+* read 7% low, and at 2 ns one cell of column 15 was latched wrong.
+.param tlimit=0.5n
 Vstep step 0 PULSE(0 1 {tread - tclk} {tlimit} {tlimit} {tlimit} {4*tlimit})
 Rstep step 0 1meg
 
@@ -60,8 +63,9 @@ set wr_singlescale
 
 * Where the chains defeat the stepping methods, ngspice falls back to a pseudo-transient operating point.
 * Its default 10 us is far too short for picoamp nodes, so it runs 300 ms (the slowest chain took about
-* 40 ms at ss_1v40_0c).
-optran 0 1 1 50u 300m 0
+* 40 ms at ss_1v40_0c). Its step is also its maximum step. At 50 us that made at least 6000 steps, so it is
+* 1 ms, and the truncation error still shortens the step wherever a chain moves.
+optran 0 1 1 1m 300m 0
 
 * DC-resolved cell outputs, macro awake
 alter ven_awake dc = $&controller_supply

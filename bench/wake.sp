@@ -6,7 +6,7 @@ bobkey wake: one row from a long sleep, read every 0.5 ms to 20 ms
 * EN at 2 us, then a read of row 15 every 0.5 ms
 * Each read is two CLK cycles: the first with RE high starts the read, the second with RE low returns the
 * bitlines to precharge and clocks Q into the controller-side flops. CLK is still in between, so the step grows,
-* and a breakpoint train holds the step to 0.2 ns around every read (bench/wake_steps.spice).
+* and a breakpoint train holds the step to 1 ns around every read (bench/wake_steps.spice).
 .param tedge=100p
 .param tclk=20n
 .param tgap=0.5m
@@ -47,7 +47,10 @@ Xio vddd en_s clk_s re_s ra0_s ra1_s ra2_s ra3_s en clk re ra0 ra1 ra2 ra3
 
 .include $ROOT/bench/wake_steps.spice
 
-.option klu
+* ngspice merges breakpoints closer together than minbreak. On a resume it resets minbreak to 5e-5 of the
+* largest step, 0.5 ns here, which merges the clock's 100 ps edges and thins the train of every read after the
+* first, so it is set here to the 1 fs that the first run uses.
+.option klu minbreak=1e-15
 .tran 10u {tstop}
 
 .control
@@ -58,8 +61,9 @@ set wr_singlescale
 
 * Where the chains defeat the stepping methods, ngspice falls back to a pseudo-transient operating point.
 * Its default 10 us is far too short for picoamp nodes, so it runs 300 ms (the slowest chain took about
-* 40 ms at ss_1v40_0c).
-optran 0 1 1 50u 300m 0
+* 40 ms at ss_1v40_0c). Its step is also its maximum step. At 50 us that made at least 6000 steps, so it is
+* 1 ms, and the truncation error still shortens the step wherever a chain moves.
+optran 0 1 1 1m 300m 0
 
 * DC-resolved cell outputs, macro awake
 alter ven_awake dc = $&controller_supply
