@@ -353,7 +353,52 @@ between the latch and a NOR hold latch removed every error that depended on the 
 The wordline driver is too weak at ss_1v40_0c
 ---------------------------------------------
 
-With a 60 fF wordline, the driver's 0.42/0.5 um select PMOS in series with the DONE PMOS raises the wordline so
-slowly at 1.4 V that DONE comes about 11 ns after it, each read runs past the 20 ns cycle, and two samples
-misread 40 and 69 bits. This is still open: the next step is a stronger driver for every wordline and WLR alike,
-and then the replica port count again.
+With a 60 fF wordline, the driver's 0.42/0.5 um select PMOS in series with the DONE PMOS raised the wordline at
+about 50 mV/ns at 1.4 V. The ports only turned on some 14 ns after the edge, DONE came after the next rising
+CLK, and two samples misread 40 and 69 bits. A minimum-length select PMOS alone brought the nominal read to
+13.6 ns, but with mismatch the wordline was still near 0.9 V when DONE fired. The ports were then close to
+threshold, so their currents spread widely between columns, the lowest bitline reached 0.8 V down in one column
+while another kept 71 mV of margin, and 1 to 4 bits misread in each sample. Both driver PMOS are now 0.84/0.15
+um. The wordline is well above threshold before the bitlines have moved, and the read bench reads every bit at
+ss_1v40_0c in 9.0 to 9.2 ns on the samples that failed before.
+
+Eight replica ports left too little margin at ss_1v40_0c
+--------------------------------------------------------
+
+Eight replica ports cut the swing to about 0.2 V and the read current to 56.8 uA at tt_1v80_27c, but the margins
+at ss_1v40_0c fell to about 100 mV without mismatch, and the samples misread 6 to 16 bits. Six ports are kept.
+
+A smaller sense latch doubled its offset at ss_1v40_0c
+------------------------------------------------------
+
+A minimum tail (0.42/0.15 um), a minimum cross-coupled pair and a 0.42 um input pair together saved about 5 uA
+of read current. A testbench of 32 latches over five mismatch seeds at ss_1v40_0c, with BL 20 and 40 mV from
+REF, then missed 47 and 27 of 160 decisions, against 26 and 4 for the latch as drawn, so the offset sigma rose
+from about 20 mV to about 40 mV. The same test at tt_1v80_27c missed none at 20 mV. Neither a longer tail, a
+longer cross-coupled pair nor releasing the reset devices before SAE changed the ss figure, and a doubled input
+pair only brought it to about 15 mV, so the latch stays as drawn and the margin comes from the swing.
+
+The read current is still over 60 uA
+------------------------------------
+
+These attempts were each measured with the power bench at tt_1v80_27c without mismatch:
+
+==========================================================================  ===========
+Read path                                                                   iread_ua
+==========================================================================  ===========
+previous round: slow wordline driver, four replica ports                    59.9
+minimum-length select PMOS                                                  62.9
+and six replica ports                                                       60.8
+and RA latches that close with WLE in place of flops, no settle delay       58.0
+and 30 fF of wire on PCH_B and SAE (their drawn length across the columns)  58.2
+and eight replica ports                                                     56.8
+and a minimum sense latch                                                   54.9
+and a 0.42 um latch input pair                                              51.9
+replica wordline at half load with a half-strength driver                   no gain
+six replica ports, latch as drawn, 0.84 um driver PMOS (kept)               64.7
+==========================================================================  ===========
+
+Everything below 60 uA misread at ss_1v40_0c with mismatch (above), so the kept read path trades the read
+current for margin. The next step is less switched capacitance in the sense latches and on SAE with the offset
+held, for example a preamplifier shared by the latch inputs, or a wordline that stops short of the rail at the
+fast corners.

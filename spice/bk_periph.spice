@@ -50,8 +50,10 @@ Xsense13 VDDS VSS BL13 REF SAE Q13 bk_sense
 Xsense14 VDDS VSS BL14 REF SAE Q14 bk_sense
 Xsense15 VDDS VSS BL15 REF SAE Q15 bk_sense
 
-* wire loads across the 16 columns or down the 16 rows, about 105 um of met1 each
-Cwire_pch PCH_B VSS 21f
-Cwire_sae SAE VSS 21f
+* wire loads
+* PCH_B and SAE cross the 16 columns, about 300 um at the drawn cell width, and DONE runs about 200 um
+* from the replica column to the row drivers and down them; about 0.1 fF a micrometre on an upper metal.
+Cwire_pch PCH_B VSS 30f
+Cwire_sae SAE VSS 30f
 Cwire_done DONE VSS 21f
 .ends bk_readpath

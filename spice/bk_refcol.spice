@@ -5,12 +5,16 @@
 * WLR is loaded exactly like a wordline: 24 port gates (16 on the replica bitline and eight for the
 * reference ports) and a wordline's wire, and bk_rowdec drives it with a wordline's driver, so WLR rises
 * with the addressed wordline whatever the drawn wordline load. The replica bitline has a bitline's 16
-* ports and wire, and four of them discharge it, so it falls four times as fast as a bitline read as 1.
+* ports and wire, and six of them discharge it, so it falls six times as fast as a bitline read as 1.
 Xreplica0 VDDP WLR rbl VSS bk_port
 Xreplica1 VDDP WLR rbl VSS bk_port
 Xreplica2 VDDP WLR rbl VSS bk_port
 Xreplica3 VDDP WLR rbl VSS bk_port
+Xreplica4 VDDP WLR rbl VSS bk_port
+Xreplica5 VDDP WLR rbl VSS bk_port
 Xreplica_idle0 VSS WLR rbl VSS bk_port
+Xreplica_idle8 VSS WLR rbl VSS bk_port
+Xreplica_idle9 VSS WLR rbl VSS bk_port
 Xreplica_idle1 VSS WLR rbl VSS bk_port
 Xreplica_idle2 VSS WLR rbl VSS bk_port
 Xreplica_idle3 VSS WLR rbl VSS bk_port
@@ -18,10 +22,6 @@ Xreplica_idle4 VSS WLR rbl VSS bk_port
 Xreplica_idle5 VSS WLR rbl VSS bk_port
 Xreplica_idle6 VSS WLR rbl VSS bk_port
 Xreplica_idle7 VSS WLR rbl VSS bk_port
-Xreplica_idle8 VSS WLR rbl VSS bk_port
-Xreplica_idle9 VSS WLR rbl VSS bk_port
-Xreplica_idle10 VSS WLR rbl VSS bk_port
-Xreplica_idle11 VSS WLR rbl VSS bk_port
 * gate load of a wordline's eight reference ports
 Xreplica_dummy0 VSS WLR VDDP VSS bk_port
 Xreplica_dummy1 VSS WLR VDDP VSS bk_port

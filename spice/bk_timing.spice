@@ -4,26 +4,23 @@
 * clock
 Xclkbuf CLK VSS VSS VDDP VDDP clk_int sky130_fd_sc_hd__clkbuf_1
 
-* RA latched on the rising CLK
-Xra_latch0 clk_int RA0 VSS VSS VDDP VDDP RAL0 sky130_fd_sc_hd__dfxtp_1
-Xra_latch1 clk_int RA1 VSS VSS VDDP VDDP RAL1 sky130_fd_sc_hd__dfxtp_1
-Xra_latch2 clk_int RA2 VSS VSS VDDP VDDP RAL2 sky130_fd_sc_hd__dfxtp_1
-Xra_latch3 clk_int RA3 VSS VSS VDDP VDDP RAL3 sky130_fd_sc_hd__dfxtp_1
-
-* decode settling
-* The read starts one delay cell after the edge, once the latched address has passed the predecode, so
-* that the previous row never sees WLE.
-Xsettle clk_int VSS VSS VDDP VDDP clk_delayed sky130_fd_sc_hd__dlygate4sd3_1
+* row address
+* The latches follow RA while no read is in progress and hold it from WLE to the end of the read. RA
+* changes only on the falling CLK, so the decode has settled long before the rising CLK raises WLE, and a
+* read at ss_1v40_0c that runs past the falling CLK keeps its row. Latches in place of flops on the clock,
+* and no settle delay, save about 3 uA of read current.
+Xra_latch0 RA0 WLE VSS VSS VDDP VDDP RAL0 sky130_fd_sc_hd__dlxtn_1
+Xra_latch1 RA1 WLE VSS VSS VDDP VDDP RAL1 sky130_fd_sc_hd__dlxtn_1
+Xra_latch2 RA2 WLE VSS VSS VDDP VDDP RAL2 sky130_fd_sc_hd__dlxtn_1
+Xra_latch3 RA3 WLE VSS VSS VDDP VDDP RAL3 sky130_fd_sc_hd__dlxtn_1
 
 * sense enable
 Xdone_inv DONE VSS VSS VDDP VDDP done_b sky130_fd_sc_hd__inv_1
 Xsae done_b VSS VSS VDDP VDDP SAE sky130_fd_sc_hd__inv_2
 
-* read in progress, from the settled decode to DONE
-* RE is taken straight into this flop. A flop of its own on the rising CLK raced the delay cell at
-* ss_1v40_0c, and the first read after RE rose was skipped. RE only changes on the falling CLK, so it is
-* steady when the delayed clock samples it.
-Xread clk_delayed RE done_b VSS VSS VDDP VDDP WLE sky130_fd_sc_hd__dfrtp_1
+* read in progress, from the rising CLK to DONE
+* RE changes only on the falling CLK, so it is steady when the clock samples it.
+Xread clk_int RE done_b VSS VSS VDDP VDDP WLE sky130_fd_sc_hd__dfrtp_1
 
 * replica sense latch
 * A copy of the column latch that compares REF with VDDP, as a column reading 0 does, and so resolves

@@ -30,15 +30,15 @@ discharge: the output drives the ground-side nfet_01v8 and the wordline the bitl
 never reach the picoamp nodes.
 
 A read takes one CLK cycle. The bitlines, REF and the replica bitline are held precharged whenever no read is in
-progress. bk_timing latches RA on the rising CLK, and a delayed copy of CLK takes RE into the flop that raises
-WLE, which releases the precharge. The addressed wordline and the replica wordline WLR rise together through the
-same driver cell, and WLR carries a wordline's load (24 port gates and the drawn wire). The replica bitline falls
-four times as fast as a bitline read as 1, and when it trips DONE, the wordline drivers (NOR gates of the row
-select and DONE) drop the wordlines in one gate and SAE fires the 16 sense latches. REF is built as 16 bitlines in
-one, with eight port copies on every wordline, so it falls at half the rate of a 1 on the addressed wordline
-itself. Every latch compares its bitline with that midpoint, and a NOR latch behind two inverters holds Q until the
-next read. A replica latch on REF keeps the precharge off until the latches have resolved. A cell whose output is
-high reads as Q = 1.
+progress. On the rising CLK the flop that raises WLE takes RE. WLE releases the precharge, enables the addressed
+group of row drivers and closes the four RA latches, which follow RA between reads. The addressed wordline and
+the replica wordline WLR rise together through the same driver cell, and WLR carries a wordline's load (24 port
+gates and the drawn wire). The replica bitline falls six times as fast as a bitline read as 1, and when it trips
+DONE, the wordline drivers (NOR gates of the row select and DONE) drop the wordlines in one gate and SAE fires the
+16 sense latches. REF is built as 16 bitlines in one, with eight port copies on every wordline, so it falls at
+half the rate of a 1 on the addressed wordline itself. Every latch compares its bitline with that midpoint, and a
+NOR latch behind two inverters holds Q until the next read. A replica latch on REF keeps the precharge off until
+the latches have resolved. A cell whose output is high reads as Q = 1.
 
 The header cuts both rails in sleep. Its array leg (VDDA) carries only the cells' static current and is clamped to
 ground in sleep, and its periphery leg (VDDP) carries the read current with a 9 pF decoupling capacitor.
