@@ -144,6 +144,7 @@ def deck():
               "Xbuf_re re_s 0 0 vddd vddd re sky130_fd_sc_hd__buf_2"]
     lines += [f"Xbuf_ra{bit} ra{bit}_s 0 0 vddd vddd ra{bit} sky130_fd_sc_hd__buf_2" for bit in range(4)]
     lines += [f"Xload_q{column} q{column} 0 0 vddd vddd taken{column} sky130_fd_sc_hd__inv_1" for column in range(COLUMNS)]
+    lines += [""] + ["* The read sequencer's loop (precharge, replica bitline, DONE, replica latch) has more than one operating", '* point with the precharge off, and the operating point found one at ss_1v40_0c, even with a nodeset. The', '* initial condition starts it from the state that every read ends in.'] + [".ic v(xperiph.xread.pch_b)=0 v(xperiph.xread.done)=0 v(xperiph.xread.sae)=0 v(xperiph.xread.xrefcol.rbl)={vdd} v(xperiph.xread.ref)={vdd} v(xperiph.xread.xtiming.robl)={vdd} v(xperiph.xread.xtiming.roref)={vdd}"]
     lines += ["", "* step limit in the read windows", f"VSTEP step 0 pwl({step_pwl(edges, edges[last:last + 2])})", "RSTEP step 0 1k"]
 
     saved = ["clk", "vddd", f"{PERIPH}.vddp", f"{READ}.pch_b", f"{READ}.sae", f"{READ}.done", f"{READ}.ref",

@@ -55,6 +55,11 @@ Xload_q13 q13 0 0 vddd vddd taken13 sky130_fd_sc_hd__inv_1
 Xload_q14 q14 0 0 vddd vddd taken14 sky130_fd_sc_hd__inv_1
 Xload_q15 q15 0 0 vddd vddd taken15 sky130_fd_sc_hd__inv_1
 
+* The read sequencer's loop (precharge, replica bitline, DONE, replica latch) has more than one operating
+* point with the precharge off, and the operating point found one at ss_1v40_0c, even with a nodeset. The
+* initial condition starts it from the state that every read ends in.
+.ic v(xperiph.xread.pch_b)=0 v(xperiph.xread.done)=0 v(xperiph.xread.sae)=0 v(xperiph.xread.xrefcol.rbl)={vdd} v(xperiph.xread.ref)={vdd} v(xperiph.xread.xtiming.robl)={vdd} v(xperiph.xread.xtiming.roref)={vdd}
+
 * step limit in the read windows
 VSTEP step 0 pwl(9.550n 0m 9.750n 1m 9.950n 0m 10.150n 1m 10.350n 0m 10.550n 1m 10.750n 0m 10.950n 1m 11.150n 0m 11.350n 1m 11.550n 0m 11.750n 1m 11.950n 0m 12.150n 1m 12.350n 0m 12.550n 1m 12.750n 0m 12.950n 1m 13.150n 0m 13.350n 1m 13.550n 0m 13.750n 1m 13.950n 0m 14.150n 1m 14.350n 0m 14.550n 1m 14.750n 0m 14.950n 1m 15.150n 0m 15.350n 1m 15.550n 0m 15.750n 1m 15.950n 0m 16.150n 1m 16.350n 0m 16.550n 1m 16.750n 0m 16.950n 1m 17.150n 0m 17.350n 1m 17.550n 0m 17.750n 1m 17.950n 0m 18.150n 1m 18.350n 0m 18.550n 1m 18.750n 0m 18.950n 1m 19.150n 0m 19.350n 1m 19.550n 0m 19.750n 1m 19.950n 0m 20.150n 1m 20.350n 0m 20.550n 1m 20.750n 0m 20.950n 1m 21.150n 0m 21.350n 1m 21.550n 0m 22.550n 1m 23.550n 0m 24.550n 1m 25.550n 0m 26.550n 1m 27.550n 0m 28.550n 1m 29.550n 0m 29.750n 1m 29.950n 0m 30.150n 1m 30.350n 0m 30.550n 1m 30.750n 0m 30.950n 1m 31.150n 0m 31.350n 1m 31.550n 0m 31.750n 1m 31.950n 0m 32.150n 1m 32.350n 0m 32.550n 1m 32.750n 0m 32.950n 1m 33.150n 0m 33.350n 1m 33.550n 0m 33.750n 1m 33.950n 0m 34.150n 1m 34.350n 0m 34.550n 1m 34.750n 0m 34.950n 1m 35.150n 0m 35.350n 1m 35.550n 0m 35.750n 1m 35.950n 0m 36.150n 1m 36.350n 0m 36.550n 1m 36.750n 0m 36.950n 1m 37.150n 0m 37.350n 1m 37.550n 0m 37.750n 1m 37.950n 0m 38.150n 1m 38.350n 0m 38.550n 1m 38.750n 0m 38.950n 1m 39.150n 0m 39.350n 1m 39.550n 0m 39.750n 1m 39.950n 0m 40.150n 1m 40.350n 0m 40.550n 1m 40.750n 0m 40.950n 1m 41.150n 0m 41.350n 1m 41.550n 0m 42.550n 1m 43.550n 0m 44.550n 1m 45.550n 0m 46.550n 1m 47.550n 0m 48.550n 1m 49.550n 0m 49.750n 1m 49.950n 0m 50.150n 1m 50.350n 0m 50.550n 1m 50.750n 0m 50.950n 1m 51.150n 0m 51.350n 1m 51.550n 0m 51.750n 1m 51.950n 0m 52.150n 1m 52.350n 0m 52.550n 1m 52.750n 0m 52.950n 1m 53.150n 0m 53.350n 1m 53.550n 0m 53.750n 1m 53.950n 0m 54.150n 1m 54.350n 0m 54.550n 1m 54.750n 0m 54.950n 1m 55.150n 0m 55.350n 1m 55.550n 0m 55.750n 1m 55.950n 0m 56.150n 1m 56.350n 0m 56.550n 1m 56.750n 0m 56.950n 1m 57.150n 0m 57.350n 1m 57.550n 0m 57.750n 1m 57.950n 0m 58.150n 1m 58.350n 0m 58.550n 1m 58.750n 0m 58.950n 1m 59.150n 0m 59.350n 1m 59.550n 0m 59.750n 1m 59.950n 0m 60.150n 1m 60.350n 0m 60.550n 1m 60.750n 0m 60.950n 1m 61.150n 0m 61.350n 1m 61.550n 0m 62.550n 1m 63.550n 0m 64.550n 1m 65.550n 0m 66.550n 1m 67.550n 0m 68.550n 1m 69.550n 0m 69.750n 1m 69.950n 0m 70.150n 1m 70.350n 0m 70.550n 1m 70.750n 0m 70.950n 1m 71.150n 0m 71.350n 1m 71.550n 0m 71.750n 1m 71.950n 0m 72.150n 1m 72.350n 0m 72.550n 1m 72.750n 0m 72.950n 1m 73.150n 0m 73.350n 1m 73.550n 0m 73.750n 1m 73.950n 0m 74.150n 1m 74.350n 0m 74.550n 1m 74.750n 0m 74.950n 1m 75.150n 0m 75.350n 1m 75.550n 0m 75.750n 1m 75.950n 0m 76.150n 1m 76.350n 0m 76.550n 1m 76.750n 0m 76.950n 1m 77.150n 0m 77.350n 1m 77.550n 0m 77.750n 1m 77.950n 0m 78.150n 1m 78.350n 0m 78.550n 1m 78.750n 0m 78.950n 1m 79.150n 0m 79.350n 1m 79.550n 0m 79.750n 1m 79.950n 0m 80.150n 1m 80.350n 0m 80.550n 1m 80.750n 0m 80.950n 1m 81.150n 0m 81.350n 1m 81.550n 0m 82.550n 1m 83.550n 0m 84.550n 1m 85.550n 0m 86.550n 1m 87.550n 0m 88.550n 1m 89.550n 0m 89.750n 1m 89.950n 0m 90.150n 1m 90.350n 0m 90.550n 1m 90.750n 0m 90.950n 1m 91.150n 0m 91.350n 1m 91.550n 0m 91.750n 1m 91.950n 0m 92.150n 1m 92.350n 0m 92.550n 1m 92.750n 0m 92.950n 1m 93.150n 0m 93.350n 1m 93.550n 0m 93.750n 1m 93.950n 0m 94.150n 1m 94.350n 0m 94.550n 1m 94.750n 0m 94.950n 1m 95.150n 0m 95.350n 1m 95.550n 0m 95.750n 1m 95.950n 0m 96.150n 1m 96.350n 0m 96.550n 1m 96.750n 0m 96.950n 1m 97.150n 0m 97.350n 1m 97.550n 0m 97.750n 1m 97.950n 0m 98.150n 1m 98.350n 0m 98.550n 1m 98.750n 0m 98.950n 1m 99.150n 0m 99.350n 1m 99.550n 0m 99.750n 1m 99.950n 0m 100.150n 1m 100.350n 0m 100.550n 1m 100.750n 0m 100.950n 1m 101.150n 0m 101.350n 1m 101.550n 0m 102.550n 1m 103.550n 0m 104.550n 1m 105.550n 0m 106.550n 1m 107.550n 0m 108.550n 1m 109.550n 0m 109.650n 1m 109.750n 0m 109.850n 1m 109.950n 0m 110.050n 1m 110.150n 0m 110.250n 1m 110.350n 0m 110.450n 1m 110.550n 0m 110.650n 1m 110.750n 0m 110.850n 1m 110.950n 0m 111.050n 1m 111.150n 0m 111.250n 1m 111.350n 0m 111.450n 1m 111.550n 0m 111.650n 1m 111.750n 0m 111.850n 1m 111.950n 0m 112.050n 1m 112.150n 0m 112.250n 1m 112.350n 0m 112.450n 1m 112.550n 0m 112.650n 1m 112.750n 0m 112.850n 1m 112.950n 0m 113.050n 1m 113.150n 0m 113.250n 1m 113.350n 0m 113.450n 1m 113.550n 0m 113.650n 1m 113.750n 0m 113.850n 1m 113.950n 0m 114.050n 1m 114.150n 0m 114.250n 1m 114.350n 0m 114.450n 1m 114.550n 0m 114.650n 1m 114.750n 0m 114.850n 1m 114.950n 0m 115.050n 1m 115.150n 0m 115.250n 1m 115.350n 0m 115.450n 1m 115.550n 0m 115.650n 1m 115.750n 0m 115.850n 1m 115.950n 0m 116.050n 1m 116.150n 0m 116.250n 1m 116.350n 0m 116.450n 1m 116.550n 0m 116.650n 1m 116.750n 0m 116.850n 1m 116.950n 0m 117.050n 1m 117.150n 0m 117.250n 1m 117.350n 0m 117.450n 1m 117.550n 0m 117.650n 1m 117.750n 0m 117.850n 1m 117.950n 0m 118.050n 1m 118.150n 0m 118.250n 1m 118.350n 0m 118.450n 1m 118.550n 0m 118.650n 1m 118.750n 0m 118.850n 1m 118.950n 0m 119.050n 1m 119.150n 0m 119.250n 1m 119.350n 0m 119.450n 1m 119.550n 0m 119.650n 1m 119.750n 0m 119.850n 1m 119.950n 0m 120.050n 1m 120.150n 0m 120.250n 1m 120.350n 0m 120.450n 1m 120.550n 0m 120.650n 1m 120.750n 0m 120.850n 1m 120.950n 0m 121.050n 1m 121.150n 0m 121.250n 1m 121.350n 0m 121.450n 1m 121.550n 0m 122.550n 1m 123.550n 0m 124.550n 1m 125.550n 0m 126.550n 1m 127.550n 0m 128.550n 1m 129.550n 0m 5109.550n 1m 5109.650n 0m 5109.750n 1m 5109.850n 0m 5109.950n 1m 5110.050n 0m 5110.150n 1m 5110.250n 0m 5110.350n 1m 5110.450n 0m 5110.550n 1m 5110.650n 0m 5110.750n 1m 5110.850n 0m 5110.950n 1m 5111.050n 0m 5111.150n 1m 5111.250n 0m 5111.350n 1m 5111.450n 0m 5111.550n 1m 5111.650n 0m 5111.750n 1m 5111.850n 0m 5111.950n 1m 5112.050n 0m 5112.150n 1m 5112.250n 0m 5112.350n 1m 5112.450n 0m 5112.550n 1m 5112.650n 0m 5112.750n 1m 5112.850n 0m 5112.950n 1m 5113.050n 0m 5113.150n 1m 5113.250n 0m 5113.350n 1m 5113.450n 0m 5113.550n 1m 5113.650n 0m 5113.750n 1m 5113.850n 0m 5113.950n 1m 5114.050n 0m 5114.150n 1m 5114.250n 0m 5114.350n 1m 5114.450n 0m 5114.550n 1m 5114.650n 0m 5114.750n 1m 5114.850n 0m 5114.950n 1m 5115.050n 0m 5115.150n 1m 5115.250n 0m 5115.350n 1m 5115.450n 0m 5115.550n 1m 5115.650n 0m 5115.750n 1m 5115.850n 0m 5115.950n 1m 5116.050n 0m 5116.150n 1m 5116.250n 0m 5116.350n 1m 5116.450n 0m 5116.550n 1m 5116.650n 0m 5116.750n 1m 5116.850n 0m 5116.950n 1m 5117.050n 0m 5117.150n 1m 5117.250n 0m 5117.350n 1m 5117.450n 0m 5117.550n 1m 5117.650n 0m 5117.750n 1m 5117.850n 0m 5117.950n 1m 5118.050n 0m 5118.150n 1m 5118.250n 0m 5118.350n 1m 5118.450n 0m 5118.550n 1m 5118.650n 0m 5118.750n 1m 5118.850n 0m 5118.950n 1m 5119.050n 0m 5119.150n 1m 5119.250n 0m 5119.350n 1m 5119.450n 0m 5119.550n 1m 5119.650n 0m 5119.750n 1m 5119.850n 0m 5119.950n 1m 5120.050n 0m 5120.150n 1m 5120.250n 0m 5120.350n 1m 5120.450n 0m 5120.550n 1m 5120.650n 0m 5120.750n 1m 5120.850n 0m 5120.950n 1m 5121.050n 0m 5121.150n 1m 5121.250n 0m 5121.350n 1m 5121.450n 0m 5121.550n 1m 5122.550n 0m 5123.550n 1m 5124.550n 0m 5125.550n 1m 5126.550n 0m 5127.550n 1m 5128.550n 0m 5129.550n 1m)
 RSTEP step 0 1k

@@ -139,6 +139,11 @@ Xio vddd en_s clk_s re_s ra0_s ra1_s ra2_s ra3_s en clk re ra0 ra1 ra2 ra3
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tb_io
 
 * KLU takes about 60 % of the default solver's time on this netlist
+* The read sequencer's loop (precharge, replica bitline, DONE, replica latch) has more than one operating
+* point with the precharge off, and the operating point found one at ss_1v40_0c, even with a nodeset. The
+* initial condition starts it from the state that every read ends in.
+.ic v(xperiph.xread.pch_b)=0 v(xperiph.xread.done)=0 v(xperiph.xread.sae)=0 v(xperiph.xread.xrefcol.rbl)={vdd} v(xperiph.xread.ref)={vdd} v(xperiph.xread.xtiming.robl)={vdd} v(xperiph.xread.xtiming.roref)={vdd}
+
 .option klu
 
 .control

@@ -117,8 +117,8 @@ part of the project that will, where that part is not built yet.
      - While RE stayed high, bk_timing released the precharge outside its window, so the bitlines, REF and the
        replica floated between reads, and at ff_1v95_70c a cell at 1.95 V read 0 on reads 100 us apart.
      - serious
-     - The precharge is off only from WLE until a delayed copy of DONE, so every line is held whenever no read
-       is in progress.
+     - The precharge is off only from WLE until the replica latch has resolved, so every line is held whenever
+       no read is in progress.
      - read bench (a read after a 5 us idle gap at every corner, read_idle_ns and gap_droop_mv), wake bench
    * - DR-17
      - At wake the heavier of n0 and n1 arrives later. The MIM on n0 let n1 overshoot to a rail, and without it
@@ -131,7 +131,10 @@ part of the project that will, where that part is not built yet.
      - The first cut drew 104 uA reading at 50 MHz against 60 uA, mostly clocked gate charge in the periphery.
      - serious
      - The read path is resized for charge per read: a 0.5 um port wordline device, the wordline turned off by
-       DONE in its own driver, WLE gated at the high predecode, a small StrongARM latch and a 0.42 um precharge.
+       DONE in its own driver, WLE gated at the high predecode, a small StrongARM latch, a 0.42 um precharge and
+       RA latches that close with WLE in place of clocked flops. Read current stays over the limit (64.7 uA at
+       tt_1v80_27c without mismatch), because a smaller latch or a smaller swing misread at ss_1v40_0c with
+       mismatch (doc/failures.rst).
      - power bench, read_current at tt_1v80_27c, with each block's share from its own supply branch
    * - DR-19
      - With the wordline turned off from DONE through three gates the bitline swing stayed near 0.6 V.
@@ -152,7 +155,10 @@ part of the project that will, where that part is not built yet.
      - A breakpoint train in the read window limits the step (macro and wake benches). With ngspice's own step
        the first-cut circuit misread 9 bits at sf_1v95_0c sample 2 and with a 0.1 ns limit none, every cell
        output being equal to its DC value at its read, so the time step was the cause.
-     - macro bench at every corner, and one run outside CI with the limit halved
+     - macro bench at every corner. The macro's read window is held to 0.5 ns; a run outside CI at tt_1v80_27c
+       sample 1 with 0.25 ns latched all 256 bits alike and gave the same VDDA drop (0.043 mV). A 1 ns limit
+       moved that drop by 7% and a 2 ns limit latched one bit wrong. The wake bench's 1 ns train against 0.5 ns
+       left every taken row, wake_ms and the settle figures unchanged at tt_1v80_27c samples 1 and 2.
    * - DR-22
      - Q swings on VDDP while the controller's flops run on VDDD, 0.55 V higher at fs_1v40_70c, and the benches
        compared Q itself.

@@ -402,3 +402,40 @@ Everything below 60 uA misread at ss_1v40_0c with mismatch (above), so the kept 
 current for margin. The next step is less switched capacitance in the sense latches and on SAE with the offset
 held, for example a preamplifier shared by the latch inputs, or a wordline that stops short of the rail at the
 fast corners.
+
+Resumes thinned the wake bench's breakpoints
+--------------------------------------------
+
+The wake bench pauses after each read and resumes. On every resume ngspice resets its breakpoint merging distance
+to 5e-5 of the largest step, 0.5 ns with the 10 us wake step, so every read after the first ran with its 0.2 ns
+train thinned, the 100 ps clock edges merged, and steps up to 1.9 ns inside a read window. `.option minbreak=1e-15`
+keeps every breakpoint, and a 1 ns train around each read now gives the same taken rows as a 0.5 ns one.
+
+Tile benches probed hierarchical names
+--------------------------------------
+
+Both tile benches probed the extracted cells as xtile.xcell_R_C.nK, while the flat extraction names those nets
+xcell_R_C_nK, so every run stopped at its level check with no figure. The benches now use the flat names.
+
+
+A chain output rang in the macro bench's wake
+---------------------------------------------
+
+At tt_1v80_27c sample 4 the macro bench latched the cell of row 0, column 15 as 1 against a DC-resolved 0. Its
+output had fallen to -0.27 V during the wake, which no device can pull it to, and jumped to 2.35 V when the step
+shrank from 100 us to the read window's 0.5 ns. This was the trapezoidal rule on a picoamp node with long steps:
+the same sample with Gear integration, or with 10 us steps, follows the cell to 2.5 mV and reads 0. The macro and
+wake benches use Gear integration. The earlier macro runs' single wrong bits at tt_1v80_27c had no unsettled cell
+to explain them either, and were probably the same effect.
+
+The read sequencer held itself with the precharge off
+-----------------------------------------------------
+
+At ss_1v40_0c two mismatch samples misread 10 to 27 bits in the first reads of the read bench, with one bitline
+1.3 V down. The operating point had the precharge off, REF and the bitlines discharged, the replica bitline
+floating at 0.71 V and DONE at 0.56 V, which the precharge gate took as high while SAE, two inverters on, stayed
+low, so the replica latch never decided and nothing ended the state. The hold term of the precharge gate now
+takes DONE and SAE (an a41o), and WLE is reset from SAE, so a DONE between the rails can no longer hold the
+precharge off. The loop still has an unstable operating point with the replica latch balanced, which the
+operating point found in sample 3 even with a nodeset, so the read, power and tile read benches start the
+sequencer from the state every read ends in with an initial condition.

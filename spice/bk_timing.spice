@@ -18,9 +18,11 @@ Xra_latch3 RA3 WLE VSS VSS VDDP VDDP RAL3 sky130_fd_sc_hd__dlxtn_1
 Xdone_inv DONE VSS VSS VDDP VDDP done_b sky130_fd_sc_hd__inv_1
 Xsae done_b VSS VSS VDDP VDDP SAE sky130_fd_sc_hd__inv_2
 
-* read in progress, from the rising CLK to DONE
-* RE changes only on the falling CLK, so it is steady when the clock samples it.
-Xread clk_int RE done_b VSS VSS VDDP VDDP WLE sky130_fd_sc_hd__dfrtp_1
+* read in progress, from the rising CLK to SAE
+* RE changes only on the falling CLK, so it is steady when the clock samples it. The flop is reset from SAE
+* rather than DONE, so WLE falls only after SAE has risen and the precharge term below takes over.
+Xsae_inv SAE VSS VSS VDDP VDDP sae_b sky130_fd_sc_hd__inv_1
+Xread clk_int RE sae_b VSS VSS VDDP VDDP WLE sky130_fd_sc_hd__dfrtp_1
 
 * replica sense latch
 * A copy of the column latch that compares REF with VDDP, as a column reading 0 does, and so resolves
@@ -40,7 +42,10 @@ XMr9 rxbl SAE rxref VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 
 * precharge off from the start of the read until the replica latch has resolved
 * Outside a read the bitlines, REF and the replica bitline stay precharged. DONE falls only once the
-* precharge has restored the replica bitline, so it is low before the replica latch resets.
-Xpch robl roref DONE WLE VSS VSS VDDP VDDP PCH_B sky130_fd_sc_hd__a31o_2
+* precharge has restored the replica bitline, so the hold term ends before SAE falls and the replica latch
+* resets. The term takes SAE as well as DONE: an operating point with the precharge off, the replica bitline
+* floating at 0.71 V and DONE at 0.56 V held itself at ss_1v40_0c, because the gate took that DONE as high
+* while SAE stayed low and the replica latch never decided.
+Xpch robl roref SAE DONE WLE VSS VSS VDDP VDDP PCH_B sky130_fd_sc_hd__a41o_2
 
 .ends bk_timing
