@@ -88,5 +88,17 @@ kit capacitor on this path, and it changes no sleep current.
 Read path and wake-up
 ---------------------
 
-The read and wake benches have not been run at the crossings yet, because the read path is still being reworked
-for the drawn wordline's load. signoff/pending lists them.
+The read bench was run once without mismatch at each crossing on commit 6f3f7fb (`signoff sim`, one run each). It
+read every bit, including the read after the idle gap, at all four:
+
+=====================  ========  ============  ============  ===========
+Crossing               read_ns   read_idle_ns  margin_ratio  bl_low_mv
+=====================  ========  ============  ============  ===========
+ss_1v95_0c             3.45      3.50          1.08          435
+ff_1v40_70c            4.57      4.64          1.08          295
+tt_1v80_27c_rc_high    3.27      3.33          1.09          386
+tt_1v80_27c_rc_low     3.28      3.34          1.08          381
+=====================  ========  ============  ============  ===========
+
+Every read is well inside 20 ns and the margins for a 0 and a 1 stay balanced. The lowest bitline at ss_1v95_0c
+is 435 mV down, as at the fast locked corners. The wake bench has not been run at the crossings.

@@ -225,6 +225,12 @@ slow cells behave as in attempt 3: their offset at the nanoamp currents of the s
 than at the picoamp bias, and they crawl back at gm times their offset. Some of those reads also ran at
 ngspice's own step, which the wake bench now limits to 0.2 ns around every read.
 
+The wake bench has since moved to Gear integration, because the trapezoidal rule let a falling chain output in
+the macro bench ring beyond the rails over the wake's long steps (doc/failures.rst). With the same three samples
+and the reworked read path it now finds the DC-resolved row at 16.0, 8.0 and 16.0 ms, so every cell comes right
+within the 20 ms window, but two samples of three still miss the 10 ms limit and the row stays out of reach at
+ss_1v40_0c. These runs were made with `signoff sim` on commit 6f3f7fb.
+
 In the macro
 ------------
 

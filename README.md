@@ -74,24 +74,49 @@ most 1.33 aF from any wordline or bitline to n0 or n1.
 
 ## Results
 
-Every figure below is from the schematic, except the tile rows, which are from the extracted tile. The macro
-figures come from a clean-clone run of .ci/run on commit 48b5902 (2026-12-22), which had not finished when this
-page was written; the chain figures from `signoff sim` runs of 200 samples at each corner on the same cell. Each
-open row stands in signoff/pending with its figures.
+Every figure below comes from the clean-clone run of .ci/run on commit 6f3f7fb (2026-12-22), from the schematic
+except the tile rows, which are from the extracted tile. Each open row stands in signoff/pending with its figures.
 
 | Row (limit) | tt_1v80_27c | ss_1v40_0c | ff_1v95_70c | sf_1v95_0c | fs_1v40_70c | Met |
 |---|---|---|---|---|---|---|
-| function_typical, wrong bits (0) | 0, 2, 0, 1, 0, 1, 0, 0 | | | | | no |
-| function_corners, wrong bits (0) | 0, 2, 0 | 123, 124, 125 | 0, 0 | 0, 0, 0 | 0, 18, 1 | no |
+| function_typical, wrong bits (0) | 0 in all 8 samples | | | | | yes |
+| function_corners, wrong bits (0) | 0, 0, 0 | 2, 0, 1 | 0, 0, 0 | 0, 0, 0 | 0, 1, 2 | no |
 | flipped_bits (8%) | 0% | 0% | 0% | 0% | 0% | yes |
 | fraction_of_ones (40 to 60%) | 48.5% | 48.5% | 48.5% | 48.5% | 48.5% | yes |
-| read_current (60 uA) | 60.2 to 61.0 uA | | | | | no |
-| power_down_current (20 nA) | 0.0045 nA | | 0.30 nA | | | yes at the corners run |
+| read_cycle (20 ns) | 3.29 to 3.32 ns | 9.08 to 9.22 ns | 2.42 to 2.43 ns | 3.09 to 3.16 ns | 5.29 to 5.37 ns | yes |
+| wake_up (10 ms) | 1.0 to 1.5 ms | 8.0, 16.0, 16.0 ms | 0.5 ms | 1.5 to 2.5 ms | 0.5 ms | no |
+| read_current (60 uA) | 64.7 to 66.1 uA | | | | | no |
+| power_down_current (20 nA) | 0.0046 nA | 0.0006 nA | 0.30 nA | 0.0039 nA | 0.27 nA | yes |
 | tile_flipped_bits, tile_fraction_of_ones (extracted) | 0%, 47.1% | 0%, 47.1% | 0.96%, 48.1% | 0.48%, 47.1% | 0%, 47.1% | yes |
+| tile_read_cycle (extracted, 20 ns) | 3.60 to 3.77 ns | 10.0 to 10.7 ns | 2.62 to 2.76 ns | 3.30 to 3.61 ns | 5.90 to 6.24 ns | yes |
+| tile_first_node_coupling (extracted, 10 aF) | 1.33 aF | | | | | yes |
 
-No cell was unsettled at its read in any macro run, so every wrong bit above is a misread of the read path (see
-doc/failures.rst). A macro run took 10 to 15 minutes of CPU against the plan's 2, and the clean-clone CI run had
-passed 48 minutes when the macro bench finished, so CI is still well over its 30-minute aim.
+The wrong bits at ss_1v40_0c are cells still on the wrong rail after the 30 ms wake wait, the wake-up row's miss
+at that corner. Those at fs_1v40_70c are stand-in ports holding 0 that latched as 1, although the read bench reads
+every bit there with margins of 105 to 165 mV; that is not explained yet. On the read bench the BL-to-REF margins
+for a 0 and a 1 are within 0.99 to 1.16 of each other at every corner and sample, and the lowest bitline reaches
+355 to 533 mV below VDDP, over the 400 mV aimed at. The read current is over its limit because every smaller read
+path misread at ss_1v40_0c with mismatch (doc/failures.rst). The replica fault raises it further, but since the
+row already fails it catches nothing yet.
+
+### Simulation time
+
+CPU per run, as wall time of each run folder in the same CI run with 8 runs at a time on 8 cores:
+
+| Bench | Runs in CI | Budget each | Measured each |
+|---|---|---|---|
+| chain | 1000 | 3 s | 1.0 s median, 2.4 s at most |
+| macro | 20 | 2 min | 7.6 min median, 9.0 min at most |
+| wake | 15 | 2 min | 1.4 min median, 9.6 min at most (ss_1v40_0c) |
+| read | 15 | 2.5 min | 4.3 min median, 4.8 min at most |
+| power (and the replica fault) | 6 | 3 min | 3.1 min |
+| sleep | 5 | 3 min | 1.4 min median, 1.6 min at most |
+| tile | 65 | 1 min | 2.4 s median, 4.5 s at most |
+| tile_read | 15 | 1 min | 1.0 min median, 1.2 min at most |
+
+The whole run took 2,687 s of wall time (.ci/run prints it), against the 30 minutes aimed at. The tile's
+sign-off (DRC, LVS, extraction, its rows and the bitline-via fault) passes. Macro, wake, read and power are still over their
+budgets, and macro alone is about half of the CPU.
 
 ## Running it
 
