@@ -49,8 +49,8 @@ Xio vddd en_s clk_s re_s ra0_s ra1_s ra2_s ra3_s en clk re ra0 ra1 ra2 ra3
 
 * ngspice merges breakpoints closer together than minbreak. On a resume it resets minbreak to 5e-5 of the
 * largest step, 0.5 ns here, which merges the clock's 100 ps edges and thins the train of every read after the
-* first, so it is set here to the 1 fs that the first run uses.
-* Gear integration for the long steps of the wake, as in the macro bench
+* first, so it is set here to the 1 fs that the first run uses. Gear integration keeps the picoamp chain
+* outputs within the rails over the wake's long steps, as in the macro bench.
 .option klu minbreak=1e-15 method=gear
 .tran 10u {tstop}
 
