@@ -12,9 +12,12 @@ XM2 xref REF tail VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=
 XM0 tail SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * cross-coupled pair
-* l=0.3 for less mismatch in the regenerating pair at a small gate load on obl and oref
-XM3 obl oref xbl VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XM4 oref obl xref VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* l=0.3 for less mismatch in the regenerating pair at a small gate load on obl and oref. The NMOS are
+* 0.84 um wide: at 0.42 um one latch's pair differed by 82 mV in threshold and read a 0 with 126 mV of
+* margin as a 1 at fs_1v40_70c and ss_1v40_0c. At twice the area, 256 decisions with 80 mV of margin at
+* fs_1v40_70c went wrong none of the time, against 4 (sizing/latch_offset.py).
+XM3 obl oref xbl VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XM4 oref obl xref VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XM5 obl oref VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XM6 oref obl VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
