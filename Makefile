@@ -46,15 +46,17 @@ signoff: netlists layout
 	signoff run signoff/bobkey.toml
 	signoff run signoff/bobkey_tile.toml
 
-# each block's shortest bench once at the crossings beside the locked corners (doc/crossings.rst)
+# each block's shortest bench once at the crossings beside the locked corners (doc/crossings.rst); the wake
+# bench takes two mismatch samples, since without mismatch the cells sit at balance and no row comes right
 CROSSINGS := ss_1v95_0c ff_1v40_70c tt_1v80_27c_rc_high tt_1v80_27c_rc_low
 crossings: netlists
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do \
 	  signoff sim -j 4 $(CONFIG) chain --corner $$corner --samples 20 > build/crossings/chain_$$corner.log 2>&1; \
-	  for bench in read sleep wake; do \
+	  for bench in read sleep; do \
 	    signoff sim -j 4 $(CONFIG) $$bench --corner $$corner --samples 0 > build/crossings/$${bench}_$$corner.log 2>&1; \
 	  done; \
+	  signoff sim -j 4 $(CONFIG) wake --corner $$corner --samples 2 > build/crossings/wake_$$corner.log 2>&1; \
 	done
 
 clean:
