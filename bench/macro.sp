@@ -4,11 +4,12 @@ bobkey macro: wake, then read every row once
 .include $ROOT/bench/tb_io.spice
 
 * wake wait with CLK still, then 16 reads at 50 MHz and one more cycle for the flops to take the last row
-* The wait is 80 ms, within the 83.9 ms that the read controller's 22-bit wake counter gives at 50 MHz. With
-* 10 ms one cell of tt_1v80_27c sample 7, and with 30 ms one or two cells in two of three samples of ss_1v40_0c, were
-* still on the wrong rail at their reads; the wake costs little of the run with Gear integration. A cell still
-* on the wrong side of mid-rail when its row is read shows in unsettled_reads, which tells a slow wake from a
-* misread.
+* The wait is 80 ms, within the 83.9 ms that the read controller's 22-bit wake counter gives at 50 MHz. With 10 ms
+* one cell of tt_1v80_27c sample 7, and with 30 ms one or two cells in two of three samples of ss_1v40_0c, were
+* still on the wrong rail at their reads. In the clean-clone CI run of commit db3d862 the last cell to reach its
+* side of mid-rail at ss_1v40_0c did so 37.7 ms after EN, and the 80 ms wake took 896 of tt_1v80_27c sample 1's
+* 5,171 time points. A cell still on the wrong side of mid-rail when its row is read shows in unsettled_reads,
+* which tells a slow wake from a misread.
 .param twake=80m
 .param tclk=20n
 .param tedge=100p

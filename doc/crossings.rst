@@ -88,17 +88,34 @@ kit capacitor on this path, and it changes no sleep current.
 Read path and wake-up
 ---------------------
 
-The read bench was run once without mismatch at each crossing on commit 6f3f7fb (`signoff sim`, one run each). It
-read every bit, including the read after the idle gap, at all four:
+The read bench was run once without mismatch at each crossing on commit db3d862 (`signoff sim`, one run each),
+with the sense latch's wider cross-coupled NMOS. It read every bit, including the read after the idle gap, at
+all four:
 
 =====================  ========  ============  ============  ===========
 Crossing               read_ns   read_idle_ns  margin_ratio  bl_low_mv
 =====================  ========  ============  ============  ===========
-ss_1v95_0c             3.45      3.50          1.08          435
-ff_1v40_70c            4.57      4.64          1.08          295
-tt_1v80_27c_rc_high    3.27      3.33          1.09          386
-tt_1v80_27c_rc_low     3.28      3.34          1.08          381
+ss_1v95_0c             3.48      3.52          1.08          432
+ff_1v40_70c            4.63      4.71          1.08          301
+tt_1v80_27c_rc_high    3.31      3.35          1.09          392
+tt_1v80_27c_rc_low     3.32      3.36          1.08          388
 =====================  ========  ============  ============  ===========
 
 Every read is well inside 20 ns and the margins for a 0 and a 1 stay balanced. The lowest bitline at ss_1v95_0c
-is 435 mV down, as at the fast locked corners. The wake bench has not been run at the crossings.
+is 432 mV down, as at the fast locked corners.
+
+The wake bench was run with two mismatch samples at each crossing on the same commit (`signoff sim -j 2
+signoff/bobkey.toml wake --corner C --samples 2`; without mismatch the cells sit at balance and no row comes
+right):
+
+=====================  ===============  ====================
+Crossing               wake_ms          slowest cell (ms)
+=====================  ===============  ====================
+ss_1v95_0c             17.0, 8.5        16.6, 8.5
+ff_1v40_70c            0.5, 0.5         0.05, 0.06
+tt_1v80_27c_rc_high    1.5, 1.0         1.1, 0.7
+tt_1v80_27c_rc_low     1.5, 1.0         1.1, 0.7
+=====================  ===============  ====================
+
+At ss_1v95_0c, slow devices at 0 C as at the locked ss_1v40_0c, one sample misses the 10 ms wake-up limit, for
+the same reason as there (doc/wake_up.rst); signoff/pending lists it with the locked corner's miss.

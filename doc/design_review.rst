@@ -63,7 +63,12 @@ part of the project that will, where that part is not built yet.
      - The MIM is gone (DR-17), so the tile keeps bitlines and wordlines away from n0 and n1 and puts a VSS li
        line between the port and the next cell.
      - the tile configuration's coupling bench reads the extraction (largest coupling to n0 or n1, limit 10 aF).
-       The step run of one bitline at ss_1v40_0c is not built, listed in signoff/pending
+       The step run, bench/tile_step.sp on the extracted tile at ss_1v40_0c (`signoff sim -j 3
+       signoff/bobkey_tile.toml tile_step --corner ss_1v40_0c --samples 3`, outside CI, on the tree of commit
+       80dc385), stepped all four bitlines 603 mV down and back sixteen times at 50 MHz with every
+       wordline low: no first node moved more than 0.44 uV, none stood more than 0.15 uV off after 100 us, and
+       all 16 outputs of each of the three samples stayed on their operating point's side of mid-rail. The
+       outputs were compared directly, not read through the sense path
    * - DR-9
      - A pair current floor at ss_1v40_0c and a ceiling at ff_1v95_70c cannot both hold, because the lvt leak rises
        by hundreds of times between them.

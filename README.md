@@ -68,36 +68,39 @@ identically, with every chain wire on li. Wordlines run on met1 and bitlines on 
 straps abut between tiles. A cell is 151 um2 (8,958 F2 with F = 130 nm), well over the 40 um2 that the plan aimed
 at. The tile is clean in Magic and KLayout DRC and matches spice/bk_tile4.spice in netgen LVS, and its extraction
 gives 1.7 fF of wire on every chain node, about 15 fF on a wordline and 5 fF on a bitline over four cells, and at
-most 1.33 aF from any wordline or bitline to n0 or n1.
+most 1.33 aF from any wordline or bitline to n0 or n1. Stepping all four bitlines of the extracted tile 0.6 V
+down and back sixteen times at ss_1v40_0c moved no first node by more than 0.44 uV and no output across mid-rail
+(bench/tile_step.sp, run outside CI; doc/design_review.rst, DR-8).
 
 ![bk_tile4](doc/tile.png)
 
 ## Results
 
-Every figure below comes from the clean-clone run of .ci/run on commit 6f3f7fb (2026-12-22), from the schematic
+Every figure below comes from the clean-clone run of .ci/run on commit db3d862 (2026-12-22), from the schematic
 except the tile rows, which are from the extracted tile. Each open row stands in signoff/pending with its figures.
 
 | Row (limit) | tt_1v80_27c | ss_1v40_0c | ff_1v95_70c | sf_1v95_0c | fs_1v40_70c | Met |
 |---|---|---|---|---|---|---|
 | function_typical, wrong bits (0) | 0 in all 8 samples | | | | | yes |
-| function_corners, wrong bits (0) | 0, 0, 0 | 2, 0, 1 | 0, 0, 0 | 0, 0, 0 | 0, 1, 2 | no |
+| function_corners, wrong bits (0) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | yes |
 | flipped_bits (8%) | 0% | 0% | 0% | 0% | 0% | yes |
 | fraction_of_ones (40 to 60%) | 48.5% | 48.5% | 48.5% | 48.5% | 48.5% | yes |
-| read_cycle (20 ns) | 3.29 to 3.32 ns | 9.08 to 9.22 ns | 2.42 to 2.43 ns | 3.09 to 3.16 ns | 5.29 to 5.37 ns | yes |
-| wake_up (10 ms) | 1.0 to 1.5 ms | 8.0, 16.0, 16.0 ms | 0.5 ms | 1.5 to 2.5 ms | 0.5 ms | no |
-| read_current (60 uA) | 64.7 to 66.1 uA | | | | | no |
+| read_cycle (20 ns) | 3.31 to 3.35 ns | 9.18 to 9.31 ns | 2.43 to 2.46 ns | 3.12 to 3.17 ns | 5.37 to 5.44 ns | yes |
+| wake_up (10 ms) | 1.0 to 1.5 ms | 16.0, 8.0, 15.5 ms | 0.5 ms | 1.5 to 2.5 ms | 0.5 ms | no |
+| read_current (60 uA) | 66.8 to 68.4 uA | | | | | no |
 | power_down_current (20 nA) | 0.0046 nA | 0.0006 nA | 0.30 nA | 0.0039 nA | 0.27 nA | yes |
 | tile_flipped_bits, tile_fraction_of_ones (extracted) | 0%, 47.1% | 0%, 47.1% | 0.96%, 48.1% | 0.48%, 47.1% | 0%, 47.1% | yes |
-| tile_read_cycle (extracted, 20 ns) | 3.60 to 3.77 ns | 10.0 to 10.7 ns | 2.62 to 2.76 ns | 3.30 to 3.61 ns | 5.90 to 6.24 ns | yes |
+| tile_read_cycle (extracted, 20 ns) | 3.63 to 3.79 ns | 10.1 to 10.8 ns | 2.64 to 2.76 ns | 3.34 to 3.61 ns | 5.94 to 6.32 ns | yes |
 | tile_first_node_coupling (extracted, 10 aF) | 1.33 aF | | | | | yes |
 
-The wrong bits at ss_1v40_0c are cells still on the wrong rail after the 30 ms wake wait, the wake-up row's miss
-at that corner. Those at fs_1v40_70c are stand-in ports holding 0 that latched as 1, although the read bench reads
-every bit there with margins of 105 to 165 mV; that is not explained yet. On the read bench the BL-to-REF margins
-for a 0 and a 1 are within 0.99 to 1.16 of each other at every corner and sample, and the lowest bitline reaches
-355 to 533 mV below VDDP, over the 400 mV aimed at. The read current is over its limit because every smaller read
-path misread at ss_1v40_0c with mismatch (doc/failures.rst). The replica fault raises it further, but since the
-row already fails it catches nothing yet.
+The main function is met at every corner and sample. At ss_1v40_0c it needs the macro bench's 80 ms wake wait
+(within the read controller's 22-bit wake counter at 50 MHz), since the wake-up row itself misses there; at
+fs_1v40_70c it needed the sense latch's cross-coupled NMOS at twice the width (doc/failures.rst). On the read
+bench the BL-to-REF margins for a 0 and a 1 are within 0.99 to 1.16 of each other at every corner and sample, and
+the lowest bitline reaches 349 to 534 mV below VDDP, over the 400 mV aimed at except at fs_1v40_70c. The read
+current is over its limit because every smaller read path misread at ss_1v40_0c with mismatch
+(doc/failures.rst). The replica fault raises it further, but since the row already fails it catches nothing
+yet.
 
 ### Simulation time
 
@@ -105,18 +108,22 @@ CPU per run, as wall time of each run folder in the same CI run with 8 runs at a
 
 | Bench | Runs in CI | Budget each | Measured each |
 |---|---|---|---|
-| chain | 1000 | 3 s | 1.0 s median, 2.4 s at most |
-| macro | 20 | 2 min | 7.6 min median, 9.0 min at most |
-| wake | 15 | 2 min | 1.4 min median, 9.6 min at most (ss_1v40_0c) |
-| read | 15 | 2.5 min | 4.3 min median, 4.8 min at most |
-| power (and the replica fault) | 6 | 3 min | 3.1 min |
-| sleep | 5 | 3 min | 1.4 min median, 1.6 min at most |
-| tile | 65 | 1 min | 2.4 s median, 4.5 s at most |
-| tile_read | 15 | 1 min | 1.0 min median, 1.2 min at most |
+| chain | 1000 | 3 s | 0.9 s median, 2.2 s at most |
+| macro | 20 | 2 min | 9.8 min median, 10.6 min at most |
+| wake | 15 | 2 min | 1.5 min median, 11.5 min at most (ss_1v40_0c) |
+| read | 15 | 2.5 min | 4.3 min median, 4.7 min at most |
+| power (and the replica fault) | 6 | 3 min | 3.7 min median, 4.0 min at most |
+| sleep | 5 | 3 min | 1.7 min median, 1.7 min at most |
+| tile | 65 | 1 min | 3.2 s median, 8.8 s at most |
+| tile_read | 15 | 1 min | 1.2 min median, 1.4 min at most |
 
-The whole run took 2,687 s of wall time (.ci/run prints it), against the 30 minutes aimed at. The tile's
-sign-off (DRC, LVS, extraction, its rows and the bitline-via fault) passes. Macro, wake, read and power are still over their
-budgets, and macro alone is about half of the CPU.
+The whole run took 3,075 s of wall time (.ci/run prints it), against the 30 minutes aimed at; the macro's wake
+wait went from 30 to 80 ms in this commit. The tile's sign-off (DRC, LVS, extraction, its rows and the
+bitline-via fault) passes. Macro, wake, read, power and tile_read are over their budgets, and macro alone is
+about half of the CPU. A step limit only in the first 10 ns of each macro cycle cut a tt_1v80_27c macro run by
+14% with the same bits, and is not taken yet. In that run the tile benches shared the machine with eight wake runs at the crossings
+started beside it, so their times are high. ngspice's bypass option took a macro run from 479 to 292 s but froze the slow wake, so no
+bench uses it (doc/failures.rst).
 
 ## Running it
 
