@@ -73,7 +73,7 @@ set out_14 = "$&out_14"
 set out_15 = "$&out_15"
 destroy all
 
-* the sixteen steps end at 420 ns; the run goes on to 100 us, about five gaps of the read controller's vote
+* the sixteen steps end by 406 ns; the run goes on to 100 us, 5,000 cycles at 50 MHz
 tran 1n 100u 0 20n
 
 * largest move of any first node from its level at the start, during the steps and at the end, and the

@@ -445,16 +445,17 @@ A narrow cross-coupled pair read 0s as 1s at fs_1v40_70c
 
 The clean-clone CI run of commit 6f3f7fb latched stand-in 0s as 1s at fs_1v40_70c: row 4 of column 2 in sample 2,
 rows 2 and 8 of column 14 in sample 3. With BL and REF probed, BL stood 126 mV above REF when SAE rose, yet both
-latch outputs fell together and the REF side won. The latch's cross-coupled NMOS, 0.42/0.3 um, differed by 82 mV
-in threshold (ngspice's `show` at the operating point, where the equalizer holds both sources alike), so the side
-that reads a 0 was the weak one. With the wake wait at 80 ms the same latch misread row 2 at ss_1v40_0c as well.
-The read bench had read every bit at fs_1v40_70c; its netlist differs, so its draws fall on other devices.
-The NMOS pair is now 0.84/0.3 um. The same three samples rerun with it, with every other mismatch draw unchanged,
-read every bit, and in the clean-clone CI run of commit db3d862 the macro bench read every bit at every corner
-and sample. It added about 2 uA of read current. sizing/latch_offset.py, sixteen latches over eight seeds with BL and REF floating, gave at
-fs_1v40_70c 4 wrong decisions of 256 at 80 mV of margin before and none after. The same study shows a systematic
-lean towards 0 of 20 to 50 mV without mismatch (a 1 read with BL 20 mV below REF is read as 0 at tt_1v80_27c),
-which the read margins of about 100 mV and more cover, and which is not yet explained.
+latch outputs fell together and the REF side won. The latch's cross-coupled NMOS, 0.42/0.3 um, differed by 82 mV in
+threshold (ngspice's `show` at the operating point, where the equalizer holds both sources alike), so the side that
+reads a 0 was the weak one. With the wake wait at 80 ms the same latch misread row 2 at ss_1v40_0c as well. The
+read bench had read every bit at fs_1v40_70c; its netlist differs, so its draws fall on other devices. The NMOS
+pair is now 0.84/0.3 um. The same three samples rerun with it, with every other mismatch draw unchanged, read every
+bit, and in the clean-clone CI run of commit db3d862 the macro bench read every bit at every corner and sample. It
+added about 2 uA of read current. sizing/latch_offset.py, sixteen latches over eight seeds with BL and REF
+floating, gave at fs_1v40_70c 4 wrong decisions of 256 at 80 mV of margin before and none after. The same study, on
+the latch as it was before, shows a systematic lean towards 0 of 20 to 50 mV without mismatch (a 1 read with BL 20
+mV below REF is read as 0 at tt_1v80_27c), which the read margins of about 100 mV and more cover, and which is not
+yet explained.
 
 ngspice's bypass froze the slow wake
 ------------------------------------

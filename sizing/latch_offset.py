@@ -3,9 +3,11 @@
 
 Sixteen copies of one sense latch share REF and an SAE driven as in bk_timing (an inv_2 and 30 fF of wire).
 Each run makes two decisions: the first with BL 150 mV on one side of REF, the second with BL a given margin
-on the other side, which is the read that the latch's memory of its last decision works against. The kit's
-mismatch is on (its continuous models with MC_MM_SWITCH=1), one seed a run. The study prints, for each corner,
-margin and direction, how many of the decisions went wrong.
+on the other side, which is the read that the latch's memory of its last decision works against. BL (25 fF)
+and REF (100 fF) are set from sources through ideal switches that open just before SAE rises, so that they
+float during the decision as they do behind the precharge; this is a study deck, not a bench of the macro. The
+kit's mismatch is on (its continuous models with MC_MM_SWITCH=1), one seed a run, unless --nominal is given.
+The study prints, for each corner, margin and direction, how many of the decisions went wrong.
 
     python3 -m sizing.latch_offset [--sense spice/bk_sense.spice] [--corners fs_1v40_70c ss_1v40_0c]
 """
