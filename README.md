@@ -120,11 +120,11 @@ CPU per run, as wall time of each run folder in the same CI run with 8 runs at a
 The whole run took 3,075 s of wall time (.ci/run prints it), against the 30 minutes aimed at; the macro's wake wait
 went from 30 to 80 ms in this commit. In that run the tile benches shared the machine with eight wake runs at the
 crossings started beside it, so their times are high. A second clean-clone run, of commit 25f2bec, which changed
-only documents and the pending list, took 2,881 s with the machine to itself and gave the same verdicts. The tile's
-sign-off (DRC, LVS, extraction, its rows and the bitline-via fault) passes. Macro, wake, read, power and tile_read
-are over their budgets, and macro alone is about half of the CPU. A step limit only in the first 10 ns of each
-macro cycle cut a tt_1v80_27c macro run by 14% with the same bits, and is not taken yet. ngspice's bypass option
-took a macro run from 479 to 292 s but froze the slow wake, so no bench uses it (doc/failures.rst).
+only documents, comments and the pending list, took 2,881 s with the machine to itself and gave the same verdicts.
+The tile's sign-off (DRC, LVS, extraction, its rows and the bitline-via fault) passes. Macro, wake, read, power and
+tile_read are over their budgets, and macro alone is about half of the CPU. A step limit only in the first 10 ns of
+each macro cycle cut a tt_1v80_27c macro run by 14% with the same bits, and is not taken yet. ngspice's bypass
+option took a macro run from 479 to 292 s but froze the slow wake, so no bench uses it (doc/failures.rst).
 
 ## Running it
 
