@@ -82,73 +82,113 @@ tran 1n 100u 0 20n
 let kick = 0
 let drift = 0
 let flips = 0
+let checked = 0
 let half = $supply / 2
 let last = length(time) - 1
 let steps = time le 500n
+let d = -1
 let d = abs(v(xtile.xcell_0_0_n0) - v(xtile.xcell_0_0_n0)[0])
+let checked = checked + (d[0] ge 0)
 let kick = max(kick, vecmax(d * steps))
 let drift = max(drift, d[last])
 let flips = flips + ((v(xtile.xcell_0_0_n4)[last] gt half) ne ($out_0 gt half))
+let d = -1
 let d = abs(v(xtile.xcell_0_1_n0) - v(xtile.xcell_0_1_n0)[0])
+let checked = checked + (d[0] ge 0)
 let kick = max(kick, vecmax(d * steps))
 let drift = max(drift, d[last])
 let flips = flips + ((v(xtile.xcell_0_1_n4)[last] gt half) ne ($out_1 gt half))
+let d = -1
 let d = abs(v(xtile.xcell_0_2_n0) - v(xtile.xcell_0_2_n0)[0])
+let checked = checked + (d[0] ge 0)
 let kick = max(kick, vecmax(d * steps))
 let drift = max(drift, d[last])
 let flips = flips + ((v(xtile.xcell_0_2_n4)[last] gt half) ne ($out_2 gt half))
+let d = -1
 let d = abs(v(xtile.xcell_0_3_n0) - v(xtile.xcell_0_3_n0)[0])
+let checked = checked + (d[0] ge 0)
 let kick = max(kick, vecmax(d * steps))
 let drift = max(drift, d[last])
 let flips = flips + ((v(xtile.xcell_0_3_n4)[last] gt half) ne ($out_3 gt half))
+let d = -1
 let d = abs(v(xtile.xcell_1_0_n0) - v(xtile.xcell_1_0_n0)[0])
+let checked = checked + (d[0] ge 0)
 let kick = max(kick, vecmax(d * steps))
 let drift = max(drift, d[last])
 let flips = flips + ((v(xtile.xcell_1_0_n4)[last] gt half) ne ($out_4 gt half))
+let d = -1
 let d = abs(v(xtile.xcell_1_1_n0) - v(xtile.xcell_1_1_n0)[0])
+let checked = checked + (d[0] ge 0)
 let kick = max(kick, vecmax(d * steps))
 let drift = max(drift, d[last])
 let flips = flips + ((v(xtile.xcell_1_1_n4)[last] gt half) ne ($out_5 gt half))
+let d = -1
 let d = abs(v(xtile.xcell_1_2_n0) - v(xtile.xcell_1_2_n0)[0])
+let checked = checked + (d[0] ge 0)
 let kick = max(kick, vecmax(d * steps))
 let drift = max(drift, d[last])
 let flips = flips + ((v(xtile.xcell_1_2_n4)[last] gt half) ne ($out_6 gt half))
+let d = -1
 let d = abs(v(xtile.xcell_1_3_n0) - v(xtile.xcell_1_3_n0)[0])
+let checked = checked + (d[0] ge 0)
 let kick = max(kick, vecmax(d * steps))
 let drift = max(drift, d[last])
 let flips = flips + ((v(xtile.xcell_1_3_n4)[last] gt half) ne ($out_7 gt half))
+let d = -1
 let d = abs(v(xtile.xcell_2_0_n0) - v(xtile.xcell_2_0_n0)[0])
+let checked = checked + (d[0] ge 0)
 let kick = max(kick, vecmax(d * steps))
 let drift = max(drift, d[last])
 let flips = flips + ((v(xtile.xcell_2_0_n4)[last] gt half) ne ($out_8 gt half))
+let d = -1
 let d = abs(v(xtile.xcell_2_1_n0) - v(xtile.xcell_2_1_n0)[0])
+let checked = checked + (d[0] ge 0)
 let kick = max(kick, vecmax(d * steps))
 let drift = max(drift, d[last])
 let flips = flips + ((v(xtile.xcell_2_1_n4)[last] gt half) ne ($out_9 gt half))
+let d = -1
 let d = abs(v(xtile.xcell_2_2_n0) - v(xtile.xcell_2_2_n0)[0])
+let checked = checked + (d[0] ge 0)
 let kick = max(kick, vecmax(d * steps))
 let drift = max(drift, d[last])
 let flips = flips + ((v(xtile.xcell_2_2_n4)[last] gt half) ne ($out_10 gt half))
+let d = -1
 let d = abs(v(xtile.xcell_2_3_n0) - v(xtile.xcell_2_3_n0)[0])
+let checked = checked + (d[0] ge 0)
 let kick = max(kick, vecmax(d * steps))
 let drift = max(drift, d[last])
 let flips = flips + ((v(xtile.xcell_2_3_n4)[last] gt half) ne ($out_11 gt half))
+let d = -1
 let d = abs(v(xtile.xcell_3_0_n0) - v(xtile.xcell_3_0_n0)[0])
+let checked = checked + (d[0] ge 0)
 let kick = max(kick, vecmax(d * steps))
 let drift = max(drift, d[last])
 let flips = flips + ((v(xtile.xcell_3_0_n4)[last] gt half) ne ($out_12 gt half))
+let d = -1
 let d = abs(v(xtile.xcell_3_1_n0) - v(xtile.xcell_3_1_n0)[0])
+let checked = checked + (d[0] ge 0)
 let kick = max(kick, vecmax(d * steps))
 let drift = max(drift, d[last])
 let flips = flips + ((v(xtile.xcell_3_1_n4)[last] gt half) ne ($out_13 gt half))
+let d = -1
 let d = abs(v(xtile.xcell_3_2_n0) - v(xtile.xcell_3_2_n0)[0])
+let checked = checked + (d[0] ge 0)
 let kick = max(kick, vecmax(d * steps))
 let drift = max(drift, d[last])
 let flips = flips + ((v(xtile.xcell_3_2_n4)[last] gt half) ne ($out_14 gt half))
+let d = -1
 let d = abs(v(xtile.xcell_3_3_n0) - v(xtile.xcell_3_3_n0)[0])
+let checked = checked + (d[0] ge 0)
 let kick = max(kick, vecmax(d * steps))
 let drift = max(drift, d[last])
 let flips = flips + ((v(xtile.xcell_3_3_n4)[last] gt half) ne ($out_15 gt half))
+* A cell whose first node the transient does not hold leaves d at -1. Stop rather than print figures that
+* cover fewer than the 16 cells.
+if checked ne 16
+  echo "tile_step: only $&checked of 16 first nodes were read"
+  quit 1
+end
+
 * in nV, since echo keeps few digits
 let step_mv = 1000 * ($supply - vecmin(v(bl0)))
 let kick_nv = 1e9 * kick

@@ -11,6 +11,9 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "bobkey.limits.toml"
 LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 
+# an ngspice run that printed one of these failed, whatever its exit status; a failed operating point
+# silently becomes a transient one, whose figures are wrong
+FAILED = r"^Error|singular matrix|simulation\(s\) aborted|Transient op started|stepping failed"
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -55,9 +58,7 @@ def run(deck, corner, workdir=None, timeout=600):
         result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
                                 timeout=timeout, cwd=folder)
     log = result.stdout + result.stderr
-    # a failed operating point silently becomes a transient one, whose figures are wrong
-    failed = r"^Error|singular matrix|simulation\(s\) aborted|Transient op started|stepping failed"
-    if result.returncode != 0 or re.search(failed, log, re.M | re.I):
+    if result.returncode != 0 or re.search(FAILED, log, re.M | re.I):
         raise RuntimeError(f"ngspice failed at {corner['name']}:\n{log[-2000:]}")
     figures = parse(log)
     if not figures:

@@ -83,9 +83,10 @@ def run_one(args):
         (Path(folder) / ".spiceinit").write_text("set ngbehavior=hsa\n")
         result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder,
                                 timeout=600)
-    figures = kit.parse(result.stdout + result.stderr)
+    log = result.stdout + result.stderr
+    figures = kit.parse(log)
     values = [figures.get(f"q{k}") for k in range(LATCHES)]
-    if result.returncode != 0 or None in values:
+    if result.returncode != 0 or None in values or re.search(kit.FAILED, log, re.M | re.I):
         raise RuntimeError(f"latch run failed: {corner['name']} seed {seed}\n{result.stdout[-1500:]}")
     wanted_one = direction < 0
     return sum((value > corner["vdd"] / 2) != wanted_one for value in values)
