@@ -8,38 +8,23 @@
 XP0 n0 n0 VDDA VNW sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * Four 3/0.5 fingers in S D S D S, two drains shared. The Vgs = 0 leak per um peaks near
 * L = 0.5 and 3 um fingers, and sharing the drains halves the junction area per um of leak.
-XN0a n0 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.87 ps=6.58 pd=3.28
-XN0b n0 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.42 ps=3.28 pd=3.28
-XN0c n0 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.42 ps=3.28 pd=3.28
-XN0d n0 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.87 ps=6.58 pd=3.28
+XN0 n0 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.645 pd=3.28 ps=4.93 mult=4 m=4
 
 * first stage, drawn like the generator beside it
 XP1 n1 n0 VDDA VNW sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XN1a n1 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.87 ps=6.58 pd=3.28
-XN1b n1 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.42 ps=3.28 pd=3.28
-XN1c n1 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.42 ps=3.28 pd=3.28
-XN1d n1 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.87 ps=6.58 pd=3.28
+XN1 n1 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.645 pd=3.28 ps=4.93 mult=4 m=4
 
 * stage 2
 XP2 n2 n1 VDDA VNW sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XN2a n2 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.87 ps=6.58 pd=3.28
-XN2b n2 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.42 ps=3.28 pd=3.28
-XN2c n2 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.42 ps=3.28 pd=3.28
-XN2d n2 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.87 ps=6.58 pd=3.28
+XN2 n2 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.645 pd=3.28 ps=4.93 mult=4 m=4
 
 * stage 3
 XP3 n3 n2 VDDA VNW sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XN3a n3 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.87 ps=6.58 pd=3.28
-XN3b n3 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.42 ps=3.28 pd=3.28
-XN3c n3 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.42 ps=3.28 pd=3.28
-XN3d n3 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.87 ps=6.58 pd=3.28
+XN3 n3 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.645 pd=3.28 ps=4.93 mult=4 m=4
 
 * stage 4
 XP4 n4 n3 VDDA VNW sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XN4a n4 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.87 ps=6.58 pd=3.28
-XN4b n4 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.42 ps=3.28 pd=3.28
-XN4c n4 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.42 ps=3.28 pd=3.28
-XN4d n4 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.87 ps=6.58 pd=3.28
+XN4 n4 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.42 as=0.645 pd=3.28 ps=4.93 mult=4 m=4
 
 * dummy gates
 * n1, n2 and n3 each carry one more PMOS gate drawn like XP1, so that every chain node sees the two gates
