@@ -6,7 +6,7 @@ BENCH ?= chain
 CORNER ?= tt_1v80_27c
 SAMPLES ?= 0
 
-.PHONY: all netlists layout tables sizes test sim signoff crossings clean
+.PHONY: all netlists layout tables sizes test sim signoff crossings ctrl flow clean
 
 all: netlists layout
 
@@ -58,6 +58,13 @@ crossings: netlists
 	  done; \
 	  signoff sim -j 4 $(CONFIG) wake --corner $$corner --samples 2 > build/crossings/wake_$$corner.log 2>&1; \
 	done
+
+# read controller: Icarus testbench and reset test, then the stock OpenROAD flow in build/flow
+ctrl:
+	tests/ctrl/run_ctrl.sh
+
+flow:
+	flow/run_flow.sh
 
 clean:
 	rm -rf build

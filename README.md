@@ -60,6 +60,54 @@ ground in sleep, and its periphery leg (VDDP) carries the read current with a 9 
 | bk_load | spice/bk_load.spice | VDDA VNW VSS, the static current and junctions of 16 cells that a bench leaves out |
 | bk_tile4 | spice/bk_tile4.spice (written by spice/gen_tile.py), layout/bk_tile4.py | VDDA VNW VSS WL0..WL3 BL0..BL3 |
 
+## Read controller
+
+bk_ctrl (rtl/bk_ctrl.sv) wakes the macro, reads it and votes the bits. It runs on its own VDDD supply from the
+system clock at up to 50 MHz. On start it raises en, waits wake_cycles clocks and then reads rows 0 to 15, each
+five times with gap_cycles idle cycles between the reads of a row, and every bit is voted three of five. With raw
+high each row is read once and passed on unvoted. re and ra are launched on the falling clk, the macro latches
+them on the next rising edge, and q is taken on the rising edge after that. Reads therefore overlap, and with
+gap_cycles = 0 a new read goes out every cycle, also from one row to the next.
+
+Rising edges are counted from the one that takes start (edge 0), with w = wake_cycles and g = gap_cycles. A read
+is decided on a rising edge, its re and ra follow on the falling edge after it, the macro latches it on the next
+rising edge and its q is taken one edge later.
+
+| Event | Raw | Voted |
+|---|---|---|
+| en and busy rise | edge 0 | edge 0 |
+| read k of row r is decided | edge w + 1 + r | edge w + 1 + r (4g + 5) + k (g + 1) |
+| id_valid of row r is set, for one cycle | edge w + 3 + r | edge w + 7 + 4g + r (4g + 5) |
+| done is set for one cycle, en and busy fall | edge w + 19 | edge w + 83 + 64g |
+
+For example, the transistor-level function run uses raw = 1 and gap_cycles = 0, so the first re rises on the
+falling edge after edge w + 1 and the 16 rows come out on edges w + 3 to w + 18, one a cycle.
+
+`make ctrl` runs the testbench and the reset test in Icarus (tests/ctrl/run_ctrl.sh). The testbench drives the
+controller at 50 MHz against a behavioural macro (tests/ctrl/bk_macro_model.sv) that latches re and ra on the
+rising edge, decodes the row 5 ns later, returns every row inverted until 10 ms after en rises, and has four cells
+that read wrong on two of their five reads. It checks the row and cycle of every read and every word in voted and
+raw mode with gaps of 0 and 7 cycles. It also checks that a wake shorter than the settle time shows in the first
+word, and that the widest gap (2^24 - 1) leaves exactly that many idle cycles between the first two reads of row
+0, where that run stops. The reset test counts unknown output bits with rst_n low and the clock still, and after
+reset before any start. The planted vote of two of five (tests/faults/ctrl_vote_two_of_five.patch) gives four
+failures.
+
+`make flow` runs the stock OpenROAD flow on sky130hd with a 20 ns clock in build/flow (flow/run_flow.sh). It
+repairs at ss_n40C_1v60 and ff_n40C_1v95, the library views around VDDD's 1.60 to 1.95 V. At 1.60 V the cells are
+slower at -40 C than at 100 C (3.63 against 3.84 ns of setup slack), so the cold view serves as the slow one. The
+script then extracts the routed design and takes the worst slack with one corner loaded at a time and a 5% derate.
+The tightest setup paths are re and ra, which have half a period from the falling edge to the macro's rising edge,
+less the 4 ns allowed for the macro's input buffers.
+
+| Figure | Value |
+|---|---|
+| route_violations | 0 |
+| setup_slack_slow_ns | 3.631 |
+| hold_slack_slow_ns | 1.089 |
+| setup_slack_fast_ns | 5.065 |
+| hold_slack_fast_ns | 0.172 |
+
 ## Layout
 
 The 4 by 4 tile is drawn by layout/bk_tile4.py with gdstk; `make layout` writes build/gds/bk_tile4.gds. Each
