@@ -6,9 +6,9 @@ BENCH ?= chain
 CORNER ?= tt_1v80_27c
 SAMPLES ?= 0
 
-.PHONY: all netlists layout tables sizes test sim signoff crossings ctrl flow clean
+.PHONY: all netlists layout stimulus tables sizes test sim signoff crossings ctrl flow clean
 
-all: netlists layout
+all: netlists layout stimulus
 
 netlists: spice/bk_array.spice spice/bk_array_bench.spice bench/read.sp bench/wake_steps.spice spice/bk_tile4.spice
 
@@ -27,6 +27,15 @@ spice/bk_tile4.spice: spice/gen_tile.py spice/bk_cell.spice spice/bk_port.spice
 layout:
 	$(PYTHON) layout/bk_tile4.py build/gds/bk_tile4.gds
 
+# the read controller's clk, en, re and ra for the macro testbench, from its RTL in Icarus
+stimulus: build/ctrl/macro_stimulus.spice
+
+build/ctrl/macro_stimulus.spice: rtl/bk_ctrl.sv bench/ctrl_stimulus.sv
+	mkdir -p build/ctrl
+	iverilog -g2012 -o build/ctrl/ctrl_stimulus.vvp $^
+	cd build/ctrl && vvp -n ctrl_stimulus.vvp > ctrl_stimulus.log
+	test -s $@
+
 tables:
 	$(PYTHON) -m sizing.tables
 	$(PYTHON) -m sizing.read_tables
@@ -39,17 +48,17 @@ sizes: tables
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
-sim: netlists
+sim: netlists stimulus
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
-signoff: netlists layout
+signoff: netlists layout stimulus
 	signoff run signoff/bobkey.toml
 	signoff run signoff/bobkey_tile.toml
 
 # each block's shortest bench once at the crossings beside the locked corners (doc/crossings.rst); the wake
 # bench takes two mismatch samples, since without mismatch the cells sit at balance and no row comes right
 CROSSINGS := ss_1v95_0c ff_1v40_70c tt_1v80_27c_rc_high tt_1v80_27c_rc_low
-crossings: netlists
+crossings: netlists stimulus
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do \
 	  signoff sim -j 4 $(CONFIG) chain --corner $$corner --samples 20 > build/crossings/chain_$$corner.log 2>&1; \

@@ -1,20 +1,21 @@
-bobkey macro: wake, then read every row once
+bobkey macro: the read controller's clock, enable, read enable and address wake the macro and read every row once
 .include $ROOT/spice/bk_periph.spice
 .include $ROOT/spice/bk_array_bench.spice
 .include $ROOT/bench/tb_io.spice
 
-* wake wait with CLK still, then 16 reads at 50 MHz and one more cycle for the flops to take the last row
-* The wait is 80 ms, within the 83.9 ms that the read controller's 22-bit wake counter gives at 50 MHz. With 10 ms
-* one cell of tt_1v80_27c sample 7, and with 30 ms one or two cells in two of three samples of ss_1v40_0c, were
-* still on the wrong rail at their reads. In the clean-clone CI run of commit db3d862 the last cell to reach its
-* side of mid-rail at ss_1v40_0c did so 37.7 ms after EN, and the 80 ms wake took 896 of tt_1v80_27c sample 1's
-* 5,171 time points. A cell still on the wrong side of mid-rail when its row is read shows in unsettled_reads,
-* which tells a slow wake from a misread.
-.param twake=80m
+* The controller's clk, en, re and ra come from its RTL, run in Icarus by bench/ctrl_stimulus.sv with raw
+* high: a clock that is slow through the wake and 50 MHz from one cycle before the first read, EN raised on
+* the first edge, four slow cycles of 20 ms of wake and rows 0 to 15 read back to back. The 80 ms wait is what
+* ss_1v40_0c needs (the slowest cell measured there reached its side of mid-rail 37.7 ms after EN), within
+* the 83.9 ms that the 22-bit wake counter gives at 50 MHz. The times below follow that file.
+* A cell still on the wrong side of mid-rail when its row is read shows in unsettled_reads, which tells a
+* slow wake from a misread.
+.param tstart=2u
+.param tslow=20m
+.param wake=4
 .param tclk=20n
-.param tedge=100p
-.param tread={twake}
-.param tstop={tread + 16.5*tclk + 1n}
+.param tfast={tstart + wake*tslow}
+.param tstop={tfast + 19*tclk + 5n}
 
 * supplies
 VDD vdd 0 {vdd}
@@ -28,31 +29,31 @@ Xperiph vdd 0 en clk re ra0 ra1 ra2 ra3
 Xarray vdda vdd 0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 bk_array_cross
 
-* controller side: sources into kit buffers on VDDD
+* controller side: the controller's sources into kit buffers on VDDD
 * Ven_awake holds EN high for the operating point only. Switching it with alter rather than alterparam
 * avoids a reset, which would parse and expand the whole netlist again.
+.include $ROOT/build/ctrl/macro_stimulus.spice
 .csparam controller_supply={vddd}
-Ven_awake en_s en_wake 0
-Ven en_wake 0 PWL(0 0 2u 0 {2u + tedge} {vddd})
-Vclk clk_s 0 PULSE(0 {vddd} {tread} {tedge} {tedge} {tclk/2 - tedge} {tclk})
-* RE covers the 16 reads and is low again for the edge that takes the last row
-Vre re_s 0 PWL(0 0 {tread - tclk/2} 0 {tread - tclk/2 + tedge} {vddd} {tread + 15.5*tclk} {vddd} {tread + 15.5*tclk + tedge} 0)
-* RA counts one row per read: bit k toggles every 2^k reads, on the falling CLK
-Vra0 ra0_s 0 PULSE(0 {vddd} {tread - tclk/2 + 1*tclk} {tedge} {tedge} {1*tclk - tedge} {2*tclk})
-Vra1 ra1_s 0 PULSE(0 {vddd} {tread - tclk/2 + 2*tclk} {tedge} {tedge} {2*tclk - tedge} {4*tclk})
-Vra2 ra2_s 0 PULSE(0 {vddd} {tread - tclk/2 + 4*tclk} {tedge} {tedge} {4*tclk - tedge} {8*tclk})
-Vra3 ra3_s 0 PULSE(0 {vddd} {tread - tclk/2 + 8*tclk} {tedge} {tedge} {8*tclk - tedge} {16*tclk})
+Ven_awake en_s en_c 0
+Rclk clk_s 0 100k
 Xio vddd en_s clk_s re_s ra0_s ra1_s ra2_s ra3_s en clk re ra0 ra1 ra2 ra3
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tb_io
 
 * read window step limit
-* ngspice has no maximum step for part of a run, so this train puts a breakpoint every tlimit from one cycle
-* before the first read, and the step can never span more. The wake before it keeps the .tran step. At
-* 0.5 ns a run with the limit halved latches the same bits and reads the same figures. At 1 ns vdda_drop_mv
-* read 7% low, and at 2 ns one cell of column 15 was latched wrong.
+* ngspice has no maximum step for part of a run, so five trains put a breakpoint every tlimit through the
+* first 10 ns of every 50 MHz cycle, where the read and the latch decide, and the step can never span more
+* there. At 1 ns vdda_drop_mv read 7% low, and at 2 ns one cell of column 15 was latched wrong.
 .param tlimit=0.5n
-Vstep step 0 PULSE(0 1 {tread - tclk} {tlimit} {tlimit} {tlimit} {4*tlimit})
-Rstep step 0 1meg
+Vstep0 step0 0 PULSE(0 1 {tfast + tclk} {tlimit} {tlimit} {tlimit} {tclk})
+Vstep1 step1 0 PULSE(0 1 {tfast + tclk + 4*tlimit} {tlimit} {tlimit} {tlimit} {tclk})
+Vstep2 step2 0 PULSE(0 1 {tfast + tclk + 8*tlimit} {tlimit} {tlimit} {tlimit} {tclk})
+Vstep3 step3 0 PULSE(0 1 {tfast + tclk + 12*tlimit} {tlimit} {tlimit} {tlimit} {tclk})
+Vstep4 step4 0 PULSE(0 1 {tfast + tclk + 16*tlimit} {tlimit} {tlimit} {tlimit} {tclk})
+Rstep0 step0 0 1meg
+Rstep1 step1 0 1meg
+Rstep2 step2 0 1meg
+Rstep3 step3 0 1meg
+Rstep4 step4 0 1meg
 
 * the stop time needs more digits than a control line carries, so the transient is a card
 * Gear integration, because with the trapezoidal rule and the wake's 100 us steps a falling chain output
@@ -80,14 +81,15 @@ destroy all
 
 * from sleep: wake, then read
 alter ven_awake dc = 0
-save en clk vdda xio.taken0 xio.taken1 xio.taken2 xio.taken3 xio.taken4 xio.taken5 xio.taken6 xio.taken7
+save en clk re ra0 ra1 ra2 ra3 vdda xio.taken0 xio.taken1 xio.taken2 xio.taken3 xio.taken4 xio.taken5 xio.taken6 xio.taken7
 + xio.taken8 xio.taken9 xio.taken10 xio.taken11 xio.taken12 xio.taken13 xio.taken14 xio.taken15
 + xarray.xcell_15_0.n4 xarray.xcell_15_1.n4 xarray.xcell_15_2.n4 xarray.xcell_15_3.n4 xarray.xcell_15_4.n4 xarray.xcell_15_5.n4 xarray.xcell_15_6.n4 xarray.xcell_15_7.n4
 + xarray.xcell_15_8.n4 xarray.xcell_15_9.n4 xarray.xcell_15_10.n4 xarray.xcell_15_11.n4 xarray.xcell_15_12.n4 xarray.xcell_15_13.n4 xarray.xcell_15_14.n4 xarray.xcell_15_15.n4
 + xarray.xcell_0_15.n4 xarray.xcell_1_15.n4 xarray.xcell_2_15.n4 xarray.xcell_3_15.n4 xarray.xcell_4_15.n4 xarray.xcell_5_15.n4 xarray.xcell_6_15.n4 xarray.xcell_7_15.n4
 + xarray.xcell_8_15.n4 xarray.xcell_9_15.n4 xarray.xcell_10_15.n4 xarray.xcell_11_15.n4 xarray.xcell_12_15.n4 xarray.xcell_13_15.n4 xarray.xcell_14_15.n4
 run
-wrdata tran.txt v(en) v(clk) v(vdda) v(xio.taken0) v(xio.taken1) v(xio.taken2) v(xio.taken3) v(xio.taken4) v(xio.taken5) v(xio.taken6) v(xio.taken7)
+rusage all
+wrdata tran.txt v(en) v(clk) v(re) v(ra0) v(ra1) v(ra2) v(ra3) v(vdda) v(xio.taken0) v(xio.taken1) v(xio.taken2) v(xio.taken3) v(xio.taken4) v(xio.taken5) v(xio.taken6) v(xio.taken7)
 + v(xio.taken8) v(xio.taken9) v(xio.taken10) v(xio.taken11) v(xio.taken12) v(xio.taken13) v(xio.taken14) v(xio.taken15)
 + v(xarray.xcell_15_0.n4) v(xarray.xcell_15_1.n4) v(xarray.xcell_15_2.n4) v(xarray.xcell_15_3.n4) v(xarray.xcell_15_4.n4) v(xarray.xcell_15_5.n4) v(xarray.xcell_15_6.n4) v(xarray.xcell_15_7.n4)
 + v(xarray.xcell_15_8.n4) v(xarray.xcell_15_9.n4) v(xarray.xcell_15_10.n4) v(xarray.xcell_15_11.n4) v(xarray.xcell_15_12.n4) v(xarray.xcell_15_13.n4) v(xarray.xcell_15_14.n4) v(xarray.xcell_15_15.n4)

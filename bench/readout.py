@@ -12,7 +12,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "spice"))
 import gen_array  # noqa: E402
 
 CELL = re.compile(r"^xarray\.xcell_(\d+)_(\d+)\.n4$")
-CLOCK_PERIOD = 20e-9
 # the flops are sampled this long after the edge that clocked them, well before the next edge
 SAMPLE_AFTER_CAPTURE = 5e-9
 # the two CLK edges of one wake read are a period apart, the reads themselves a wake gap apart
@@ -94,9 +93,18 @@ def value_at(time, signal, when):
     return float(np.interp(when, time, signal))
 
 
-def expected_row(row, cells):
-    """What a read of one row must give: the cells' own bits, and the stand-ins' data elsewhere."""
-    return [cells.get((row, column), gen_array.load_value(row, column)) for column in range(gen_array.COLUMNS)]
+def expected_row(row, bits, is_cell):
+    """What a read of one row must give: each cell's own bit where is_cell(row, column), and the stand-ins'
+    data elsewhere. A cell that the operating point does not hold fails."""
+    wanted = []
+    for column in range(gen_array.COLUMNS):
+        if not is_cell(row, column):
+            wanted.append(gen_array.load_value(row, column))
+        elif (row, column) in bits:
+            wanted.append(bits[(row, column)])
+        else:
+            raise BenchError(f"the operating point has no output of cell {row} {column}")
+    return wanted
 
 
 def taken_row(tran, when, level):
@@ -118,28 +126,39 @@ def enable_time(tran, supply):
 
 
 def macro_reads(op, tran, supply):
-    """One record per read cell: row k is read on the k-th CLK edge and taken by the flops on the next.
+    """One record per bit of the 16 reads, row k read on the k-th rising CLK edge with RE high and taken by
+    the controller-side flops on the next edge. The rows must come 0 to 15 once each, in order.
 
-    Each record holds the cell's DC output, its output when the read starts and the bit
-    taken."""
+    Each record holds the bit expected and the bit taken, and for a real cell its DC output and its output
+    on the edge that started its read."""
     outputs = cell_outputs(op)
     bits = cell_bits(op)
-    edges = rising_edges(tran["time"], tran["v(clk)"], supply / 2)
-    if len(edges) < gen_array.ROWS + 1:
-        raise BenchError(f"{len(edges)} CLK edges, {gen_array.ROWS + 1} needed")
+    for name in ("v(clk)", "v(re)", *(f"v(ra{index})" for index in range(4))):
+        if name not in tran:
+            raise BenchError(f"the transient has no {name}")
+    time = tran["time"]
+    edges = rising_edges(time, tran["v(clk)"], supply / 2)
+    reads = [(index, edge) for index, edge in enumerate(edges) if value_at(time, tran["v(re)"], edge) > supply / 2]
+    rows = [sum(int(value_at(time, tran[f"v(ra{bit})"], edge) > supply / 2) << bit for bit in range(4))
+            for _, edge in reads]
+    if rows != list(range(gen_array.ROWS)):
+        raise BenchError(f"the reads gave rows {rows}, 0 to 15 once each expected")
+    if reads[-1][0] + 1 >= len(edges):
+        raise BenchError("no CLK edge takes the last read's row")
     records = []
-    for row in range(gen_array.ROWS):
-        taken = taken_row(tran, edges[row + 1] + SAMPLE_AFTER_CAPTURE, supply / 2)
-        wanted = expected_row(row, bits)
+    for (index, edge), row in zip(reads, rows):
+        taken = taken_row(tran, edges[index + 1] + SAMPLE_AFTER_CAPTURE, supply / 2)
+        wanted = expected_row(row, bits, gen_array.cross_cell)
         for column in range(gen_array.COLUMNS):
-            record = {"row": row, "column": column, "expected": wanted[column], "taken": taken[column]}
-            if (row, column) in outputs:
+            record = {"row": row, "column": column, "expected": wanted[column], "taken": taken[column],
+                      "start": edge}
+            if gen_array.cross_cell(row, column):
                 name = f"v(xarray.xcell_{row}_{column}.n4)"
                 if name not in tran:
                     raise BenchError(f"the transient has no {name}")
                 record["dc_v"] = outputs[(row, column)]
-                record["read_v"] = value_at(tran["time"], tran[name], edges[row])
-                record["read_vdda"] = value_at(tran["time"], tran["v(vdda)"], edges[row])
+                record["read_v"] = value_at(time, tran[name], edge)
+                record["read_vdda"] = value_at(time, tran["v(vdda)"], edge)
             records.append(record)
     return records
 
@@ -193,7 +212,7 @@ def wake_ms(op, tran, supply, row):
 
     None when no read in the window gives that row."""
     enabled = enable_time(tran, supply)
-    wanted = expected_row(row, cell_bits(op))
+    wanted = expected_row(row, cell_bits(op), gen_array.wake_cell)
     for start, capture in wake_reads(tran, supply):
         if taken_row(tran, capture + SAMPLE_AFTER_CAPTURE, supply / 2) == wanted:
             return (capture - enabled) * 1e3
@@ -231,7 +250,7 @@ def report_macro(op, tran, supply, vdd, folder):
     errors = sum(record["taken"] != record["expected"] for record in records)
     print(f"bit_errors = {errors}")
     print(f"unsettled_reads = {unsettled_reads(records)}")
-    first_read = rising_edges(tran["time"], tran["v(clk)"], supply / 2)[0]
+    first_read = min(record["start"] for record in records)
     print(f"vdda_drop_mv = {vdda_drop_mv(tran, vdd, first_read):.3f}")
 
 

@@ -466,3 +466,29 @@ halved. At ss_1v40_0c it left every cell of sample 3 on the wrong rail after the
 sample without it had none, and a wake run at ss_1v40_0c without mismatch stopped at its first read, which the
 run without bypass did not. The slow chain nodes are what bypass is allowed to skip, and the cause was not taken
 further: no bench uses bypass.
+
+The controller under d_cosim slowed the macro bench without bound
+-----------------------------------------------------------------
+
+The plan runs the read controller inside the macro bench's transient through ngspice's d_cosim code model with
+Icarus, with dac_bridge models driving the kit buffers on VDDD and adc_bridge models taking CLK and Q. Two things
+went wrong with ngspice 45 on this deck.
+
+The Icarus simulation inside d_cosim can run one analysis only: a second one (the operating point after the
+transient, or the transient after it) prints "This VVP simulation has already run and can not be reused" and
+"mismatched XSPICE/co-simulator input counts", which the sign-off rightly counts as a failed run.
+
+The transient itself also slowed down. The wake part of the deck (the cells settling at tt_1v80_27c) took 5,651
+Newton iterations for 256 time points up to 2.4 ms with the controller present, against about 6 a point without
+it, and a run to 80 ms had not finished after 5 minutes. We got the same with a Verilog module whose outputs never
+change, with the q bridges replaced by constants, with `xtrtol` at 7 or left at 1 and with the instance's `delay`
+at 1 ps. Declaring the instance reversible (`irreversible=0`) removed the slowdown but stopped the Icarus
+simulation from advancing at all, and `irreversible=2` behaved like 1. Without the dac_bridge outputs the wake
+took about 6.5 iterations a point.
+
+We therefore run the controller's RTL in Icarus on its own, before the analog run, with the same clock schedule
+(bench/ctrl_stimulus.sv), and write its clk, en, re and ra as PWL sources at the corner's vddd. The macro bench
+drives the kit buffers with them and takes Q with kit flops on VDDD, as before. Since the controller's outputs do
+not depend on q, this drives the macro exactly as the controller would, but the controller's own q flops and its
+vote are not in the transistor-level run. They are covered by the controller bench, and the closed loop is listed
+as open.

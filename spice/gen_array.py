@@ -122,12 +122,21 @@ WAKE_ROW = 15
 POWER_ROW = 15
 
 
+def cross_cell(row, column):
+    """Where the macro bench's array holds a real cell."""
+    return row == CROSS_ROW or column == CROSS_COLUMN
+
+
+def wake_cell(row, column):
+    """Where the wake bench's array holds a real cell."""
+    return row == WAKE_ROW
+
+
 def arrays():
     full = array("bk_array", "16 by 16 PUF cells", lambda row, column: True, None)
     cross = array("bk_array_cross", f"cells on row {CROSS_ROW} and column {CROSS_COLUMN}, read ports elsewhere",
-                  lambda row, column: row == CROSS_ROW or column == CROSS_COLUMN, checkerboard)
-    wake = array("bk_array_row", f"cells on row {WAKE_ROW}, read ports elsewhere",
-                  lambda row, column: row == WAKE_ROW, checkerboard)
+                  cross_cell, checkerboard)
+    wake = array("bk_array_row", f"cells on row {WAKE_ROW}, read ports elsewhere", wake_cell, checkerboard)
     ones = array("bk_array_ones", f"read ports only, row {POWER_ROW} holding ones",
                  lambda row, column: False,
                  lambda row, column: "VDDA" if row == POWER_ROW else "VSS")

@@ -60,14 +60,24 @@ def cell_waves(tran, cells, value=None):
         tran[f"v(xarray.xcell_{row}_{column}.n4)"] = np.full_like(tran["time"], level)
 
 
-def macro_tran(rows, start=1e-6):
-    """Sixteen back-to-back reads from start, row k taken by the flops on edge k + 1."""
+def macro_case(rows, start=1e-6, order=None):
+    """Back-to-back reads from start: RE and RA launched half a period before edge k read row order[k], and
+    the flops take it on edge k + 1. A slow edge with RE low comes first, as in the wake."""
+    order = list(range(len(rows))) if order is None else order
     edges = [start + k * PERIOD for k in range(len(rows) + 1)]
     time = np.arange(0, edges[-1] + PERIOD, STEP)
-    tran = {"time": time, "v(clk)": clock(time, edges), "v(en)": step_wave(time, [(0.2e-6, SUPPLY)], 0.0),
-            "v(vdda)": np.full_like(time, SUPPLY)}
+    tran = {"time": time, "v(clk)": clock(time, [start / 2] + edges), "v(vdda)": np.full_like(time, SUPPLY),
+            "v(en)": step_wave(time, [(0.2e-6, SUPPLY)], 0.0),
+            "v(re)": step_wave(time, [(start - PERIOD / 2, SUPPLY), (edges[-1] - PERIOD / 2, 0.0)], 0.0)}
+    for bit in range(4):
+        events = [(edge - PERIOD / 2, SUPPLY * ((row >> bit) & 1)) for edge, row in zip(edges, order)]
+        tran[f"v(ra{bit})"] = step_wave(time, events, 0.0)
     flops(tran, edges[1:], rows)
     return tran
+
+
+def expected_rows(cells):
+    return [readout.expected_row(row, cells, readout.gen_array.cross_cell) for row in range(16)]
 
 
 def wake_tran(rows, enable=0.5e-6, gap=5e-6):
@@ -108,8 +118,8 @@ def test_rising_edges_interpolate_and_ignore_falls():
 
 def test_macro_counts_each_wrong_bit_the_flops_took():
     cells = full_cells(lambda row, column: (row * 7 + column * 3) % 2)
-    rows = [readout.expected_row(row, cells) for row in range(16)]
-    tran = macro_tran(rows)
+    rows = expected_rows(cells)
+    tran = macro_case(rows)
     cell_waves(tran, cells)
     assert readout.macro_errors(op_from(cells), tran, SUPPLY) == 0
 
@@ -117,16 +127,15 @@ def test_macro_counts_each_wrong_bit_the_flops_took():
     wrong[15][4] ^= 1
     wrong[2][15] ^= 1
     wrong[2][0] ^= 1
-    tran = macro_tran(wrong)
+    tran = macro_case(wrong)
     cell_waves(tran, cells)
     assert readout.macro_errors(op_from(cells), tran, SUPPLY) == 3
 
 
 def test_macro_judges_the_flops_not_q():
     cells = full_cells(lambda row, column: 1)
-    rows = [readout.expected_row(row, cells) for row in range(16)]
-    wrong = [[1 - bit for bit in row] for row in rows]
-    tran = macro_tran(wrong)
+    wrong = [[1 - bit for bit in row] for row in expected_rows(cells)]
+    tran = macro_case(wrong)
     cell_waves(tran, cells)
     # Q right all along, but the flops took the opposite
     for column in range(16):
@@ -134,26 +143,52 @@ def test_macro_judges_the_flops_not_q():
     assert readout.macro_errors(op_from(cells), tran, SUPPLY) == 256
 
 
-def test_macro_needs_every_read_and_every_flop():
+def test_macro_expects_the_stand_ins_data_off_the_cross():
     cells = full_cells(lambda row, column: 1)
-    rows = [readout.expected_row(row, cells) for row in range(15)]
-    tran = macro_tran(rows)
+    rows = expected_rows(cells)
+    assert rows[15] == [1] * 16
+    assert [row[15] for row in rows] == [1] * 16
+    assert rows[3][4] == readout.gen_array.load_value(3, 4)
+    assert rows[3][5] == readout.gen_array.load_value(3, 5) != rows[3][4]
+
+
+def test_a_cell_missing_from_the_operating_point_fails():
+    cells = full_cells(lambda row, column: 1)
+    del cells[(7, 15)]
+    with pytest.raises(readout.BenchError):
+        readout.expected_row(7, cells, readout.gen_array.cross_cell)
+    # the row without that cell still reads
+    assert readout.expected_row(6, cells, readout.gen_array.cross_cell)[15] == 1
+    rows = [readout.expected_row(row, full_cells(lambda row, column: 1), readout.gen_array.cross_cell)
+            for row in range(16)]
+    tran = macro_case(rows)
     cell_waves(tran, cells)
     with pytest.raises(readout.BenchError):
         readout.macro_errors(op_from(cells), tran, SUPPLY)
 
-    rows = [readout.expected_row(row, cells) for row in range(16)]
-    tran = macro_tran(rows)
+
+def test_macro_needs_every_row_once_and_in_order():
+    cells = full_cells(lambda row, column: 1)
+    rows = expected_rows(cells)
+    for tran in (macro_case(rows[:15]), macro_case(rows, order=[0, 1, 2, 4, 3] + list(range(5, 16)))):
+        cell_waves(tran, cells)
+        with pytest.raises(readout.BenchError):
+            readout.macro_errors(op_from(cells), tran, SUPPLY)
+    tran = macro_case(rows)
     cell_waves(tran, cells)
     del tran["v(xio.taken9)"]
+    with pytest.raises(readout.BenchError):
+        readout.macro_errors(op_from(cells), tran, SUPPLY)
+    tran = macro_case(rows)
+    cell_waves(tran, cells)
+    del tran["v(ra2)"]
     with pytest.raises(readout.BenchError):
         readout.macro_errors(op_from(cells), tran, SUPPLY)
 
 
 def test_unsettled_reads_count_cells_on_the_wrong_side_at_their_read():
     cells = full_cells(lambda row, column: column % 2)
-    rows = [readout.expected_row(row, cells) for row in range(16)]
-    tran = macro_tran(rows)
+    tran = macro_case(expected_rows(cells))
     # cells (15, 3) and (4, 15) should both end high, but sit below mid-rail when read
     cell_waves(tran, cells, lambda row, column: {(15, 3): 0.4, (4, 15): 0.5}.get((row, column),
                                                                                  SUPPLY * cells[(row, column)]))
@@ -166,7 +201,7 @@ def test_unsettled_reads_count_cells_on_the_wrong_side_at_their_read():
 
 def test_wake_time_is_the_first_read_the_flops_take_right():
     cells = full_cells(lambda row, column: column % 2)
-    good = readout.expected_row(15, cells)
+    good = readout.expected_row(15, cells, readout.gen_array.wake_cell)
     bad = [1 - bit for bit in good]
     tran = wake_tran([bad, bad, good, bad, good])
     # third read captured at 15.02 us, EN at 0.5 us
@@ -175,7 +210,7 @@ def test_wake_time_is_the_first_read_the_flops_take_right():
 
 def test_wake_judges_the_flops_not_q():
     cells = full_cells(lambda row, column: 1)
-    good = readout.expected_row(15, cells)
+    good = readout.expected_row(15, cells, readout.gen_array.wake_cell)
     tran = wake_tran([[0] * 16, [0] * 16])
     for column in range(16):
         tran[f"v(q{column})"] = np.full_like(tran["time"], SUPPLY * good[column])
