@@ -24,10 +24,10 @@ REF_BITLINES = 16
 REF_PORTS = REF_BITLINES // 2
 IDLE_PER_DEVICE = 8
 
-# Four of the replica bitline's 16 ports discharge it, with WLR loaded and driven exactly like a
-# wordline. The replica then trips the detector while a bitline read as 1 is about 0.2 V down, and the
-# bitline falls for about another 0.1 V before DONE has turned the wordline off.
-REPLICA_PORTS = 4
+# Six of the replica bitline's 16 ports discharge it, with WLR loaded and driven exactly like a
+# wordline, so the replica trips the detector while a bitline read as 1 has fallen a sixth as far.
+REPLICA_PORTS = 6
+REFCOL = Path(__file__).resolve().parent.parent / "spice" / "bk_refcol.spice"
 
 # The DONE detector trips about this share of VDDP below the rail.
 DETECTOR_TRIP = 0.5
@@ -49,12 +49,31 @@ def load(path=TABLES):
         if name not in tables:
             raise ValueError(f"no {name} in the tables")
     for name, corner in tables.items():
+        for key in ("vdd", "p_restore_per_um", "cin", "port"):
+            if key not in corner:
+                raise ValueError(f"{name}: no {key}")
         for key in ("vdd", "p_restore_per_um", "cin"):
             if not isinstance(corner[key], (int, float)) or corner[key] <= 0:
                 raise ValueError(f"{name}: {key} is {corner[key]!r}")
         if len(corner["port"]) < 2:
             raise ValueError(f"{name}: port table has fewer than two lengths")
+        try:
+            port_points(corner)
+        except KeyError as error:
+            raise ValueError(f"{name}: a port table entry has no {error}") from error
+        except ValueError as error:
+            raise ValueError(f"{name}: {error}") from error
     return tables
+
+
+def drawn_copies(device, path=REFCOL):
+    """How many ports or devices one folded kit device of the netlist stands for: its m."""
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words and words[0] == device:
+            sizes = dict(word.split("=") for word in words[6:] if "=" in word)
+            return int(sizes.get("m", 1))
+    raise ValueError(f"{Path(path).name}: no {device}")
 
 
 def port_points(corner):
@@ -122,6 +141,9 @@ def precharge_width(tables, capacitance, time=CYCLE - READ_AT_SS):
 
 
 def main():
+    drawn = drawn_copies("XMreplica_wl")
+    if drawn != REPLICA_PORTS:
+        raise ValueError(f"{REFCOL.name} has {drawn} replica ports, the sizing {REPLICA_PORTS}")
     tables = load()
     typical = tables[TYPICAL]
     bitline = bitline_capacitance(typical, PORT_LENGTH)

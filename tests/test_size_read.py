@@ -1,4 +1,3 @@
-import math
 from pathlib import Path
 
 import pytest
@@ -56,14 +55,37 @@ def test_length_missing_from_table_fails(tables):
         size_read.bitline_capacitance(tables["tt_1v80_27c"], 0.7)
 
 
-def test_idle_devices():
-    # 256 positions, a reference port eight ports wide on each of 16 wordlines, eight positions a device
-    assert size_read.idle_devices() == 16
+def test_idle_devices_match_the_netlist():
+    # REF's idle port positions are one kit device in bk_refcol, with m for the devices of eight
+    assert size_read.idle_devices() == size_read.drawn_copies("XMref_idle")
 
 
-def test_drop_at_done():
-    assert size_read.drop_at_done(1.8) == pytest.approx(1.8 * 0.5 / 4)
-    assert size_read.drop_at_done(1.4) < size_read.drop_at_done(1.8)
+def test_idle_devices_that_do_not_divide_fail(monkeypatch):
+    monkeypatch.setattr(size_read, "IDLE_PER_DEVICE", 7)
+    with pytest.raises(ValueError, match="do not split"):
+        size_read.idle_devices()
+
+
+def test_replica_ports_match_the_netlist():
+    assert size_read.REPLICA_PORTS == size_read.drawn_copies("XMreplica_wl")
+
+
+def test_missing_device_fails(tmp_path):
+    netlist = tmp_path / "refcol.spice"
+    netlist.write_text("* no replica here\n.subckt x A\n.ends x\n")
+    with pytest.raises(ValueError, match="no XMreplica_wl"):
+        size_read.drawn_copies("XMreplica_wl", netlist)
+
+
+def test_drop_at_done_falls_with_more_replica_ports(monkeypatch):
+    monkeypatch.setattr(size_read, "DETECTOR_TRIP", 0.5)
+    monkeypatch.setattr(size_read, "REPLICA_PORTS", 4)
+    four = size_read.drop_at_done(1.8)
+    monkeypatch.setattr(size_read, "REPLICA_PORTS", 6)
+    six = size_read.drop_at_done(1.8)
+    assert four == pytest.approx(0.225)
+    assert six == pytest.approx(0.15)
+    assert size_read.drop_at_done(1.4) < six
 
 
 def test_precharge_width_scales_with_load_and_time(tables):
@@ -74,11 +96,14 @@ def test_precharge_width_scales_with_load_and_time(tables):
     assert size_read.precharge_width(tables, 30e-15, 20e-9) == pytest.approx(width / 2)
 
 
-@pytest.mark.parametrize("case", ["read_tables_negative_current.json", "read_tables_missing_cin.json"])
-def test_bad_tables_fail(case):
-    with pytest.raises((ValueError, KeyError)):
-        tables = size_read.load(CASES / case)
-        size_read.bitline_capacitance(tables["fs_1v40_70c"], 1.0)
+def test_negative_current_fails():
+    with pytest.raises(ValueError, match=r"fs_1v40_70c: port at l=1\.0: current -1e-06"):
+        size_read.load(CASES / "read_tables_negative_current.json")
+
+
+def test_missing_cin_fails():
+    with pytest.raises(ValueError, match="ss_1v40_0c: no cin"):
+        size_read.load(CASES / "read_tables_missing_cin.json")
 
 
 def test_truncated_tables_fail():
