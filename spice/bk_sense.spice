@@ -13,9 +13,8 @@ XM0 tail SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1
 
 * cross-coupled pair
 * l=0.3 for less mismatch in the regenerating pair at a small gate load on obl and oref. The NMOS are
-* 0.84 um wide: at 0.42 um one latch's pair differed by 82 mV in threshold and read a 0 with 126 mV of
-* margin as a 1 at fs_1v40_70c and ss_1v40_0c. At twice the area, 256 decisions with 80 mV of margin at
-* fs_1v40_70c went wrong none of the time, against 4 (sizing/latch_offset.py).
+* 0.84 um wide, so that their threshold mismatch stays well inside an 80 mV read margin at fs_1v40_70c
+* and ss_1v40_0c (sizing/latch_offset.py).
 XM3 obl oref xbl VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XM4 oref obl xref VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XM5 obl oref VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -23,17 +22,16 @@ XM6 oref obl VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd
 
 * reset while SAE is low
 * xbl and xref follow obl and oref up through the cross-coupled NMOS only to about a threshold below
-* VDDP, and the side that fell in the last read started the next one lower, so the latch leaned towards
-* its last decision and read 0s after 1s as 1s. XM9 equalizes them, which costs no charge from VDDP.
+* VDDP, and the side that fell in the last read would start the next one lower. XM9 equalizes them, so
+* the latch does not lean towards its last decision, and it costs no charge from VDDP.
 XM7 obl SAE VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XM8 oref SAE VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XM9 xbl SAE xref VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * isolation inverters
-* The hold latch used to take obl and oref on its gates. Its inputs turned on while obl and oref were
-* still falling together, and the side whose output had to change saw its Miller charge, so the latch
-* leaned towards its last result and read a 0 after a 1 as a 1. The inverters load obl and oref alike
-* whatever Q holds. Their long PMOS puts the trip low, after the latch has resolved.
+* The inverters load obl and oref alike whatever Q holds, so the hold latch's Miller charge does not
+* reach obl and oref while they fall together. Their long PMOS puts the trip low, after the latch has
+* resolved.
 XMi1 obl_b obl VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMi2 obl_b obl VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMi3 oref_b oref VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -26,9 +26,9 @@ Xread clk_int RE sae_b VSS VSS VDDP VDDP WLE sky130_fd_sc_hd__dfrtp_1
 
 * replica sense latch
 * A copy of the column latch that compares REF with VDDP, as a column reading 0 does, and so resolves
-* with the columns. The precharge waits for it: returning while the latches were still deciding pulled
-* the bitlines and REF apart through the precharge gates and turned 0s into 1s. Both its outputs are
-* watched, so a replica that resolves the wrong way still ends the read.
+* with the columns. The precharge waits for it, because a precharge that returns while the latches are
+* still deciding pulls the bitlines and REF apart through its gates. Both its outputs are watched, so a
+* replica that resolves the wrong way still ends the read.
 XMr1 rxbl VDDP rtail VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMr2 rxref REF rtail VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMr0 rtail SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -43,9 +43,8 @@ XMr9 rxbl SAE rxref VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 * precharge off from the start of the read until the replica latch has resolved
 * Outside a read the bitlines, REF and the replica bitline stay precharged. DONE falls only once the
 * precharge has restored the replica bitline, so the hold term ends before SAE falls and the replica latch
-* resets. The term takes SAE as well as DONE: an operating point with the precharge off, the replica bitline
-* floating at 0.71 V and DONE at 0.56 V held itself at ss_1v40_0c, because the gate took that DONE as high
-* while SAE stayed low and the replica latch never decided.
+* resets. The term takes SAE as well as DONE, so a DONE left near mid-rail with SAE low can't hold the
+* precharge off by itself.
 Xpch robl roref SAE DONE WLE VSS VSS VDDP VDDP PCH_B sky130_fd_sc_hd__a41o_2
 
 .ends bk_timing
