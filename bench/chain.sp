@@ -62,6 +62,7 @@ let offset = 0
 let gain = 0
 let first = 0
 let share = 0
+let port_vth = 0
 
 while condition lt 2
   if condition = 1
@@ -92,8 +93,17 @@ while condition lt 2
     echo "chain: the generator carries no current"
     quit 1
   end
-  if out gt 0.1 * supply and out lt 0.9 * supply
-    echo "chain: the output did not resolve to a rail"
+
+  * The output is judged by the read port's own NMOS at this corner: a 0 must sit below half its
+  * threshold and a 1 above the midpoint of threshold and rail. A 0 can rest a few hundred mV up on the
+  * PMOS's gate-induced drain leakage at 0 C, so a fixed share of the rail is no test.
+  let port_vth = @m.xcell.xport.xmg.msky130_fd_pr__nfet_01v8[vth]
+  if port_vth le 0 or port_vth ge supply
+    echo "chain: no usable threshold for the read port"
+    quit 1
+  end
+  if out gt port_vth / 2 and out lt (supply + port_vth) / 2
+    echo "chain: the output is not clearly a 0 or a 1 to the read port"
     quit 1
   end
   let half = supply / 2
@@ -234,6 +244,7 @@ while condition lt 2
     set corner_headroom = "$&headroom"
     set corner_pair = "$&pair"
     set corner_leak = "$&leak"
+    set corner_vth = "$&port_vth"
   else
     set nominal_offset = "$&offset"
     set nominal_bit = "$&resolved"
@@ -245,6 +256,7 @@ end
 let flip_pct = 100 * ($corner_bit ne $nominal_bit)
 let one_pct = 100 * $corner_bit
 let vout_v = $corner_out
+let port_vth_v = $corner_vth
 let vds_min_mv = 1000 * $corner_headroom
 let vds_min_nominal_mv = 1000 * $nominal_headroom
 let pair_pa = 1e12 * $corner_pair
@@ -257,6 +269,7 @@ let shift_mv = 1000 * ($corner_offset - $nominal_offset)
 echo "flip_pct = $&flip_pct"
 echo "one_pct = $&one_pct"
 echo "vout_v = $&vout_v"
+echo "port_vth_v = $&port_vth_v"
 echo "vds_min_mv = $&vds_min_mv"
 echo "vds_min_nominal_mv = $&vds_min_nominal_mv"
 echo "pair_pa = $&pair_pa"
