@@ -64,19 +64,25 @@ The chain bench ran 20 mismatch samples at each crossing (`signoff sim -j 2 sign
      - 391
      - 60.1 to 61.2
    * - ss_1v95_0c
-     - 8 of 20 runs stopped
-     -
-     -
-     -
-     -
+     - 0%
+     - 55%
+     - 0.77 to 0.96
+     - 382
+     - 41.4 to 175
 
-At ss_1v95_0c, 8 of the 20 runs stopped at the bench's own check that the output sits within 10% of a rail. Those
-are exactly the cells that resolve to 0, whose output rests at 0.19 to 0.21 V of 1.95 V. At 0 C the lvt NMOS of
-the last stage leaks only about 0.5 pA at that drain voltage, and the gate-induced drain leakage of the PMOS,
-whose gate sits at VDDA and drain near ground, supplies about as much, so the low level settles a little above
-10%. The read port's threshold is far above 0.2 V, so the cell still reads as 0. Rerun with the check at 25% of a
-rail, outside CI, all 20 samples agreed with their bits at 1.8 V and 27 C and the ones came to 55%. The chain
-holds no resistor or capacitor of the kit, so its two passive crossings equal tt_1v80_27c.
+At ss_1v95_0c a cell that resolves to 0 rests at 0.19 to 0.21 V of 1.95 V. At 0 C the lvt NMOS of the last stage
+leaks only about 0.5 pA at that drain voltage, and the gate-induced drain leakage of the PMOS, whose gate sits at
+VDDA and drain near ground, supplies about as much, so the low level settles about a tenth of the rail up. The
+chain bench once stopped these runs at a check that the output lies within 10% of a rail. It now judges the
+output by the read port's ground-side NMOS instead, whose threshold it takes from the kit at the corner in the
+same operating point: a 0 must lie below half that threshold and a 1 above the midpoint of threshold and rail.
+
+The ss_1v95_0c row above is from that bench on commit 951f035 (`signoff sim signoff/bobkey.toml chain --corner
+ss_1v95_0c --samples 20 -j 2`, outside CI). All 20 runs gave their figures. The port's threshold came to 0.74 to
+0.95 V, so every 0 stood at most 27% of its own port's threshold, and every 1 sat at the 1.95 V rail. No bit
+flipped against 1.8 V and 27 C, and the ones came to 55%. Each run took about 0.44 s of ngspice time at
+tt_1v80_27c, as before the change. The chain holds no resistor or capacitor of the kit, so its two passive
+crossings equal tt_1v80_27c.
 
 Header and sleep
 ----------------
