@@ -20,12 +20,11 @@ BACK_TO_BACK = [3, 8, 12, 5, 14]
 IDLE_ROW = 9
 IDLE_GAP_NS = 5000
 
-# time step held by breakpoints, set off by half a step from every edge: STEP_NS through the first
-# ACTIVE_NS of the two measured reads, twice that in the others, COARSE_NS to the next edge. The idle gap
-# runs at the simulator's own step.
+# Breakpoints hold the time step to STEP_NS through the first ACTIVE_NS of the reads whose Q is timed and
+# to twice that in the others, set off by half a step from every edge. The rest of each cycle and the idle
+# gap run at the simulator's own step.
 STEP_NS = 0.1
-ACTIVE_NS = 12
-COARSE_NS = 1
+ACTIVE_NS = 10
 MAX_STEP_NS = 50
 SAMPLE_BEFORE_NS = 0.2
 SETTLE_MV = 10
@@ -71,14 +70,12 @@ def address_pwl(levels, edges):
 
 
 def step_pwl(edges, measured):
-    """Breakpoints through every read: fine in the first part of each read, coarse to the next edge."""
+    """Breakpoints through the first ACTIVE_NS of every read, finer in the measured ones."""
     times = set()
     for edge in edges:
         fine = STEP_NS if edge in measured else 2 * STEP_NS
         start = edge - 0.5 + STEP_NS / 2
         times.update(start + index * fine for index in range(int(round(ACTIVE_NS / fine)) + 1))
-        times.update(start + ACTIVE_NS + index * COARSE_NS
-                     for index in range(int((PERIOD_NS - ACTIVE_NS) / COARSE_NS) + 1))
     points = [f"{time:.3f}n {index % 2}m" for index, time in enumerate(sorted(times))]
     return " ".join(points)
 
@@ -99,6 +96,20 @@ def q_settle(name, read_index, previous, current):
     return lines
 
 
+def restore(name, read_index, column):
+    """Control lines that set `name` to the time from the precharge's return in read read_index until the
+    bitline of `column`, read as 1 there, is back within SETTLE_MV of VDDP at that read's SAE."""
+    return [f"let tsae_{name} = -1", f"let tpch_{name} = -1", f"let vddp_{name} = -1", f"let tback_{name} = -1",
+            f"meas tran tsae_{name} when v({READ}.sae)=$&half rise=1 td=$&tclk{read_index}",
+            f"meas tran tpch_{name} when v({READ}.pch_b)=$&half fall=1 td=$&tsae_{name}",
+            f"meas tran vddp_{name} find v({PERIPH}.vddp) at=$&tsae_{name}",
+            f"let level_{name} = vddp_{name} - {SETTLE_MV}m",
+            f"meas tran tback_{name} when v(bl{column})=$&level_{name} rise=1 td=$&tpch_{name}",
+            f"let failed = failed + (tsae_{name} lt tclk{read_index}) + (tpch_{name} lt tsae_{name}) + (vddp_{name} lt 0)",
+            f"let failed = failed + (tback_{name} lt tpch_{name})",
+            f"let {name} = tback_{name} - tpch_{name}"]
+
+
 def deck():
     edges = clock_edges()
     reads = BACK_TO_BACK + [IDLE_ROW]
@@ -115,7 +126,7 @@ def deck():
     lines = [
         "read cycle of one row, five back-to-back reads at 50 MHz and one after an idle gap (written by bench/gen_read.py)",
         ".include $ROOT/spice/bk_periph.spice",
-        ".include $ROOT/spice/bk_array_bench.spice",
+        ".include $ROOT/spice/bk_port.spice",
         "",
         "* supplies",
         "VDD vdd 0 {vdd}",
@@ -123,7 +134,7 @@ def deck():
         "",
         "* macro: periphery and an array of read ports holding known data",
         f"Xperiph vdd 0 en clk re ra0 ra1 ra2 ra3 {outputs} vdda {wordlines} {bitlines} bk_periph",
-        f"Xarray vdda vdd 0 {wordlines} {bitlines} bk_array_data",
+        f"Xarray vdda vdd 0 {wordlines} {bitlines} bk_array_read",
         "",
         "* controller side, awake from the start",
         "VEN en_s 0 {vddd}",
@@ -145,7 +156,11 @@ def deck():
     lines += [f"Xbuf_ra{bit} ra{bit}_s 0 0 vddd vddd ra{bit} sky130_fd_sc_hd__buf_2" for bit in range(4)]
     lines += [f"Xload_q{column} q{column} 0 0 vddd vddd taken{column} sky130_fd_sc_hd__inv_1" for column in range(COLUMNS)]
     lines += [""] + ["* The read sequencer's loop (precharge, replica bitline, DONE, replica latch) has more than one operating", '* point with the precharge off, and the operating point found one at ss_1v40_0c, even with a nodeset. The', '* initial condition starts it from the state that every read ends in.'] + [".ic v(xperiph.xread.pch_b)=0 v(xperiph.xread.done)=0 v(xperiph.xread.sae)=0 v(xperiph.xread.xrefcol.rbl)={vdd} v(xperiph.xread.ref)={vdd} v(xperiph.xread.xtiming.robl)={vdd} v(xperiph.xread.xtiming.roref)={vdd}"]
-    lines += ["", "* step limit in the read windows", f"VSTEP step 0 pwl({step_pwl(edges, edges[last:last + 2])})", "RSTEP step 0 1k"]
+    folded = gen_array.folded_ports("bk_array_read", "", set(reads),
+                                    lambda row, column: "VDDA" if data(row, column) else "VSS").splitlines()
+    lines += ["", "* array: read ports of the rows read, the others folded"] + folded[1:]
+    lines += ["", "* step limit in the read windows", f"VSTEP step 0 pwl({step_pwl(edges, edges[last:last + 2])})", "RSTEP step 0 1k",
+              "", ".option klu"]
 
     saved = ["clk", "vddd", f"{PERIPH}.vddp", f"{READ}.pch_b", f"{READ}.sae", f"{READ}.done", f"{READ}.ref",
              f"{READ}.xrefcol.rbl", f"wl{reads[last - 1]}", f"wl{reads[last]}"]
@@ -190,12 +205,10 @@ def deck():
                 f"meas tran vddp_sae find v({PERIPH}.vddp) at=$&tsae",
                 "let failed = failed + (bl0_sae lt 0) + (bl1_sae lt 0) + (ref_sae lt 0) + (vddp_sae lt 0)",
                 "",
-                "* precharge back on the bitline read as 1",
-                f"let restore_level = vddp_sae - {SETTLE_MV}m",
-                "let trestore = -1",
-                f"meas tran trestore when v(bl{one_column})=$&restore_level rise=1 td=$&tpch_fall",
-                "let failed = failed + (trestore lt tpch_fall)",
-                "",
+                "* precharge back on a bitline read as 1, in the read before each measured one"]
+    control += restore("restore_s", last - 1, words[last - 2].index(1))
+    control += restore("restore_idle_s", last, one_column)
+    control += ["",
                 "* lines at the end of the idle gap, and the deepest bitline of every read",
                 f"let tgap_end = tclk{last + 1} - 1n",
                 "let vddp_gap = -1", "let ref_gap = -1", "let rbl_gap = -1",
@@ -215,20 +228,23 @@ def deck():
 
     control += ["",
                 "if failed eq 0",
-                "  let read_ns = read_s / 1n",
-                "  let read_idle_ns = idle_s / 1n",
+                "  let read_ns = (restore_s + read_s) / 1n",
+                "  let read_idle_ns = (restore_idle_s + idle_s) / 1n",
+                "  let restore_ns = restore_s / 1n",
+                "  let access_ns = read_s / 1n",
+                "  let restore_idle_ns = restore_idle_s / 1n",
+                "  let access_idle_ns = idle_s / 1n",
                 f"  let precharge_ns = (tpch_rise - tclk{last}) / 1n",
                 "  let wordline_ns = (twl - tpch_rise) / 1n",
                 "  let done_ns = (tdone - twl) / 1n",
                 f"  let sense_ns = (tclk{last} + read_s - tdone) / 1n",
-                "  let restore_ns = (trestore - tpch_fall) / 1n",
                 "  let bl0_margin_mv = (bl0_sae - ref_sae) / 1m",
                 "  let bl1_margin_mv = (ref_sae - bl1_sae) / 1m",
                 "  let margin_ratio = bl0_margin_mv / bl1_margin_mv",
                 "  let bl_low_mv = bl_drop / 1m",
                 "  let gap_droop_mv = gap_droop / 1m"]
-    for name in ["read_ns", "read_idle_ns", "precharge_ns", "wordline_ns", "done_ns", "sense_ns", "restore_ns",
-                 "bl0_margin_mv", "bl1_margin_mv", "margin_ratio", "bl_low_mv", "gap_droop_mv"]:
+    for name in ["read_ns", "read_idle_ns", "restore_ns", "access_ns", "restore_idle_ns", "access_idle_ns",
+                 "precharge_ns", "wordline_ns", "done_ns", "sense_ns", "bl0_margin_mv", "bl1_margin_mv", "margin_ratio", "bl_low_mv", "gap_droop_mv"]:
         control.append(f'  echo "{name} = ${name}"'.replace("$", "$&"))
     control += ["else",
                 '  echo "read bench: $&failed measurements failed, no timing printed"',
@@ -249,7 +265,7 @@ def deck():
                 "else",
                 '  echo "read bench: Q checked only $&checked times, no read_errors printed"',
                 "end",
-                "rusage totcputime",
+                "rusage all",
                 ".endc"]
     lines += control
     lines.append(".end")

@@ -112,6 +112,54 @@ def lumped_idle_rows(name, text, row):
     return "\n".join(lines)
 
 
+def kit_devices(netlist):
+    """The kit transistors of one of our cells: pins, model and sizes, in netlist order."""
+    devices = []
+    for line in (HERE / netlist).read_text().splitlines():
+        words = line.split()
+        if words and words[0].upper().startswith("XM"):
+            devices.append({"name": words[0][1:], "pins": words[1:5], "model": words[5], "sizes": " ".join(words[6:])})
+    if not devices:
+        raise SystemExit(f"{netlist}: no kit transistors")
+    return devices
+
+
+def folded_ports(name, text, rows, port_gate):
+    """Read ports on the given rows, and each column's ports on the other rows folded into one kit device
+    of each kind for each gate net, with mult and m so that every port keeps its own width bin. The
+    static current of the cells left out is one bk_load folded the same way.
+
+    The other rows' wordlines never rise in the benches that use this array, so their ports sit with the
+    wordline gate on VSS and keep only their bitline junctions, overlaps and leakage."""
+    lines = header(name, text)
+    for row in sorted(rows):
+        for column in range(COLUMNS):
+            lines.append(f"Xport_{row}_{column} {port_gate(row, column)} WL{row} BL{column} VSS bk_port")
+
+    lines += ["", "* idle ports, folded"]
+    port = kit_devices("bk_port.spice")
+    idle = [row for row in range(ROWS) if row not in rows]
+    for column in range(COLUMNS):
+        gates = sorted({port_gate(row, column) for row in idle})
+        for gate in gates:
+            count = sum(port_gate(row, column) == gate for row in idle)
+            nets = {"G": gate, "WL": "VSS", "BL": f"BL{column}", "VSS": "VSS", "MID": f"idle_{column}_{gate.lower()}"}
+            for device in port:
+                pins = " ".join(nets[pin.upper()] for pin in device["pins"])
+                lines.append(f"X{device['name']}_{column}_{gate.lower()} {pins} {device['model']} {device['sizes']} "
+                             f"mult={count} m={count}")
+
+    loads = ROWS * COLUMNS // LOAD_CELLS
+    lines += ["", f"* static current of the {ROWS * COLUMNS} cells left out, bk_load {loads} times over"]
+    nets = {"VDDA": "VDDA", "VNW": "VNW", "VSS": "VSS", "MID": "load_mid"}
+    for device in kit_devices("bk_load.spice"):
+        pins = " ".join(nets[pin.upper()] for pin in device["pins"])
+        lines.append(f"X{device['name']}_load {pins} {device['model']} {device['sizes']} mult={loads} m={loads}")
+    lines += wires()
+    lines += [f".ends {name}", ""]
+    return "\n".join(lines)
+
+
 def checkerboard(row, column):
     return "VDDA" if load_value(row, column) else "VSS"
 
@@ -126,16 +174,10 @@ def arrays():
     full = array("bk_array", "16 by 16 PUF cells", lambda row, column: True, None)
     cross = array("bk_array_cross", f"cells on row {CROSS_ROW} and column {CROSS_COLUMN}, read ports elsewhere",
                   lambda row, column: row == CROSS_ROW or column == CROSS_COLUMN, checkerboard)
-    wake = array("bk_array_row", f"cells on row {WAKE_ROW}, read ports elsewhere",
-                  lambda row, column: row == WAKE_ROW, checkerboard)
-    ones = array("bk_array_ones", f"read ports only, row {POWER_ROW} holding ones",
-                 lambda row, column: False,
-                 lambda row, column: "VDDA" if row == POWER_ROW else "VSS")
-    read = array("bk_array_data", "read ports only, holding the read bench's data",
-                 lambda row, column: False,
-                 lambda row, column: "VDDA" if read_data(row, column) else "VSS")
     wake_lumped = lumped_idle_rows("bk_array_wake", f"cells on row {WAKE_ROW}, the idle ports folded", WAKE_ROW)
-    return full, "\n".join([cross, wake, ones, read, wake_lumped])
+    ones_folded = folded_ports("bk_array_ones_folded", f"read ports of row {POWER_ROW} holding ones, the others folded",
+                               {POWER_ROW}, lambda row, column: "VDDA" if row == POWER_ROW else "VSS")
+    return full, "\n".join([cross, wake_lumped, ones_folded])
 
 
 if __name__ == "__main__":
