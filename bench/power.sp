@@ -25,14 +25,14 @@ Vprecharge vddp vddp_precharge 0
 Vsense vddp vddp_sense 0
 VDDD vddd 0 {vddd}
 
-* macro: header and read path, read ports only with row 15 holding ones
+* macro: header and read path, read ports only with row 15 holding ones and the idle rows folded
 Xheader header_in en vdda_out vddp_leg 0 bk_header
 Xread vddp_timing vddp_rowdec vddp_refcol vddp_precharge vddp_sense 0 clk re ra0 ra1 ra2 ra3
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 bk_readpath
 Xarray vdda vnw 0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 bk_array_ones
++ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 bk_array_ones_folded
 
 * The read sequencer's loop (precharge, replica bitline, DONE, replica latch) has more than one operating
 * point with the precharge off, and the operating point found one at ss_1v40_0c, even with a nodeset. The
@@ -84,11 +84,13 @@ Xload_q13 q13 0 0 vddd vddd taken13 sky130_fd_sc_hd__inv_1
 Xload_q14 q14 0 0 vddd vddd taken14 sky130_fd_sc_hd__inv_1
 Xload_q15 q15 0 0 vddd vddd taken15 sky130_fd_sc_hd__inv_1
 
+.option klu
+
 .control
 set num_threads=1
 save i(VDD) i(Vheader) i(Vwell) i(Varray) i(Vleg) i(Vtiming) i(Vrowdec) i(Vrefcol) i(Vprecharge) i(Vsense) bl0 bl7 bl15 vddp
 tran 0.1n $&tstop
-rusage totcputime
+rusage all
 
 * average of each branch over the measured cycles; every figure starts invalid, so a failed meas is caught
 let failed = 0
