@@ -13,16 +13,19 @@ Vin_low in_low 0 0
 Xio vddd in_low in_low in_low in_low in_low in_low in_low en clk re ra0 ra1 ra2 ra3
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tb_io
 
-* macro: periphery, row 15 as cells and the 240 others as read ports and load stand-ins
-* A full array of 256 cells took about 5 GB in ngspice, because every kit device instance carries its own
-* copy of the binned models, and parallel runs at several corners ran out of memory. The stand-ins carry the
-* left-out cells' junction areas, which set the n-well leakage in sleep.
+* macro: periphery, row 15 as cells, and load stand-ins with each column's 15 read ports folded as in the
+* wake bench
+* A full array of 256 cells takes about 5 GB in ngspice, because every kit device instance carries its own
+* copy of the binned models. The stand-ins carry the left-out cells' junction areas, which set the n-well
+* leakage in sleep.
 Xperiph vdd 0 en clk re ra0 ra1 ra2 ra3
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + vdda wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 bk_periph
 Xarray vdda vnw 0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 bk_array_row
++ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 bk_array_wake
+
+.option klu
 
 .control
 set num_threads=1
@@ -56,7 +59,7 @@ if (late < 0) & (early < 0) & (nwell < 1e-3)
 else
   echo "sleep current window failed"
 end
-rusage
+rusage all
 .endc
 
 .end
