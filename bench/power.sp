@@ -35,7 +35,7 @@ Xarray vdda vnw 0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 bk_array_ones_folded
 
 * The read sequencer's loop (precharge, replica bitline, DONE, replica latch) has more than one operating
-* point with the precharge off, and the operating point found one at ss_1v40_0c, even with a nodeset. The
+* point with the precharge off, and at ss_1v40_0c the operating point can land on one even with a nodeset. The
 * initial condition starts it from the state that every read ends in.
 .ic v(xread.pch_b)=0 v(xread.done)=0 v(xread.sae)=0 v(xread.xrefcol.rbl)={vdd} v(xread.ref)={vdd} v(xread.xtiming.robl)={vdd} v(xread.xtiming.roref)={vdd}
 

@@ -20,7 +20,7 @@ VRA2 ra2_s 0 pwl(0 {0} 60n {0} 60.1n {vddd} 5100n {vddd} 5100.1n {0})
 VRA3 ra3_s 0 pwl(0 {0} 40n {0} 40.1n {vddd} 80n {vddd} 80.1n {0} 100n {0} 100.1n {vddd})
 
 * The stimulus nodes carry a resistor each. With only a gate on it, a source's branch current sits
-* near abstol, and ngspice stopped with its time step too small on that branch in one sample.
+* near abstol, and ngspice can stop with its time step too small on that branch.
 Ren en_s 0 100k
 Rclk clk_s 0 100k
 Rre re_s 0 100k
@@ -56,7 +56,7 @@ Xload_q14 q14 0 0 vddd vddd taken14 sky130_fd_sc_hd__inv_1
 Xload_q15 q15 0 0 vddd vddd taken15 sky130_fd_sc_hd__inv_1
 
 * The read sequencer's loop (precharge, replica bitline, DONE, replica latch) has more than one operating
-* point with the precharge off, and the operating point found one at ss_1v40_0c, even with a nodeset. The
+* point with the precharge off, and at ss_1v40_0c the operating point can land on one even with a nodeset. The
 * initial condition starts it from the state that every read ends in.
 .ic v(xperiph.xread.pch_b)=0 v(xperiph.xread.done)=0 v(xperiph.xread.sae)=0 v(xperiph.xread.xrefcol.rbl)={vdd} v(xperiph.xread.ref)={vdd} v(xperiph.xread.xtiming.robl)={vdd} v(xperiph.xread.xtiming.roref)={vdd}
 

@@ -141,7 +141,7 @@ Xload_q14 q14 0 0 vddd vddd taken14 sky130_fd_sc_hd__inv_1
 Xload_q15 q15 0 0 vddd vddd taken15 sky130_fd_sc_hd__inv_1
 
 * The read sequencer's loop (precharge, replica bitline, DONE, replica latch) has more than one operating
-* point with the precharge off, and the operating point found one at ss_1v40_0c, even with a nodeset. The
+* point with the precharge off, and at ss_1v40_0c the operating point can land on one even with a nodeset. The
 * initial condition starts it from the state that every read ends in.
 .ic v(xperiph.xread.pch_b)=0 v(xperiph.xread.done)=0 v(xperiph.xread.sae)=0 v(xperiph.xread.xrefcol.rbl)={vdd} v(xperiph.xread.ref)={vdd} v(xperiph.xread.xtiming.robl)={vdd} v(xperiph.xread.xtiming.roref)={vdd}
 

@@ -63,9 +63,9 @@ set wr_vecnames
 set wr_singlescale
 
 * Where the chains defeat the stepping methods, ngspice falls back to a pseudo-transient operating point.
-* Its default 10 us is far too short for picoamp nodes, so it runs 300 ms (the slowest chain took about
-* 40 ms at ss_1v40_0c). Its step is also its maximum step. At 50 us that made at least 6000 steps, so it is
-* 1 ms, and the truncation error still shortens the step wherever a chain moves.
+* Its default 10 us is far too short for picoamp nodes, so it runs 300 ms (the slowest chain takes about
+* 40 ms at ss_1v40_0c). Its step is also its maximum step, so it is a long 1 ms, and the truncation error
+* still shortens the step wherever a chain moves.
 optran 0 1 1 1m 300m 0
 
 * DC-resolved cell outputs, macro awake
