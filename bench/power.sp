@@ -84,8 +84,7 @@ Xload_q13 q13 0 0 vddd vddd taken13 sky130_fd_sc_hd__inv_1
 Xload_q14 q14 0 0 vddd vddd taken14 sky130_fd_sc_hd__inv_1
 Xload_q15 q15 0 0 vddd vddd taken15 sky130_fd_sc_hd__inv_1
 
-.option klu
-
+* The default solver, because KLU stops some samples here with their time step too small
 .control
 set num_threads=1
 save i(VDD) i(Vheader) i(Vwell) i(Varray) i(Vleg) i(Vtiming) i(Vrowdec) i(Vrefcol) i(Vprecharge) i(Vsense) bl0 bl7 bl15 vddp
