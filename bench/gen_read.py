@@ -251,6 +251,7 @@ def deck():
                 "end",
                 "",
                 "* every Q just before the next rising CLK, and at the end for the read after the gap",
+                "* A failed meas leaves level at -1, while a Q that rests a fraction of a mV below ground is a 0.",
                 "let read_errors = 0",
                 "let checked = 0"]
     samples = [edges[k + 2] - SAMPLE_BEFORE_NS for k in range(len(reads) - 1)] + [stop_ns - SAMPLE_BEFORE_NS]
@@ -258,7 +259,7 @@ def deck():
         for column in range(COLUMNS):
             control += ["let level = -1",
                         f"meas tran level find v(q{column}) at={sample:g}n",
-                        f"let read_errors = read_errors + ((level gt half) ne {words[k][column]}) + (level lt 0)",
+                        f"let read_errors = read_errors + ((level gt half) ne {words[k][column]}) + (level le -1)",
                         "let checked = checked + 1"]
     control += [f"if checked eq {len(samples) * COLUMNS}",
                 '  echo "read_errors = $&read_errors"',

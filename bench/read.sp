@@ -554,391 +554,392 @@ else
 end
 
 * every Q just before the next rising CLK, and at the end for the read after the gap
+* A failed meas leaves level at -1, while a Q that rests a fraction of a mV below ground is a 0.
 let read_errors = 0
 let checked = 0
 let level = -1
 meas tran level find v(q0) at=49.8n
-let read_errors = read_errors + ((level gt half) ne 1) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 1) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q1) at=49.8n
-let read_errors = read_errors + ((level gt half) ne 1) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 1) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q2) at=49.8n
-let read_errors = read_errors + ((level gt half) ne 1) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 1) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q3) at=49.8n
-let read_errors = read_errors + ((level gt half) ne 1) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 1) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q4) at=49.8n
-let read_errors = read_errors + ((level gt half) ne 1) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 1) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q5) at=49.8n
-let read_errors = read_errors + ((level gt half) ne 0) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 0) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q6) at=49.8n
-let read_errors = read_errors + ((level gt half) ne 0) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 0) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q7) at=49.8n
-let read_errors = read_errors + ((level gt half) ne 1) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 1) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q8) at=49.8n
-let read_errors = read_errors + ((level gt half) ne 0) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 0) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q9) at=49.8n
-let read_errors = read_errors + ((level gt half) ne 0) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 0) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q10) at=49.8n
-let read_errors = read_errors + ((level gt half) ne 1) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 1) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q11) at=49.8n
-let read_errors = read_errors + ((level gt half) ne 0) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 0) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q12) at=49.8n
-let read_errors = read_errors + ((level gt half) ne 0) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 0) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q13) at=49.8n
-let read_errors = read_errors + ((level gt half) ne 0) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 0) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q14) at=49.8n
-let read_errors = read_errors + ((level gt half) ne 0) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 0) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q15) at=49.8n
-let read_errors = read_errors + ((level gt half) ne 1) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 1) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q0) at=69.8n
-let read_errors = read_errors + ((level gt half) ne 0) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 0) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q1) at=69.8n
-let read_errors = read_errors + ((level gt half) ne 0) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 0) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q2) at=69.8n
-let read_errors = read_errors + ((level gt half) ne 0) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 0) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q3) at=69.8n
-let read_errors = read_errors + ((level gt half) ne 0) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 0) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q4) at=69.8n
-let read_errors = read_errors + ((level gt half) ne 1) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 1) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q5) at=69.8n
-let read_errors = read_errors + ((level gt half) ne 1) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 1) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q6) at=69.8n
-let read_errors = read_errors + ((level gt half) ne 0) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 0) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q7) at=69.8n
-let read_errors = read_errors + ((level gt half) ne 1) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 1) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q8) at=69.8n
-let read_errors = read_errors + ((level gt half) ne 1) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 1) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q9) at=69.8n
-let read_errors = read_errors + ((level gt half) ne 0) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 0) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q10) at=69.8n
-let read_errors = read_errors + ((level gt half) ne 1) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 1) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q11) at=69.8n
-let read_errors = read_errors + ((level gt half) ne 1) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 1) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q12) at=69.8n
-let read_errors = read_errors + ((level gt half) ne 1) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 1) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q13) at=69.8n
-let read_errors = read_errors + ((level gt half) ne 1) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 1) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q14) at=69.8n
-let read_errors = read_errors + ((level gt half) ne 0) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 0) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q15) at=69.8n
-let read_errors = read_errors + ((level gt half) ne 0) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 0) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q0) at=89.8n
-let read_errors = read_errors + ((level gt half) ne 1) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 1) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q1) at=89.8n
-let read_errors = read_errors + ((level gt half) ne 1) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 1) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q2) at=89.8n
-let read_errors = read_errors + ((level gt half) ne 0) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 0) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q3) at=89.8n
-let read_errors = read_errors + ((level gt half) ne 1) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 1) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q4) at=89.8n
-let read_errors = read_errors + ((level gt half) ne 1) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 1) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q5) at=89.8n
-let read_errors = read_errors + ((level gt half) ne 0) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 0) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q6) at=89.8n
-let read_errors = read_errors + ((level gt half) ne 1) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 1) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q7) at=89.8n
-let read_errors = read_errors + ((level gt half) ne 1) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 1) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q8) at=89.8n
-let read_errors = read_errors + ((level gt half) ne 1) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 1) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q9) at=89.8n
-let read_errors = read_errors + ((level gt half) ne 1) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 1) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q10) at=89.8n
-let read_errors = read_errors + ((level gt half) ne 0) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 0) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q11) at=89.8n
-let read_errors = read_errors + ((level gt half) ne 0) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 0) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q12) at=89.8n
-let read_errors = read_errors + ((level gt half) ne 0) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 0) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q13) at=89.8n
-let read_errors = read_errors + ((level gt half) ne 0) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 0) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q14) at=89.8n
-let read_errors = read_errors + ((level gt half) ne 0) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 0) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q15) at=89.8n
-let read_errors = read_errors + ((level gt half) ne 0) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 0) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q0) at=109.8n
-let read_errors = read_errors + ((level gt half) ne 1) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 1) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q1) at=109.8n
-let read_errors = read_errors + ((level gt half) ne 0) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 0) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q2) at=109.8n
-let read_errors = read_errors + ((level gt half) ne 0) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 0) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q3) at=109.8n
-let read_errors = read_errors + ((level gt half) ne 0) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 0) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q4) at=109.8n
-let read_errors = read_errors + ((level gt half) ne 0) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 0) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q5) at=109.8n
-let read_errors = read_errors + ((level gt half) ne 1) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 1) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q6) at=109.8n
-let read_errors = read_errors + ((level gt half) ne 1) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 1) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q7) at=109.8n
-let read_errors = read_errors + ((level gt half) ne 1) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 1) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q8) at=109.8n
-let read_errors = read_errors + ((level gt half) ne 1) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 1) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q9) at=109.8n
-let read_errors = read_errors + ((level gt half) ne 1) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 1) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q10) at=109.8n
-let read_errors = read_errors + ((level gt half) ne 1) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 1) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q11) at=109.8n
-let read_errors = read_errors + ((level gt half) ne 0) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 0) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q12) at=109.8n
-let read_errors = read_errors + ((level gt half) ne 0) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 0) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q13) at=109.8n
-let read_errors = read_errors + ((level gt half) ne 1) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 1) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q14) at=109.8n
-let read_errors = read_errors + ((level gt half) ne 0) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 0) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q15) at=109.8n
-let read_errors = read_errors + ((level gt half) ne 0) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 0) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q0) at=5109.8n
-let read_errors = read_errors + ((level gt half) ne 0) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 0) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q1) at=5109.8n
-let read_errors = read_errors + ((level gt half) ne 0) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 0) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q2) at=5109.8n
-let read_errors = read_errors + ((level gt half) ne 0) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 0) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q3) at=5109.8n
-let read_errors = read_errors + ((level gt half) ne 0) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 0) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q4) at=5109.8n
-let read_errors = read_errors + ((level gt half) ne 0) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 0) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q5) at=5109.8n
-let read_errors = read_errors + ((level gt half) ne 0) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 0) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q6) at=5109.8n
-let read_errors = read_errors + ((level gt half) ne 1) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 1) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q7) at=5109.8n
-let read_errors = read_errors + ((level gt half) ne 1) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 1) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q8) at=5109.8n
-let read_errors = read_errors + ((level gt half) ne 0) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 0) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q9) at=5109.8n
-let read_errors = read_errors + ((level gt half) ne 1) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 1) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q10) at=5109.8n
-let read_errors = read_errors + ((level gt half) ne 1) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 1) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q11) at=5109.8n
-let read_errors = read_errors + ((level gt half) ne 0) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 0) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q12) at=5109.8n
-let read_errors = read_errors + ((level gt half) ne 1) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 1) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q13) at=5109.8n
-let read_errors = read_errors + ((level gt half) ne 1) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 1) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q14) at=5109.8n
-let read_errors = read_errors + ((level gt half) ne 1) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 1) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q15) at=5109.8n
-let read_errors = read_errors + ((level gt half) ne 1) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 1) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q0) at=5129.8n
-let read_errors = read_errors + ((level gt half) ne 0) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 0) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q1) at=5129.8n
-let read_errors = read_errors + ((level gt half) ne 1) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 1) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q2) at=5129.8n
-let read_errors = read_errors + ((level gt half) ne 1) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 1) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q3) at=5129.8n
-let read_errors = read_errors + ((level gt half) ne 1) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 1) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q4) at=5129.8n
-let read_errors = read_errors + ((level gt half) ne 1) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 1) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q5) at=5129.8n
-let read_errors = read_errors + ((level gt half) ne 1) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 1) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q6) at=5129.8n
-let read_errors = read_errors + ((level gt half) ne 1) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 1) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q7) at=5129.8n
-let read_errors = read_errors + ((level gt half) ne 0) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 0) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q8) at=5129.8n
-let read_errors = read_errors + ((level gt half) ne 0) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 0) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q9) at=5129.8n
-let read_errors = read_errors + ((level gt half) ne 1) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 1) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q10) at=5129.8n
-let read_errors = read_errors + ((level gt half) ne 0) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 0) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q11) at=5129.8n
-let read_errors = read_errors + ((level gt half) ne 0) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 0) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q12) at=5129.8n
-let read_errors = read_errors + ((level gt half) ne 1) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 1) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q13) at=5129.8n
-let read_errors = read_errors + ((level gt half) ne 0) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 0) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q14) at=5129.8n
-let read_errors = read_errors + ((level gt half) ne 0) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 0) + (level le -1)
 let checked = checked + 1
 let level = -1
 meas tran level find v(q15) at=5129.8n
-let read_errors = read_errors + ((level gt half) ne 0) + (level lt 0)
+let read_errors = read_errors + ((level gt half) ne 0) + (level le -1)
 let checked = checked + 1
 if checked eq 96
   echo "read_errors = $&read_errors"
