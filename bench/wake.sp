@@ -107,7 +107,8 @@ let expect = v(xarray.xcell_15_15.n4) gt half
 set expect15 = "$&expect"
 destroy all
 
-* From sleep. The run pauses just before every read slot while the reads are off, and turns them on once
+* From sleep. The run pauses 20 us before every read slot while the reads are off, two of the longest
+* steps, so that the pause always lands ahead of the slot's first edge. It turns the reads on once
 * every cell output stands on its DC side, or for the window's last read so that a miss still prints the
 * window's end. It then pauses 100 ns after each read starts, well after its capture edge, and stops at the
 * first read whose taken row is right. The pauses are round times because stop takes its time through a
@@ -120,7 +121,7 @@ save en clk vdda xio.taken0 xio.taken1 xio.taken2 xio.taken3 xio.taken4 xio.take
 + xarray.xcell_15_8.n4 xarray.xcell_15_9.n4 xarray.xcell_15_10.n4 xarray.xcell_15_11.n4 xarray.xcell_15_12.n4 xarray.xcell_15_13.n4 xarray.xcell_15_14.n4 xarray.xcell_15_15.n4
 let read = 1
 let reading = 0
-let pause = read * read_gap - 2e-6
+let pause = read * read_gap - 20e-6
 stop when time > $&pause
 run
 let searching = 1
@@ -189,7 +190,7 @@ while searching = 1
       let pause = read * read_gap + 100e-9
     else
       let read = read + 1
-      let pause = read * read_gap - 2e-6
+      let pause = read * read_gap - 20e-6
     end
   else
     let half = controller_supply / 2
