@@ -2,12 +2,12 @@ bobkey power: back-to-back reads at 50 MHz of a row that discharges every bitlin
 .include $ROOT/spice/bk_periph.spice
 .include $ROOT/spice/bk_array_bench.spice
 
-* awake from the start, 5 reads to settle, then 5 measured
+* awake from the start, 2 reads to settle, then 5 measured
 .param tclk=20n
 .param tedge=100p
 .param tfirst=10n
-.param tstart={tfirst + 5*tclk - 1n}
-.param tstop={tfirst + 10*tclk - 1n}
+.param tstart={tfirst + 2*tclk - 1n}
+.param tstop={tfirst + 7*tclk - 1n}
 .csparam tstart={tstart}
 .csparam tstop={tstop}
 .csparam tclk={tclk}
