@@ -1,16 +1,16 @@
-bobkey wake: one row from a long sleep, read every 0.5 ms to 20 ms once it has settled
+bobkey wake: one row from a long sleep, read every 1 ms to 20 ms once it has settled
 .include $ROOT/spice/bk_periph.spice
 .include $ROOT/spice/bk_array_bench.spice
 .include $ROOT/bench/tb_io.spice
 
-* EN at 2 us, then a read of row 15 every 0.5 ms once the row has settled
+* EN at 2 us, then a read of row 15 every 1 ms once the row has settled
 * Each read is two CLK cycles: the first with RE high starts the read, the second with RE low returns the
 * bitlines to precharge and clocks Q into the controller-side flops. CLK is still in between, so the step grows,
 * and a breakpoint train holds the step to 1 ns around every read (bench/wake_steps.spice).
 .param tedge=100p
 .param tclk=20n
-.param tgap=0.5m
-.param reads=40
+.param tgap=1m
+.param reads=20
 .param tstop={reads*tgap + 200n}
 .csparam read_gap={tgap}
 .csparam read_count={reads}
@@ -50,11 +50,11 @@ Xio vddd en_s clk_s re_s ra0_s ra1_s ra2_s ra3_s en clk re ra0 ra1 ra2 ra3
 .include $ROOT/bench/wake_steps.spice
 
 * ngspice merges breakpoints closer together than minbreak. On a resume it resets minbreak to 5e-5 of the
-* largest step, 0.5 ns here, which merges the clock's 100 ps edges and thins the train of every read after the
+* largest step, 2.5 ns here, which merges the clock's 100 ps edges and thins the train of every read after the
 * first, so it is set here to the 1 fs that the first run uses. Gear integration keeps the picoamp chain
 * outputs within the rails over the wake's long steps, as in the macro bench.
 .option klu minbreak=1e-15 method=gear
-.tran 10u {tstop}
+.tran 50u {tstop}
 
 .control
 set num_threads=1
@@ -107,7 +107,7 @@ let expect = v(xarray.xcell_15_15.n4) gt half
 set expect15 = "$&expect"
 destroy all
 
-* From sleep. The run pauses 20 us before every read slot while the reads are off, two of the longest
+* From sleep. The run pauses 100 us before every read slot while the reads are off, two of the longest
 * steps, so that the pause always lands ahead of the slot's first edge. It turns the reads on once
 * every cell output stands on its DC side, or for the window's last read so that a miss still prints the
 * window's end. It then pauses 100 ns after each read starts, well after its capture edge, and stops at the
@@ -121,7 +121,7 @@ save en clk vdda xio.taken0 xio.taken1 xio.taken2 xio.taken3 xio.taken4 xio.take
 + xarray.xcell_15_8.n4 xarray.xcell_15_9.n4 xarray.xcell_15_10.n4 xarray.xcell_15_11.n4 xarray.xcell_15_12.n4 xarray.xcell_15_13.n4 xarray.xcell_15_14.n4 xarray.xcell_15_15.n4
 let read = 1
 let reading = 0
-let pause = read * read_gap - 20e-6
+let pause = read * read_gap - 100e-6
 stop when time > $&pause
 run
 let searching = 1
@@ -190,7 +190,7 @@ while searching = 1
       let pause = read * read_gap + 100e-9
     else
       let read = read + 1
-      let pause = read * read_gap - 20e-6
+      let pause = read * read_gap - 100e-6
     end
   else
     let half = controller_supply / 2
