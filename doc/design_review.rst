@@ -18,19 +18,23 @@ part of the project that will, where that part is not built yet.
      - A 16-bit wake counter waits at most 1.31 ms at 50 MHz, while the cells need several ms at ss_1v40_0c, so all
        five votes agree on an unsettled bit. The gap counter has the same ceiling.
      - serious
-     - wake_cycles is 20 bits (21 ms) and gap_cycles 18 bits (5 ms).
-     - controller bench (not built yet, listed in signoff/pending)
+     - wake_cycles is 22 bits (83.9 ms at 50 MHz) and gap_cycles 24 bits (335 ms), after DR-27.
+     - controller bench (tests/ctrl): its macro model returns wrong data until its settle time after EN, and the
+       first word must equal the settled row
    * - DR-2
      - RA decoded combinationally while the controller changed it on the same edge, so with no gap the fifth read
        of row r read row r+1.
      - serious
      - bk_timing latches RE and RA on the rising CLK; the controller launches them on the falling edge.
-     - macro bench reads all 16 rows back to back with RA moving on the falling CLK; controller bench (not built)
+     - controller bench with gap_cycles = 0 and a macro model that decodes RA 5 ns after the edge with
+       row-specific data; macro bench, whose RE and RA come from the controller's RTL and move on the falling CLK,
+       reads all 16 rows back to back at every corner
    * - DR-3
      - No bench used the controller's supply, so the crossing between VDDD and VDD was never simulated.
      - serious
      - EN, CLK, RE and RA come through kit buffers on a VDDD source at each corner's vddd.
-     - macro, wake, power and read benches (bench/tb_io.spice)
+     - macro and wake benches (bench/tb_io.spice, the macro's sources written from the controller's RTL by
+       bench/ctrl_stimulus.sv); the read, power and tile_read benches place the same kit buffers themselves
    * - DR-4
      - One REF fed 16 latches whose inner nodes loaded it, so a 0 was read with 24 mV against a 13 mV latch offset.
      - serious

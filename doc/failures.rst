@@ -117,6 +117,9 @@ the MIM to VDDA reverses the error and halves the slow cells, but leaves two ful
 leak. Removing the MIM starts the chain near balance and cuts the slow cells to about 7%, but gives up the
 bitline shield. None of these meets 10 ms, and the cell keeps the MIM returned to VSS.
 
+Superseded: the cell no longer has a MIM. n1, n2 and n3 carry dummy gates so that every chain node sees the same
+load (DR-17, the fourth attempt in doc/wake_up.rst).
+
 Lower stage gain gave no faster wake-up
 ---------------------------------------
 
@@ -150,6 +153,9 @@ port junctions that it lacks, sixteen precharge devices restore it, and eight co
 it falls at half the rate of a bitline read as 1 and takes the same kick in volts. At tt_1v80_27c the bitline read
 as 0 now moves 85 mV and REF 82 mV as SAE rises, and the margins for a 0 and a 1 are 187 mV and 217 mV.
 
+Superseded: REF no longer has a MIM or sixteen precharge devices. Its extra capacitance is 336 fF of dummy bitline
+wire, four precharge devices restore it, and each wordline's eight reference ports are one kit device with mult=8.
+
 A long read port lifted the replica bitline above VDDP
 ------------------------------------------------------
 
@@ -178,6 +184,8 @@ bitline's rate in place of 0.46 at tt_1v80_27c and 0.49 at fs_1v40_70c, and the 
 167 mV and 231 mV (ratio 0.73). Adding a ninth REF port would fix ss_1v40_0c but push fs_1v40_70c past 1.25. The
 extra capacitance has to track the bitline itself, for example as dummy bitline wire, and this is still open.
 
+Superseded: the extra capacitance is now dummy bitline wire, as proposed here.
+
 Sense latch misread a 180 mV margin
 -----------------------------------
 
@@ -186,6 +194,8 @@ tt_1v80_27c), although BL stood 180 mV above REF when SAE fired. The latch's 1/0
 hard on from gates near VDDP, both of its drains collapsed within about 100 ps, and the cross-coupled pair's own
 mismatch then made the decision. The tail is now 0.42/1 um, which holds the input pair near threshold long enough
 to build the difference, and the cross-coupled devices are 0.5 um long. The failing sample reads every bit right.
+
+Superseded: the tail is now 0.42/0.5 um and the cross-coupled NMOS 0.84/0.3 um (spice/bk_sense.spice).
 
 Wake-up from a floating array rail
 ----------------------------------
@@ -492,3 +502,62 @@ drives the kit buffers with them and takes Q with kit flops on VDDD, as before. 
 not depend on q, this drives the macro exactly as the controller would, but the controller's own q flops and its
 vote are not in the transistor-level run. They are covered by the controller bench, and the closed loop is listed
 as open.
+
+Sense latch and sequencer history
+---------------------------------
+
+These notes stood in the netlists' comments until the comments were made to describe the circuit as it is.
+
+- Cross-coupled NMOS at 0.42 um: one latch's pair differed by 82 mV in threshold and read a 0 with 126 mV of margin
+  as a 1 at fs_1v40_70c and ss_1v40_0c. At twice the area, 256 decisions with 80 mV of margin at fs_1v40_70c went
+  wrong none of the time, against 4 (sizing/latch_offset.py).
+- Latch reset: the side that fell in the last read started the next one lower, so the latch leaned towards its
+  last decision and read 0s after 1s as 1s. Both sides are now reset to VDDP, and the inputs are joined, in every
+  precharge.
+- Hold latch: it took obl and oref on its gates, its inputs turned on while obl and oref were still falling
+  together, and the side whose output had to change saw its Miller charge, so a 0 after a 1 read as a 1. It now
+  takes the inverted outputs.
+- Replica latch in bk_timing: returning the precharge while the latches were still deciding pulled the bitlines
+  and REF apart through the precharge gates and turned 0s into 1s. The precharge now waits for the replica latch.
+- Precharge hold: an operating point with the precharge off, the replica bitline floating at 0.71 V and DONE at
+  0.56 V held itself at ss_1v40_0c, because the gate took that DONE as high while SAE stayed low and the replica
+  latch never decided. The read, power and tile_read benches start the sequencer from the state that every read
+  ends in, by an initial condition.
+
+Bench run time
+--------------
+
+- The power bench on KLU stopped one tt_1v80_27c sample with its time step too small (at 0.25 ps under the
+  sign-off, at 28.9 ns on a sense latch node when rerun by hand), so it stays on the default solver. Before its
+  idle rows were folded, both ss_1v40_0c samples stopped at 4.05 ns on the clock source's branch.
+- The read bench counted a 0 resting 0.3 to 0.5 mV below ground as an error at ss_1v40_0c (1 and 8 errors). Only a
+  failed measurement, which reads -1, is counted now.
+- Gating CLK and RE in the wake bench with behavioural sources made its awake operating point fail every stepping
+  method. Altering the PULSE sources between a stop and a resume works. A PULSE source schedules its next corner
+  only when the run lands on the current one, so altering its delay mid-run loses its breakpoints, and the wake
+  bench's step train still runs in slots with no read.
+- ngspice's bypass option gave 2 read errors on the read bench at tt_1v80_27c with no mismatch (66 s against
+  75 s), as well as freezing the slow wake, so no bench uses it. In the macro bench, a stop and resume at the end
+  of the wake, where bypass could have been switched on for the reads alone, stopped with too many iterations
+  without convergence even with bypass left off.
+
+Controller testbench
+--------------------
+
+- Icarus' `$isunknown` on a concatenation of two outputs returned true for 0 and 0 and counted millions of false
+  unknowns. The reset test compares a reduction XOR with x instead.
+- Waiting on a queue's size inside an automatic task stopped Icarus with an internal error. The testbench waits
+  on a plain counter.
+- Numbering cycles by rounding the time put every falling edge a cycle late, so every read looked a cycle off.
+  Integer division of the time fixed it.
+- Polling every clock edge made the widest-gap case take 113 s. Waiting on a read counter brought it to about
+  60 s.
+- The flow's slow corner was first ss_100C_1v60. At 1.60 V the cells are slower at -40 C (3.65 against 3.84 ns of
+  setup slack), so the slow corner is ss_n40C_1v60.
+
+Model under a fault
+-------------------
+
+Measuring each stage with only its input held made the model stop under a slip that feeds one stage into another,
+because the measured stage was clamped or lost its crossing, and the sign-off counts a crash as no catch. Every
+chain node is now held during the measurement sweeps.

@@ -244,11 +244,15 @@ fs_1v40_70c. At ss_1v40_0c no read gave the DC-resolved row in the first 45 ms b
 whose cell sat at 1.95 V, read 0 on every read, although the macro bench reads every bit at that corner. That read
 fault, with reads 100 us apart, is not understood yet.
 
+Superseded: that read fault was the bitlines floating between reads (DR-16), and the precharge now holds every
+line whenever no read is in progress. The wake bench now reads once every cell output of the row stands on its DC
+side, on a 1 ms grid, to 20 ms.
+
 The wait that the read controller needs
 ---------------------------------------
 
-The macro bench waits 80 ms after EN before its reads, within the 83.9 ms that a 22-bit wake counter gives at
-50 MHz. In the clean-clone CI run of commit db3d862 every one of its 31 cells came to its DC-resolved side of
+The macro bench waits 80 ms after EN before its reads (the controller's wake_cycles, counted on a slow clock in
+that bench), within the 83.9 ms that a 22-bit wake counter gives at 50 MHz. In the clean-clone CI run of commit db3d862 every one of its 31 cells came to its DC-resolved side of
 mid-rail by 37.7 ms at ss_1v40_0c (37.7, 15.4 and 33.4 ms over the three samples, as the last crossing in the
 saved cell outputs), by 10.8 ms at tt_1v80_27c and by 4.7 ms at the other corners, and every bit was read right at
 every corner. The wake bench's 16-cell row at ss_1v40_0c came right at 16.0, 8.0 and 15.5 ms in the same run. The
