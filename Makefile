@@ -6,7 +6,7 @@ BENCH ?= chain
 CORNER ?= tt_1v80_27c
 SAMPLES ?= 0
 
-.PHONY: all netlists layout tables sizes test sim signoff crossings ctrl flow clean
+.PHONY: all netlists layout tables sizes test sim signoff crossings plots ctrl flow clean
 
 all: netlists layout
 
@@ -58,6 +58,20 @@ crossings: netlists
 	  done; \
 	  signoff sim -j 4 $(CONFIG) wake --corner $$corner --samples 2 > build/crossings/wake_$$corner.log 2>&1; \
 	done
+
+# datasheet plots (doc/plots) from signoff output folders, a signoff run's by default. The read bench writes
+# no waveforms, so READ_OPTIONS=--rerun runs a copy of its deck that does, once, in the read run's folder.
+PLOT_RUN ?= build/signoff/bobkey
+CHAIN_RUN ?= $(PLOT_RUN)
+WAKE_RUN ?= $(PLOT_RUN)
+READ_RUN ?= $(PLOT_RUN)
+WAKE_SAMPLE ?= 1
+READ_SAMPLE ?= 1
+READ_OPTIONS ?=
+plots:
+	$(PYTHON) doc/plots/offsets.py --run $(CHAIN_RUN)
+	$(PYTHON) doc/plots/wake.py --run $(WAKE_RUN) --sample $(WAKE_SAMPLE)
+	$(PYTHON) doc/plots/read.py --run $(READ_RUN) --sample $(READ_SAMPLE) $(READ_OPTIONS)
 
 # read controller: Icarus testbench and reset test, then the stock OpenROAD flow in build/flow
 ctrl:
