@@ -19,10 +19,12 @@ class ResultsError(Exception):
 
 
 def rows_of(config):
-    """The locked rows of one configuration, in file order."""
-    path = ROOT / "signoff" / f"{config}.limits.toml"
-    with open(path, "rb") as handle:
-        return tomllib.load(handle).get("spec", [])
+    """The rows of one configuration, the locked ones first, in file order."""
+    rows = []
+    for path in (ROOT / "signoff" / f"{config}.limits.toml", ROOT / "signoff" / f"{config}.toml"):
+        with open(path, "rb") as handle:
+            rows += tomllib.load(handle).get("spec", [])
+    return rows
 
 
 def load_values(path):
@@ -37,7 +39,7 @@ def load_values(path):
         if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
             raise ResultsError(f"{path}: columns row, where, value and netlist expected")
         for line in reader:
-            corner = line["where"].split()[0] if line["where"] else ""
+            corner = line["where"].split(",")[0].split()[0] if line["where"].strip() else ""
             try:
                 value = float(line["value"])
             except ValueError as error:
@@ -54,9 +56,9 @@ def figure(row, samples):
     if not samples:
         return ""
     if row.get("statistic") == "mean":
-        return f"{sum(samples) / len(samples):.3g}"
+        return f"{sum(samples) / len(samples):.4g}"
     low, high = min(samples), max(samples)
-    return f"{low:.3g}" if low == high else f"{low:.3g} to {high:.3g}"
+    return f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
 
 
 def limit(row):

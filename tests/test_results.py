@@ -18,6 +18,8 @@ def test_values_by_row_and_corner():
     assert values["read_cycle"]["tt_1v80_27c"] == [4.9, 5.1]
     assert values["read_cycle"]["ss_1v40_0c"] == [13.0]
     assert netlists["flipped_bits"] == "schematic"
+    # a yield row names its corner before the sample count
+    assert values["flipped_bits"]["ss_1v40_0c"] == [0.5]
 
 
 def test_range_for_samples_and_mean_for_a_yield():
@@ -25,6 +27,7 @@ def test_range_for_samples_and_mean_for_a_yield():
     assert results.figure(READ, [4.9, 5.1]) == "4.9 to 5.1"
     assert results.figure(READ, [4.9]) == "4.9"
     assert results.figure(FLIPS, [0.0, 100.0, 0.0, 0.0]) == "25"
+    assert results.figure(READ, [9.998, 0.998]) == "0.998 to 9.998"
 
 
 def test_margin_takes_the_worst_corner_in_either_order():
