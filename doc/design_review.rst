@@ -38,18 +38,20 @@ part of the project that will, where that part is not built yet.
    * - DR-4
      - One REF fed 16 latches whose inner nodes loaded it, so a 0 was read with 24 mV against a 13 mV latch offset.
      - serious
-     - Latch inputs are gates. REF is built as 16 bitlines in one (8 read ports, 16 precharges and a MIM for the
-       rest of the capacitance), so it falls at half a 1-bitline's rate and the latches' kick moves it like a
-       bitline.
-     - read bench prints BL and REF at SAE for a 0 and a 1. The two margins are within 20% at tt_1v80_27c and
-       fs_1v40_70c but not at ss_1v40_0c (ratio 0.73 to 0.76), listed in signoff/pending
+     - Latch inputs are gates. REF is built as 16 bitlines in one (eight read ports on every wordline, four
+       precharge devices and 336 fF of dummy bitline wire), so it falls at half a 1-bitline's rate and the latches'
+       kick moves it like a bitline.
+     - read bench prints BL and REF at SAE for a 0 and a 1. In the clean-clone CI run of commit fd8a7f7 the two margins were 0.69 to 1.51 of each
+       other over the corners and samples, outside the 20% aimed at, listed in signoff/pending (read_margin_ratio);
+       no bit was misread
    * - DR-5
      - Nothing limited the bitline swing, so full-swing bitlines alone cost 38 uA of the 60 uA.
      - serious
-     - A replica bitline with 8 ports trips DONE while a bitline read as 1 has fallen about an eighth as far, and
-       DONE fires SAE and ends the wordlines through one gate.
-     - read bench (BL and REF at SAE), power bench (lowest bitline voltage of each cycle). The swing is still
-       about 0.6 V at tt_1v80_27c, listed in signoff/pending
+     - A replica bitline with six discharging ports trips DONE while a bitline read as 1 has fallen about a sixth
+       as far, and DONE fires SAE and ends the wordlines through one gate.
+     - read bench (BL and REF at SAE, bl_low_mv), power bench (lowest bitline voltage of each cycle). In the clean-clone CI run of commit fd8a7f7 the
+       lowest bitline reached 340 to 536 mV below VDDP on the read bench and 342 to 366 mV on the power bench,
+       against the 400 mV aimed at, listed in signoff/pending (bitline_swing)
    * - DR-6
      - The read was budgeted at ss_1v40_0c only, but the kit's fs section is slow NMOS, where the NMOS phases take
        1.44 times as long.
@@ -60,7 +62,7 @@ part of the project that will, where that part is not built yet.
      - The read bench ran on an ideal VDDP, hiding the header's on-resistance and the decap droop at ss_1v40_0c.
      - serious
      - The read bench includes the header and decap and reads back to back; the periphery leg is sized at ss.
-     - read bench (read_ns of the last of 20 reads)
+     - read bench: read_ns of the last of five back-to-back reads, and of one read after an idle gap
    * - DR-8
      - A bitline under the first node couples 0.2 fF into 61 fF, so each read moves neighbouring first nodes.
      - serious
@@ -68,11 +70,13 @@ part of the project that will, where that part is not built yet.
        line between the port and the next cell.
      - the tile configuration's coupling bench reads the extraction (largest coupling to n0 or n1, limit 10 aF).
        The step run, bench/tile_step.sp on the extracted tile at ss_1v40_0c (`signoff sim -j 3
-       signoff/bobkey_tile.toml tile_step --corner ss_1v40_0c --samples 3`, outside CI, on the tree of commit
-       80dc385), stepped all four bitlines 603 mV down and back sixteen times at 50 MHz with every
-       wordline low: no first node moved more than 0.44 uV, none stood more than 0.15 uV off after 100 us, and
-       all 16 outputs of each of the three samples stayed on their operating point's side of mid-rail. The
-       outputs were compared directly, not read through the sense path
+       signoff/bobkey_tile.toml tile_step --corner ss_1v40_0c --samples 3`, outside CI, repeated with the bench as
+       it stands, which stops unless all 16 first nodes were read, on the tree of commit e574dd4), stepped all
+       four bitlines 603 mV down and back sixteen times at 50 MHz with every wordline low. All 16 first nodes were
+       read in each sample, no first node moved more than 0.44 uV (kick_nv 426.5 to 436.4), none stood more than
+       0.15 uV off after 100 us (drift_nv 1.7 to 145.2), and all 16 outputs of each of the three samples stayed on
+       their operating point's side of mid-rail. The outputs were compared directly, not read through the sense
+       path
    * - DR-9
      - A pair current floor at ss_1v40_0c and a ceiling at ff_1v95_70c cannot both hold, because the lvt leak rises
        by hundreds of times between them.
@@ -96,7 +100,9 @@ part of the project that will, where that part is not built yet.
      - minor
      - gmin is 1e-15, the legs get length or stacking, and the idle current is taken at the end of a transient
        from sleep.
-     - sleep bench at every corner, and once at ff_1v95_70c with gmin 1e-12
+     - sleep bench at every corner. Once, outside CI, the sleep bench at ff_1v95_70c without mismatch gave
+       0.938 nA with gmin 1e-12 (tree of commit 4ec59db) against 0.301 nA with 1e-15 (tree of commit e574dd4, the
+       same sleep bench), from a copy of the configuration whose spice options differ only in gmin
    * - DR-13
      - 8% flips measured on 200 samples exceeds 8% almost half the time when the true rate is 7.8%.
      - minor
@@ -106,7 +112,8 @@ part of the project that will, where that part is not built yet.
      - The CI estimate left out the faults, the power and sleep benches, and a free-running clock through a
        millisecond wake.
      - minor
-     - CLK is held still during the wake, the wake bench reads every 100 us, and the faults are counted.
+     - The wake bench holds CLK still between reads and reads on a 1 ms grid once every output of the row stands on
+       its DC side, the macro bench clocks the controller slowly through the wake, and the faults are counted.
      - CI wall time and bench times in the README
    * - DR-15
      - The plan had VDDD's range reversed and named sf and fs by the library's header.
@@ -141,9 +148,10 @@ part of the project that will, where that part is not built yet.
      - serious
      - The read path is resized for charge per read: a 0.5 um port wordline device, the wordline turned off by
        DONE in its own driver, WLE gated at the high predecode, a small StrongARM latch, a 0.42 um precharge and
-       RA latches that close with WLE in place of clocked flops. Read current stays over the limit (64.7 uA at
-       tt_1v80_27c without mismatch), because a smaller latch or a smaller swing misread at ss_1v40_0c with
-       mismatch (doc/failures.rst).
+       RA latches that close with WLE in place of clocked flops. Read current stays over the limit (66.9 to 67.9 uA
+       at tt_1v80_27c over three samples in the clean-clone CI run of commit fd8a7f7, with the sense latch's cross-coupled NMOS doubled for
+       fs_1v40_70c), because a smaller latch or a smaller swing misread at ss_1v40_0c with mismatch
+       (doc/failures.rst).
      - power bench, read_current at tt_1v80_27c, with each block's share from its own supply branch
    * - DR-19
      - With the wordline turned off from DONE through three gates the bitline swing stayed near 0.6 V.
@@ -164,13 +172,67 @@ part of the project that will, where that part is not built yet.
      - A breakpoint train in the read window limits the step (macro and wake benches). With ngspice's own step
        the first-cut circuit misread 9 bits at sf_1v95_0c sample 2 and with a 0.1 ns limit none, every cell
        output being equal to its DC value at its read, so the time step was the cause.
-     - macro bench at every corner. The macro's read window is held to 0.5 ns; a run outside CI at tt_1v80_27c
-       sample 1 with 0.25 ns latched all 256 bits alike and gave the same VDDA drop (0.043 mV). A 1 ns limit
-       moved that drop by 7% and a 2 ns limit latched one bit wrong. The wake bench's 1 ns train against 0.5 ns
-       left every taken row, wake_ms and the settle figures unchanged at tt_1v80_27c samples 1 and 2.
+     - macro bench at every corner. The macro bench reads 256 bits, 31 of them from real cells. Its step was held to
+       0.5 ns; a run outside CI at tt_1v80_27c sample 1 with 0.25 ns latched all 256 bits alike and gave the same
+       VDDA drop (0.043 mV). A 1 ns limit moved that drop by 7% and a 2 ns limit latched one bit wrong. The step is
+       now held to 0.5 ns only through the first 10 ns of each 50 MHz cycle, where the read and the latch decide: on
+       the macro bench of commit 9d2b105 at tt_1v80_27c sample 1, outside CI, that latched the same bits as the
+       limit through whole cycles, gave the same VDDA drop (0.048 mV) and took 3,852 time points against 5,171. In
+       the clean-clone CI run of commit fd8a7f7 the VDDA drop at tt_1v80_27c sample 1 was 0.117 mV. The wake bench's 1 ns train against 0.5 ns left
+       every taken row, wake_ms and the settle figures unchanged at tt_1v80_27c samples 1 and 2.
    * - DR-22
      - Q swings on VDDP while the controller's flops run on VDDD, 0.55 V higher at fs_1v40_70c, and the benches
        compared Q itself.
      - minor
-     - The macro and wake benches judge the bits that the flops in bench/tb_io.spice captured.
+     - The macro and wake benches judge the bits that the kit flops on VDDD in bench/tb_io.spice captured. The
+       read, power and tile_read benches load each Q with a kit gate input on VDDD.
      - function_corners at fs_1v40_70c, wake bench
+   * - DR-23
+     - CI machines are guaranteed only two cores, and the corners work used about 380 CPU minutes, so on two cores
+       sign-off alone would pass the 120 minutes after which nothing lands.
+     - serious
+     - A CPU budget for the whole run of 11 times the fixed reference run on two cores. The reference column's
+       and the cell's parallel devices are one kit device with mult and m, the benches fold the read ports they
+       never read, the step is held only through each read's first 10 ns, and the wake bench reads once the
+       row's outputs have crossed.
+     - the two-core clean-clone CI run and the reference run beside it, both in the README's Simulation time
+       section; .ci/run prints its core count, wall time and the sign-off runs' CPU time
+   * - DR-24
+     - A controller counting wake_cycles at 50 MHz through an 80 ms wake needs about 16 million time points, and
+       five votes on 16 rows make 80 reads.
+     - serious
+     - The function run clocks the controller slowly through the wake (four cycles of 20 ms) and at 50 MHz from one
+       cycle before the first read, with raw high, so every row is read once. Its clk, en, re and ra come from the
+       controller's RTL run in Icarus (bench/ctrl_stimulus.sv), because the RTL inside ngspice's d_cosim made
+       the run far slower (doc/failures.rst), and the controller's own q capture and vote are listed as open.
+     - function_typical and function_corners, with the macro bench's CPU time in the README
+   * - DR-25
+     - A generator drawn with three of its four NMOS fingers moves the model and the transistors alike, so no model
+       row can fail.
+     - serious
+     - The planted fault dummy_drain_on_output puts the drain of n2's dummy PMOS on the cell output, a slip outside
+       the model's equations: every cell whose n2 sits low reads 1, while the model, which holds every node in its
+       sweeps, sees only a second pull-up in the last stage. Expected before it was planted: agree_pct equal to
+       the share of model ones, 44.0% on the draw of that time; measured then, 44.0%. On the present draw the
+       model gives 99 ones in 200 and the fault's run gave 49.5% in the clean-clone CI run of commit fd8a7f7, so
+       model_agreement fails.
+     - the fault's own run of model_agreement at tt_1v80_27c in CI
+   * - DR-26
+     - The replica fault names read_current, which fails with or without it.
+     - serious
+     - The fault stays as it is and is listed while the read current is over its limit; it raises the read
+       current to about 93 uA.
+     - faults check in CI, listed in signoff/pending
+   * - DR-27
+     - The chain's noise is low-pass, so five reads a few milliseconds apart see nearly one noise sample.
+     - minor
+     - gap_cycles is 24 bits. The model prints the noise correlation time: 2.7 to 6.6 ms at tt_1v80_27c and 50.0 to
+       57.5 ms at ss_1v40_0c, so the datasheet sets gap_cycles to 9,000,000 (180 ms at 50 MHz).
+     - model bench; controller bench with the widest gap (2^24 - 1 idle cycles between the first two reads)
+   * - DR-28
+     - dac_bridge drives 0 to 1.0 V unless told otherwise, and q thresholds taken from vddd can miss every 1 at
+       fs_1v40_70c.
+     - minor
+     - The macro bench uses no bridge: the controller's PWL sources swing 0 to the corner's vddd into the kit
+       buffers, and kit flops on VDDD take Q.
+     - function_corners at ff_1v95_70c and fs_1v40_70c

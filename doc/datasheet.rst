@@ -1,0 +1,289 @@
+bobkey datasheet
+================
+
+bobkey is a 256-bit chip-identity macro on SKY130. It holds a 16 by 16 array of two-transistor amplifier PUF cells
+and reads one row of 16 bits at a time. Each cell is a chain of five sub-threshold pairs: the first sits at its own
+switching voltage, and the four behind it amplify the mismatch between their switching voltages and that one to a
+rail, so every cell settles to a bit of its own after power-up. A PMOS header cuts the array and the periphery from
+the supply between authentications. The read controller bk_ctrl wakes the macro, reads every row five times and
+votes each bit.
+
+Every figure on this page comes from the clean-clone CI run named in Results, unless a section names another run.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD
+     - supply
+     - macro supply, 1.40 to 1.95 V, always on; the header feeds VDDA (array) and VDDP (periphery) from it
+   * - VNW
+     - supply
+     - cell n-wells, tied to VDD
+   * - VSS
+     - supply
+     - ground
+   * - EN
+     - in
+     - high to wake the macro, low to sleep; on VDDD levels
+   * - CLK
+     - in
+     - read clock, up to 50 MHz; a read starts on the rising edge
+   * - RE
+     - in
+     - read enable, taken on the rising CLK
+   * - RA[3:0]
+     - in
+     - row address, taken on the rising CLK
+   * - Q[15:0]
+     - out
+     - the row read last, on VDDP levels, held until the next read
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - VDD
+     - 1.40 to 1.95 V
+   * - Temperature
+     - 0 to 70 C
+   * - Controller supply VDDD
+     - 1.60 to 1.95 V, between 0.35 V below and 0.55 V above VDD
+   * - CLK
+     - up to 50 MHz
+   * - Wait after EN before the first read
+     - 80 ms (the controller's wake_cycles)
+
+Reading a row
+-------------
+
+A read takes one CLK cycle. The controller launches RE and RA on the falling edge, the macro takes them on the next
+rising edge, and Q is valid before the rising edge after that, where the controller takes it. Reads can follow each
+other in every cycle.
+
+::
+
+    CLK     ___/~~~~~\_____/~~~~~\_____/~~~~~\_____
+    RE, RA  ====X== row r ====X== row r+1 =X========     launched on the falling edge
+    PCH_B   ~~~~\__/~~~~~~~~~~\__/~~~~~~~~~~~~~~~~~~     precharge released for the read
+    WL r    ____/~\_________________________________     rises with WLR, ends at DONE
+    BL      ~~~~\_/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~     a 1 falls about 0.4 V, REF half as far
+    SAE     _____/~\________________________________     fired by DONE
+    Q       ======X==== row r ==========X== row r+1      taken by the controller here ^
+
+Within the cycle the precharge is released, the addressed wordline and the replica wordline rise together, and
+the replica bitline, which falls six times as fast as a bitline read as 1, trips DONE. DONE drops the wordlines
+in one gate and fires the 16 sense latches, which compare each bitline with REF, a line that falls at half the
+rate of a 1. A NOR latch holds Q, and the precharge returns once a replica latch on REF has resolved. The read
+cycle of the specification runs from the precharge of one read to the latched row of the next: the restore after
+the previous read plus the access from CLK to Q.
+
+Read controller
+---------------
+
+bk_ctrl (rtl/bk_ctrl.sv) runs on VDDD from the system clock. On start it raises en, waits wake_cycles cycles,
+then reads rows 0 to 15 five times each, gap_cycles idle cycles apart, and votes each bit three of five. With raw
+high it reads each row once and passes the bits unvoted, which production test uses to find unstable cells. Each
+word leaves on id_word with its row on id_row and a one-cycle id_valid. After row 15 it lowers en and pulses done.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Meaning
+   * - clk, rst_n
+     - in
+     - 1
+     - clock, asynchronous active-low reset
+   * - start
+     - in
+     - 1
+     - read one ID
+   * - raw
+     - in
+     - 1
+     - one read a row, unvoted
+   * - wake_cycles
+     - in
+     - 22
+     - wait after en, up to 83.9 ms at 50 MHz
+   * - gap_cycles
+     - in
+     - 24
+     - idle cycles between the reads of one row, up to 335 ms at 50 MHz
+   * - en, re
+     - out
+     - 1
+     - macro enable, read enable
+   * - ra
+     - out
+     - 4
+     - row address
+   * - q
+     - in
+     - 16
+     - macro row data
+   * - id_word
+     - out
+     - 16
+     - voted or raw row
+   * - id_row
+     - out
+     - 4
+     - its row
+   * - id_valid, busy, done
+     - out
+     - 1
+     - status
+
+Rising edges are counted from the one that takes start (edge 0), with w = wake_cycles and g = gap_cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Raw
+     - Voted
+   * - en and busy rise
+     - edge 0
+     - edge 0
+   * - read k of row r is decided (re and ra follow on the falling edge)
+     - edge w + 1 + r
+     - edge w + 1 + r (4g + 5) + k (g + 1)
+   * - id_valid of row r
+     - edge w + 3 + r
+     - edge w + 7 + 4g + r (4g + 5)
+   * - done, en and busy fall
+     - edge w + 19
+     - edge w + 83 + 64g
+
+Settings. wake_cycles = 4,000,000 (80 ms at 50 MHz) covers the slowest wake measured at ss_1v40_0c. The five
+reads of a row only help against noise if they see independent noise samples, so gap_cycles must span about three
+noise correlation times of the chain at the slowest corner. The model gives 2.7 to 6.6 ms at tt_1v80_27c (200
+samples) and 50.0 to 57.5 ms at ss_1v40_0c (6 samples, `signoff sim signoff/bobkey.toml model --corner ss_1v40_0c
+--samples 6`, outside CI, on commit 1692528), so gap_cycles = 9,000,000 (180 ms at 50 MHz) is used. A full voted
+ID then takes 64 gaps, about 11.5 s at 50 MHz.
+
+The controller closes timing in the stock OpenROAD flow on sky130hd at 50 MHz with a 5% derate, with 3.63 ns of
+setup and 1.09 ns of hold slack at ss_n40C_1v60 and 5.07 ns and 0.17 ns at ff_n40C_1v95, and routes with no
+violation.
+
+Results
+-------
+
+The table holds every row of the specification at every corner, with its source: the schematic with estimated
+wire loads, the extracted 4 by 4 tile, the Python model, the controller's Icarus benches or its routed netlist.
+Each cell gives the mean for a yield row (flipped bits, ones, unstable bits, agreement), else the range over the
+samples. The margin is the distance from the worst corner to the limit, negative where the limit is missed.
+
+.. include:: results_table.rst
+
+Three rows miss. The read current is 66.9 to 67.9 uA against 60 uA, and every smaller read path tried misread at
+ss_1v40_0c with mismatch (doc/failures.rst). One bit of the 248 read at tt_1v80_27c differs from its cell's
+DC-resolved output: that cell's first four stages all sit between the rails at its operating point, so its
+offset is a fraction of a microvolt and it had not settled 80 ms after EN. The stretch row of 4% flipped bits is
+met.
+
+Model against the transistors
+-----------------------------
+
+The model (model/bobkey_model.py) measures every pair's switching voltage and every stage's gain from DC runs of
+the sample's own cell, forms the chain's input-referred offset from them, and sets it against the chain's
+input-referred noise from `.noise` at the balanced operating point, integrated from 1 Hz to 10 MHz. The noise is
+an estimate, since ngspice has no periodic noise analysis. At tt_1v80_27c over the 200 samples:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Model
+     - Transistors
+   * - bits equal
+     - 200 of 200
+     - (the chain's DC-resolved bit)
+   * - ones
+     - 99 of 200
+     - 99 of 200
+   * - input-referred offset
+     - sigma 16.1 mV, -46.3 to 42.2 mV
+     - sigma 15.2 mV, -53.7 to 36.5 mV (chain bench's probe)
+   * - noise (estimate)
+     - 83 to 124 uV, median 90 uV
+     -
+   * - stage gain
+     - 58.8 to 62.8 (first stage)
+     -
+   * - chance of one read differing from the majority
+     - at most 6e-8
+     -
+   * - unstable over 1000 reads
+     - 0 of 200
+     -
+
+The smallest offset among the 200 samples is 0.47 mV, 5.3 times its noise estimate, so no sample is unstable. A
+cell whose stages all sit between the rails, like the one that misread in the macro bench, has an offset of a
+fraction of a microvolt and would be unstable, but none is among these 200 samples.
+
+Supply current
+--------------
+
+Reading back to back at 50 MHz on the pattern that discharges every bitline, at tt_1v80_27c over three samples,
+the macro draws 66.9 to 67.9 uA from VDD. By block, from each block's own supply branch:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Current
+   * - bk_timing (sequencer and replica latch)
+     - 16.8 to 17.8 uA
+   * - bk_sense (16 sense latches)
+     - 17.8 to 18.1 uA
+   * - bk_rowdec (decoder and wordline drivers)
+     - 12.6 to 12.9 uA
+   * - bk_refcol (reference and replica columns)
+     - 11.7 to 12.4 uA
+   * - bk_precharge (16 bitlines)
+     - 6.2 to 6.7 uA
+   * - header and array
+     - 0.3 to 1.8 uA
+
+In sleep the macro draws at most 0.30 nA (ff_1v95_70c) against the specification's 20 nA.
+
+Area
+----
+
+The 4 by 4 tile drawn by layout/bk_tile4.py is 2,422 um2, so one cell with its share of the wordlines and
+bitlines takes 151 um2, 8,958 F2 with F = 130 nm. The array of 256 cells takes about 38,800 um2. The periphery is
+not drawn.
+
+Plots
+-----
+
+.. figure:: offsets.png
+
+   Input-referred offset at tt_1v80_27c, and flipped bits and ones at every corner over 200 samples.
+   doc/offsets.txt names the run.
+
+.. figure:: wake.png
+
+   Wake-up of one row at ss_1v40_0c from a long sleep. doc/wake.txt names the run.
+
+.. figure:: read.png
+
+   One read's bitlines and REF at ss_1v40_0c. doc/read.txt names the run.
+
+.. figure:: tile.png
+
+   The 4 by 4 tile.
