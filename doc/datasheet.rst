@@ -189,11 +189,12 @@ samples. The margin is the distance from the worst corner to the limit, negative
 
 .. include:: results_table.rst
 
-Three rows miss. The read current is 66.9 to 67.9 uA against 60 uA, and every smaller read path tried misread at
+Two rows miss. The read current is 66.9 to 67.9 uA against 60 uA, and every smaller read path tried misread at
 ss_1v40_0c with mismatch (doc/failures.rst). One bit of the 248 read at tt_1v80_27c differs from its cell's
 DC-resolved output: that cell's first four stages all sit between the rails at its operating point, so its
 offset is a fraction of a microvolt and it had not settled 80 ms after EN. The stretch row of 4% flipped bits is
-met.
+met. The wake bench reads on a 1 ms grid once every output of its row has crossed to its DC side, so wake_ms
+falls on that grid: the worst, 9.998 ms at ss_1v40_0c, is the first read of that sample that came right.
 
 Model against the transistors
 -----------------------------
