@@ -561,3 +561,14 @@ Model under a fault
 Measuring each stage with only its input held made the model stop under a slip that feeds one stage into another,
 because the measured stage was clamped or lost its crossing, and the sign-off counts a crash as no catch. Every
 chain node is now held during the measurement sweeps.
+
+A near-balanced cell was still between the rails after 80 ms
+------------------------------------------------------------
+
+On the mismatch draw that came with the folded devices, the macro bench at tt_1v80_27c sample 6 read the cell of
+row 14, column 15 as 0 against a DC-resolved 1. Its output stood at 0.315 V when its row was read 80 ms after EN,
+and its first four stages all sit between the rails at the operating point (n1 1.39995, n2 1.3704, n3 1.3713 V),
+so the chain's input-referred offset is a fraction of a microvolt. n1 was still 12 uV from its operating point at
+80 ms and moved by under 10 uV in the last 40 ms, and a rerun with reltol 1e-4 gave the same trajectory, so the
+step control is not the cause. The model's noise estimate at the input is about 90 uV, so such a cell's bit is
+set by noise in silicon. This is not fixed: function_typical stands in signoff/pending with this cause.

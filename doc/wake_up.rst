@@ -258,3 +258,13 @@ saved cell outputs), by 10.8 ms at tt_1v80_27c and by 4.7 ms at the other corner
 every corner. The wake bench's 16-cell row at ss_1v40_0c came right at 16.0, 8.0 and 15.5 ms in the same run. The
 controller's wake wait is therefore sized for about 40 ms at ss_1v40_0c, with margin, while the wake-up row's
 10 ms stays out of reach there.
+
+After the folded devices
+------------------------
+
+With the reference column's ports and the cell's NMOS fingers written as one kit device with mult and m, every
+mismatch draw changed, and the wake bench now reads on a 1 ms grid once every output of the row has crossed to
+its DC side. In the clean-clone CI run of commit fd8a7f7 the wake-up row was met at every corner: the worst
+figure was 9.998 ms at ss_1v40_0c (samples 9.998, 0.998 and 6.998 ms), and the slowest cell there crossed
+mid-rail for the last time 9.07 ms after EN. The cells and their sizes are those of attempt 4, so this is the same
+design on another draw, with a margin of one read slot at ss_1v40_0c.

@@ -16,6 +16,8 @@ macro runs from 1.40 to 1.95 V at 0 to 70 C and sleeps behind a PMOS header betw
                     16 x 16 bk_cell array --> BL[15:0]   bk_refcol --> REF, DONE
                     bk_precharge on every BL
                     16 x bk_sense (gates on BL and REF) --> Q[15:0]
+
+ VDDD: bk_ctrl (rtl/bk_ctrl.sv) --> EN, CLK, RE, RA[3:0] ;  Q[15:0] --> voted 16-bit words
 ```
 
 ## How it works
@@ -59,6 +61,11 @@ ground in sleep, and its periphery leg (VDDP) carries the read current with a 9 
 | bk_macro | spice/bk_macro.spice | VDD VNW VSS EN CLK RE RA0..RA3 Q0..Q15 |
 | bk_load | spice/bk_load.spice | VDDA VNW VSS, the static current and junctions of 16 cells that a bench leaves out |
 | bk_tile4 | spice/bk_tile4.spice (written by spice/gen_tile.py), layout/bk_tile4.py | VDDA VNW VSS WL0..WL3 BL0..BL3 |
+| bk_ctrl | rtl/bk_ctrl.sv | see Read controller |
+
+The reference column's ports that share their gate and drain nets, and each stage's four NMOS fingers in the
+cell, are written as one kit device with mult and m. That keeps each finger's width bin, scales the mismatch draw
+as for the fingers' sum and puts one device in place of several into every time point.
 
 ## Read controller
 
@@ -98,7 +105,7 @@ repairs at ss_n40C_1v60 and ff_n40C_1v95, the library views around VDDD's 1.60 t
 slower at -40 C than at 100 C (3.63 against 3.84 ns of setup slack), so the cold view serves as the slow one. The
 script then extracts the routed design and takes the worst slack with one corner loaded at a time and a 5% derate.
 The tightest setup paths are re and ra, which have half a period from the falling edge to the macro's rising edge,
-less the 4 ns allowed for the macro's input buffers.
+less the 4 ns allowed for the macro's input buffers. The figures are those of the CI run named in Results.
 
 | Figure | Value |
 |---|---|
@@ -107,6 +114,28 @@ less the 4 ns allowed for the macro's input buffers.
 | hold_slack_slow_ns | 1.089 |
 | setup_slack_fast_ns | 5.065 |
 | hold_slack_fast_ns | 0.172 |
+
+The macro bench drives the macro with the controller itself. bench/ctrl_stimulus.sv runs rtl/bk_ctrl.sv in Icarus
+with raw high, a clock of four 20 ms cycles through the wake and 50 MHz from one cycle before the first read, and
+writes its clk, en, re and ra as PWL sources at the corner's vddd (`make stimulus` writes
+build/ctrl/macro_stimulus.spice). Kit buffers on VDDD drive the macro's pins from them, and kit flops on VDDD take
+Q. The controller's outputs do not depend on q, so this drives the macro exactly as the controller would, but its
+own q capture and vote are not in the transistor-level run: inside ngspice's d_cosim the controller made the run
+far slower (doc/failures.rst).
+
+## Model
+
+model/bobkey_model.py, run by the `model` bench once a sample, simulates the sample's own cell. DC sweeps with every
+chain node held give each pair's switching voltage and each stage's gain, and the chain's input-referred offset
+follows from them as the designer writes it:
+
+    offset = (Vs0 - Vs1) + (Vs2 - Vs1)/A1 - (Vs3 - Vs2)/(A1 A2) + (Vs4 - Vs3)/(A1 A2 A3) - (VDDA/2 - Vs4)/(A1 A2 A3 A4)
+
+`.noise` at the balanced chain gives the input-referred noise from 1 Hz to 10 MHz, which the model prints as an
+estimate, since ngspice has no periodic noise analysis. The chance that one read differs from the majority is
+that of Gaussian noise beyond the offset, a bit is unstable if a fixed-seed draw falls inside 1 - (1 - p)^1000,
+and the noise's corner frequency gives its correlation time, which sets the controller's gap_cycles. The model's
+bit is compared with the chain's own DC-resolved output in the same run.
 
 ## Layout
 
