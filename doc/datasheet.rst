@@ -8,7 +8,8 @@ rail, so every cell settles to a bit of its own after power-up. A PMOS header cu
 the supply between authentications. The read controller bk_ctrl wakes the macro, reads every row five times and
 votes each bit.
 
-Every figure on this page comes from the clean-clone CI run named in Results, unless a section names another run.
+Every figure on this page comes from the clean-clone CI run of commit 1692528 on two cores, unless a section
+names another run.
 
 Pins
 ----
@@ -182,7 +183,8 @@ violation.
 Results
 -------
 
-The table holds every row of the specification at every corner, with its source: the schematic with estimated
+The table, written by doc/results.py from that run's sign-off folders, holds every row of the specification at
+every corner, with its source: the schematic with estimated
 wire loads, the extracted 4 by 4 tile, the Python model, the controller's Icarus benches or its routed netlist.
 Each cell gives the mean for a yield row (flipped bits, ones, unstable bits, agreement), else the range over the
 samples. The margin is the distance from the worst corner to the limit, negative where the limit is missed.

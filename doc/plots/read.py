@@ -117,7 +117,7 @@ def read_run(folder, corner, sample, simulate):
             raise common.PlotError(f"{run / WAVES}.txt has no {name}")
     found = common.figures(run / "run.log")
     clock = probes["sae"][1]
-    for name in [clock, "tsae", "read_ns", "bl0_margin_mv", "bl1_margin_mv"]:
+    for name in [clock, "tsae", "read_ns", "access_ns", "restore_ns", "bl0_margin_mv", "bl1_margin_mv"]:
         if name not in found:
             raise common.PlotError(f"{run / 'run.log'} prints no {name}")
     return runs, run, waves, probes, found[clock], found
@@ -169,7 +169,8 @@ def plot(argv=None):
                f"{arguments.sample}, from the rising CLK edge that starts it. When SAE rises (dotted), the bitline "
                f"read as 0 stands {found['bl0_margin_mv']:.0f} mV above REF and the bitline read as 1 stands "
                f"{found['bl1_margin_mv']:.0f} mV below it (bl0_margin_mv and bl1_margin_mv), and the row is "
-               f"latched {found['read_ns']:.2f} ns after the edge (read_ns).",
+               f"latched {found['access_ns']:.2f} ns after the edge (access_ns). With the previous read's restore "
+               f"of {found['restore_ns']:.2f} ns this gives the read cycle of {found['read_ns']:.2f} ns (read_ns).",
                "The read bench writes no waveforms, so they come from a second run of the same deck. After the "
                f"command below, {where}/run.sp was copied to {where}/{WAVES}.sp with `set wr_singlescale`, "
                f"`set wr_vecnames` and a `wrdata {WAVES}.txt` of the deck's saved vectors added before its "

@@ -1,0 +1,221 @@
+.. Written by doc/results.py from the clean-clone two-core CI run of commit 1692528; do not edit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Source
+     - tt_1v80_27c
+     - ss_1v40_0c
+     - ff_1v95_70c
+     - sf_1v95_0c
+     - fs_1v40_70c
+     - Margin
+   * - function_typical
+     - at most 0
+     - schematic
+     - 0 to 1
+     - 
+     - 
+     - 
+     - 
+     - -1
+   * - function_corners
+     - at most 0
+     - schematic
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - flipped_bits
+     - at most 8 %
+     - schematic
+     - 0
+     - 0.5
+     - 0.5
+     - 0.5
+     - 0
+     - 7.5
+   * - flipped_bits_stretch
+     - at most 4 %
+     - schematic
+     - 0
+     - 0.5
+     - 0.5
+     - 0.5
+     - 0
+     - 3.5
+   * - fraction_of_ones
+     - 40 to 60 %
+     - schematic
+     - 49.5
+     - 50
+     - 49
+     - 49.5
+     - 49.5
+     - 9
+   * - unstable_bits
+     - at most 6 %
+     - model
+     - 0
+     - 
+     - 
+     - 
+     - 
+     - 6
+   * - model_agreement
+     - at least 97 %
+     - model
+     - 100
+     - 
+     - 
+     - 
+     - 
+     - 3
+   * - read_cycle
+     - at most 20 ns
+     - schematic
+     - 4.878 to 4.953
+     - 12.75 to 13.09
+     - 3.575 to 3.59
+     - 4.634 to 4.7
+     - 7.18 to 7.218
+     - 6.91
+   * - wake_up
+     - at most 10 ms
+     - schematic
+     - 0.998
+     - 0.998 to 9.998
+     - 0.998
+     - 0.998 to 1.998
+     - 0.998
+     - 0.002
+   * - read_current
+     - at most 60 uA
+     - schematic
+     - 66.85 to 67.94
+     - 
+     - 
+     - 
+     - 
+     - -7.94
+   * - power_down_current
+     - at most 20 nA
+     - schematic
+     - 0.004812
+     - 0.0005678
+     - 0.3005
+     - 0.003985
+     - 0.2743
+     - 19.7
+   * - controller_bench
+     - at most 0
+     - Icarus
+     - 0
+     - 
+     - 
+     - 
+     - 
+     - 0
+   * - controller_reset
+     - at most 0
+     - Icarus
+     - 0
+     - 
+     - 
+     - 
+     - 
+     - 0
+   * - controller_route
+     - at most 0
+     - routed controller
+     - 0
+     - 
+     - 
+     - 
+     - 
+     - 0
+   * - controller_setup_slow
+     - at least 0 ns
+     - routed controller
+     - 3.631
+     - 
+     - 
+     - 
+     - 
+     - 3.63
+   * - controller_hold_slow
+     - at least 0 ns
+     - routed controller
+     - 1.089
+     - 
+     - 
+     - 
+     - 
+     - 1.09
+   * - controller_setup_fast
+     - at least 0 ns
+     - routed controller
+     - 5.065
+     - 
+     - 
+     - 
+     - 
+     - 5.07
+   * - controller_hold_fast
+     - at least 0 ns
+     - routed controller
+     - 0.172
+     - 
+     - 
+     - 
+     - 
+     - 0.172
+   * - tile_flipped_bits
+     - at most 8 %
+     - extracted tile
+     - 0
+     - 0
+     - 0.9615
+     - 0.4808
+     - 0
+     - 7.04
+   * - tile_flipped_bits_stretch
+     - at most 4 %
+     - extracted tile
+     - 0
+     - 0
+     - 0.9615
+     - 0.4808
+     - 0
+     - 3.04
+   * - tile_fraction_of_ones
+     - 40 to 60 %
+     - extracted tile
+     - 47.12
+     - 47.12
+     - 48.08
+     - 47.12
+     - 47.12
+     - 7.12
+   * - tile_read_cycle
+     - at most 20 ns
+     - extracted tile
+     - 5.286 to 5.355
+     - 14.12 to 14.93
+     - 3.885 to 3.959
+     - 4.98 to 5.089
+     - 7.978 to 8.36
+     - 5.07
+   * - tile_first_node_coupling
+     - at most 10 aF
+     - extracted tile
+     - 1.33
+     - 1.33
+     - 1.33
+     - 1.33
+     - 1.33
+     - 8.67

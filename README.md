@@ -151,57 +151,80 @@ down and back sixteen times at ss_1v40_0c moved no first node by more than 0.44 
 
 ![bk_tile4](doc/tile.png)
 
+The datasheet (doc/datasheet.rst) gives the macro's pins and read timing, the controller's ports and sequence,
+every row at every corner with its margin and source, the model against the transistors, the read current by
+block, the area and the main plots.
+
 ## Results
 
-Every figure below comes from the clean-clone run of .ci/run on commit db3d862 (2026-12-22), from the schematic
-except the tile rows, which are from the extracted tile. Each open row stands in signoff/pending with its figures.
+Every figure below comes from the clean-clone run of .ci/run on commit 1692528 (2026-12-23) on two cores, from the
+schematic except the tile rows, which are from the extracted tile, and the model's and the controller's rows. The
+figures of every simulation equal those of an earlier clean-clone run of commit fd8a7f7 on eight cores, whose
+benches and netlists are the same. doc/datasheet.rst gives every row at every corner with its margin. Each open row
+stands in signoff/pending with its figures.
 
 | Row (limit) | tt_1v80_27c | ss_1v40_0c | ff_1v95_70c | sf_1v95_0c | fs_1v40_70c | Met |
 |---|---|---|---|---|---|---|
-| function_typical, wrong bits (0) | 0 in all 8 samples | | | | | yes |
+| function_typical, wrong bits (0) | 0 in 7 samples, 1 in sample 6 | | | | | no |
 | function_corners, wrong bits (0) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | yes |
-| flipped_bits (8%) | 0% | 0% | 0% | 0% | 0% | yes |
-| fraction_of_ones (40 to 60%) | 48.5% | 48.5% | 48.5% | 48.5% | 48.5% | yes |
-| read_cycle (20 ns) | 3.31 to 3.35 ns | 9.18 to 9.31 ns | 2.43 to 2.46 ns | 3.12 to 3.17 ns | 5.37 to 5.44 ns | yes |
-| wake_up (10 ms) | 1.0 to 1.5 ms | 16.0, 8.0, 15.5 ms | 0.5 ms | 1.5 to 2.5 ms | 0.5 ms | no |
-| read_current (60 uA) | 66.8 to 68.4 uA | | | | | no |
-| power_down_current (20 nA) | 0.0046 nA | 0.0006 nA | 0.30 nA | 0.0039 nA | 0.27 nA | yes |
+| flipped_bits (8%) | 0% | 0.5% | 0.5% | 0.5% | 0% | yes |
+| fraction_of_ones (40 to 60%) | 49.5% | 50.0% | 49.0% | 49.5% | 49.5% | yes |
+| unstable_bits (6%, model) | 0% | | | | | yes |
+| model_agreement (97%, model) | 100% | | | | | yes |
+| read_cycle (20 ns) | 4.88 to 4.95 ns | 12.7 to 13.1 ns | 3.57 to 3.59 ns | 4.63 to 4.70 ns | 7.18 to 7.22 ns | yes |
+| wake_up (10 ms) | 1.0 ms | 1.0 to 10.0 ms | 1.0 ms | 1.0 to 2.0 ms | 1.0 ms | yes |
+| read_current (60 uA) | 66.9 to 67.9 uA | | | | | no |
+| power_down_current (20 nA) | 0.0048 nA | 0.0006 nA | 0.30 nA | 0.0040 nA | 0.27 nA | yes |
+| controller bench and reset test (0) | 0 failures, 0 unknown outputs | | | | | yes |
+| controller flow (0 violations, slack at least 0) | 0 violations; setup 3.63 and 5.07 ns, hold 1.09 and 0.17 ns at the slow and fast corners | | | | | yes |
 | tile_flipped_bits, tile_fraction_of_ones (extracted) | 0%, 47.1% | 0%, 47.1% | 0.96%, 48.1% | 0.48%, 47.1% | 0%, 47.1% | yes |
-| tile_read_cycle (extracted, 20 ns) | 3.63 to 3.79 ns | 10.1 to 10.8 ns | 2.64 to 2.76 ns | 3.34 to 3.61 ns | 5.94 to 6.32 ns | yes |
+| tile_read_cycle (extracted, 20 ns) | 5.29 to 5.35 ns | 14.1 to 14.9 ns | 3.88 to 3.96 ns | 4.98 to 5.09 ns | 7.98 to 8.36 ns | yes |
 | tile_first_node_coupling (extracted, 10 aF) | 1.33 aF | | | | | yes |
 
-The main function is met at every corner and sample. At ss_1v40_0c it needs the macro bench's 80 ms wake wait
-(within the read controller's 22-bit wake counter at 50 MHz), since the wake-up row itself misses there; at
-fs_1v40_70c it needed the sense latch's cross-coupled NMOS at twice the width (doc/failures.rst). On the read
-bench the BL-to-REF margins for a 0 and a 1 are within 0.99 to 1.16 of each other at every corner and sample, and
-the lowest bitline reaches 349 to 534 mV below VDDP, over the 400 mV aimed at except at fs_1v40_70c. The read
-current is over its limit because every smaller read path misread at ss_1v40_0c with mismatch
-(doc/failures.rst). The replica fault raises it further, but since the row already fails it catches nothing
-yet.
+The read cycle now counts from the precharge of one read to the latched row of the next, the restore after the
+previous read plus the access from CLK to Q (3.8 and 9.2 ns at ss_1v40_0c). The main function is met at every
+corner and sample of function_corners. At tt_1v80_27c one cell of sample 6 sits with its first four stages between
+the rails, so its offset is a fraction of a microvolt, and it had not settled when its row was read 80 ms after
+EN (doc/failures.rst). The wake-up row is now met at every corner, with 9.998 ms at ss_1v40_0c as the worst
+(doc/wake_up.rst). The read current is over its limit because every smaller read path misread at ss_1v40_0c with
+mismatch. The replica fault raises it to about 93 uA, but since the row already fails it catches nothing yet. The
+model's and the controller's faults are caught. On the read bench the BL-to-REF margins for a 0 and a 1 are 0.69 to
+1.51 of each other, and the lowest bitline reaches 340 to 536 mV below VDDP, under the 400 mV aimed at at
+fs_1v40_70c; both are listed.
 
 ### Simulation time
 
-CPU per run, as wall time of each run folder in the same CI run with 8 runs at a time on 8 cores:
+The two-core run above (`taskset -c 0,1 bash .ci/run` on a clean clone with CI=true and an empty HOME) took
+3,358 s of wall time, and its sign-off runs used 6,525 s of CPU (.ci/run prints both, with its core count). The
+fixed reference run (../shared/calibration/run) took 232 s on one core of the same machine just before it, as it
+had twice earlier that day, so the run took 14.5 times the reference against the 11 times that the plan allows;
+this is listed in signoff/pending. Each run's time below is the wall time of its run folder, with two runs at a
+time on the two cores, and the plan's budgets are for the slower machines, where the reference takes about twice
+as long as here.
 
-| Bench | Runs in CI | Budget each | Measured each |
-|---|---|---|---|
-| chain | 1000 | 3 s | 0.9 s median, 2.2 s at most |
-| macro | 20 | 2 min | 9.8 min median, 10.6 min at most |
-| wake | 15 | 2 min | 1.5 min median, 11.5 min at most (ss_1v40_0c) |
-| read | 15 | 2.5 min | 4.3 min median, 4.7 min at most |
-| power (and the replica fault) | 6 | 3 min | 3.7 min median, 4.0 min at most |
-| sleep | 5 | 3 min | 1.7 min median, 1.7 min at most |
-| tile | 65 | 1 min | 3.2 s median, 8.8 s at most |
-| tile_read | 15 | 1 min | 1.2 min median, 1.4 min at most |
+| Bench | Runs in CI | Plan's budget each | Measured each | CPU in all |
+|---|---|---|---|---|
+| macro | 20 | 2 min | 171 s median, 223 s at most | 3,496 s |
+| read | 15 | 1.5 min | 38 s median, 49 s at most | 570 s |
+| chain | 1,000 | 1.2 s | 0.5 s median, 1.2 s at most | 530 s |
+| tile_read (tile configuration) | 15 | 15 min for the tile benches | 24 s median, 32 s at most | 357 s |
+| wake | 15 | 1.5 min | 19 s median, 63 s at most (ss_1v40_0c) | 350 s |
+| flow | 1 | 5 min with ctrl | 198 s on two threads | 198 s of wall time |
+| model | 200 | 3 s | 0.7 s median, 1.3 s at most | 138 s |
+| tile (tile configuration) | 65 | (with tile_read) | 1.8 s median | 124 s |
+| power | 3 | 1.5 min | 29 s median, 48 s at most | 107 s |
+| sleep | 5 | 1.5 min | 19 s median | 93 s |
+| ctrl | 1 | (with flow) | 77 s | 77 s |
+| faults: the model's 200 samples, the controller's bench, the replica's 3 power runs | 204 | 20 min | 1.7 s, 89 s and 74 s | 623 s |
 
-The whole run took 3,075 s of wall time (.ci/run prints it), against the 30 minutes aimed at; the macro's wake wait
-went from 30 to 80 ms in this commit. In that run the tile benches shared the machine with eight wake runs at the
-crossings started beside it, so their times are high. A second clean-clone run, of commit 25f2bec, which changed
-only documents, comments and the pending list, took 2,881 s with the machine to itself and gave the same verdicts.
-The tile's sign-off (DRC, LVS, extraction, its rows and the bitline-via fault) passes. Macro, wake, read, power and
-tile_read are over their budgets, and macro alone is about half of the CPU. A step limit only in the first 10 ns of
-each macro cycle cut a tt_1v80_27c macro run by 14% with the same bits, and is not taken yet. ngspice's bypass
-option took a macro run from 479 to 292 s but froze the slow wake, so no bench uses it (doc/failures.rst).
+The macro bench is over its budget and is half of the CPU. Against the corners work it was cut by writing the
+reference column's shared ports and the cell's NMOS fingers as one kit device with mult and m (the read bench went
+from 108 to 72 s at tt_1v80_27c with the same figures without mismatch, and the chain bench from 0.8 to 0.5 s a
+run), by holding the step only through each read's first 10 ns (25% fewer time points and 12% less time on one
+macro run), and by clocking the controller in four slow cycles through the wake. ngspice's bypass froze the slow wake and misread on the read bench, a stop and resume at the end
+of the wake did not converge, and the controller inside d_cosim made the run slower (doc/failures.rst). Outside CI, a larger
+trtol (14) cut the Newton iterations of the macro run at tt_1v80_27c sample 1 by 13% with the same bits and VDDA
+drop, and a reltol of 2e-3 by 15%; neither is taken, since neither was tried at the other corners.
 
 ## Running it
 
@@ -218,18 +241,24 @@ and run the project's own tests with
 
     make test
 
-`.ci/run` does both, then prints `signoff/pending` and its own wall time. While designing, one bench runs at one
-corner with `make sim BENCH=read CORNER=ss_1v40_0c SAMPLES=3`, and `make crossings` runs each block's shortest
-bench at the corners beside the locked ones (doc/crossings.rst).
+`.ci/run` does both, then prints `signoff/pending`, its core count, its wall time and the CPU time of the
+sign-off runs. While designing, one bench runs at one corner with `make sim BENCH=read CORNER=ss_1v40_0c
+SAMPLES=3`, and `make crossings` runs each block's shortest bench at the corners beside the locked ones
+(doc/crossings.rst). `make ctrl` and `make flow` run the controller's testbenches and its flow, `make stimulus`
+writes the controller's sources for the macro bench, and `make plots` draws the datasheet's plots from a sign-off
+run.
 
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file, spice/gen_array.py, which writes the array netlists, and spice/gen_tile.py, which writes the tile's schematic |
+| rtl/ | the read controller |
+| flow/ | the controller's OpenROAD flow script, its configuration and constraints |
+| model/ | the Python model of the cell's errors and noise |
 | layout/ | the tile's gdstk script, its plot and the coupling reader for its extraction |
-| bench/ | ngspice testbenches, their generators and their readout |
+| bench/ | ngspice testbenches, their generators, their readout and the controller's stimulus for the macro bench |
 | sizing/ | table generators and sizing scripts |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| doc/ | design review table, design failures, wake-up attempts, crossings and the tile plot |
-| tests/ | pytest tests; tests/cases holds their inputs and tests/faults the planted faults |
+| doc/ | datasheet, design review table, design failures, wake-up attempts, crossings, the plots and their generators (doc/plots, doc/results.py) |
+| tests/ | pytest tests, the controller's Icarus testbenches (tests/ctrl); tests/cases holds their inputs and tests/faults the planted faults |
