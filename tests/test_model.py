@@ -178,14 +178,14 @@ def test_median_of_a_silent_spectrum_fails():
 # simulator output
 
 def test_raw_file():
-    vectors = model.read_raw(CASES / "sweep_short.raw")
+    vectors = model.read_raw(CASES / "sweep_short_raw.txt")
     assert vectors["v(v-sweep)"] == [1.3, 1.301, 1.302]
     assert vectors["i(vtap1)"] == [-1e-11, -5e-12, 3e-12]
     assert model.crossing(vectors["v(v-sweep)"], vectors["i(vtap0)"]) == pytest.approx(1.3006667, abs=1e-6)
 
 
-@pytest.mark.parametrize("name", ["sweep_truncated.raw", "sweep_garbled.raw", "sweep_nan.raw",
-                                  "sweep_complex.raw"])
+@pytest.mark.parametrize("name", ["sweep_truncated_raw.txt", "sweep_garbled_raw.txt", "sweep_nan_raw.txt",
+                                  "sweep_complex_raw.txt"])
 def test_bad_raw_file_fails(name):
     with pytest.raises(ValueError):
         model.read_raw(CASES / name)
@@ -198,7 +198,7 @@ def test_missing_raw_file_fails(tmp_path):
 
 def test_missing_vector_fails():
     with pytest.raises(ValueError):
-        model.vector(model.read_raw(CASES / "sweep_short.raw"), "i(vtap4)")
+        model.vector(model.read_raw(CASES / "sweep_short_raw.txt"), "i(vtap4)")
 
 
 def test_sparse_log_passes():
