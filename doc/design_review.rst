@@ -162,8 +162,9 @@ part of the project that will, where that part is not built yet.
      - CI took 4,158 s, wake runs at ss_1v40_0c reached their 30-minute limit without a figure, and the tile,
        model, controller and faults were still to come.
      - serious
-     - Wake reads every 0.5 ms to 20 ms and stops at the first right row, the read bench reads 5 times and once
-       after a gap, the power bench runs 10 cycles, and the sleep bench holds one row of cells.
+     - Wake reads on a 1 ms grid to 20 ms once the row's outputs have crossed and stops at the first right row, the
+       read bench reads 5 times and once after a gap, the power bench runs 7 cycles (2 to settle, 5 measured), and
+       the sleep bench holds one row of cells.
      - CI wall time printed by .ci/run, each bench's CPU time in the README
    * - DR-21
      - The macro bench's zero-width pulse train set no breakpoints, so its reads ran at ngspice's own step (up to
