@@ -571,4 +571,7 @@ and its first four stages all sit between the rails at the operating point (n1 1
 so the chain's input-referred offset is a fraction of a microvolt. n1 was still 12 uV from its operating point at
 80 ms and moved by under 10 uV in the last 40 ms, and a rerun with reltol 1e-4 gave the same trajectory, so the
 step control is not the cause. The model's noise estimate at the input is about 90 uV, so such a cell's bit is
-set by noise in silicon. This is not fixed: function_typical stands in signoff/pending with this cause.
+set by noise in silicon. Whether the operating point or the transient is the one that is off by those 12 uV is
+not known: an operating point of the same sample at reltol 1e-5, outside CI, failed gmin and source stepping, and
+its pseudo-transient had not finished after 30 CPU minutes. This is not fixed: function_typical stands in
+signoff/pending with this cause.
