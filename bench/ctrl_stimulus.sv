@@ -68,6 +68,7 @@ module ctrl_stimulus;
 
     deck = $fopen("macro_stimulus.spice", "w");
     $fdisplay(deck, "* clk, en, re and ra of bk_ctrl for bench/macro.sp (written by bench/ctrl_stimulus.sv, do not edit)");
+    $fdisplay(deck, ".param tstart=%.4fn tslow=%.4fn wake=%0d tclk=%.4fn", START, SLOW, WAKE, FAST);
     $fdisplay(deck, "Vclk clk_s 0 PWL(%s)", points[0]);
     $fdisplay(deck, "Ven en_c 0 PWL(%s)", points[1]);
     $fdisplay(deck, "Vre re_s 0 PWL(%s)", points[2]);

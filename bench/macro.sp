@@ -7,13 +7,10 @@ bobkey macro: the read controller's clock, enable, read enable and address wake 
 * high: a clock that is slow through the wake and 50 MHz from one cycle before the first read, EN raised on
 * the first edge, four slow cycles of 20 ms of wake and rows 0 to 15 read back to back. The 80 ms wait is what
 * ss_1v40_0c needs (the slowest cell measured there reached its side of mid-rail 37.7 ms after EN), within
-* the 83.9 ms that the 22-bit wake counter gives at 50 MHz. The times below follow that file.
+* the 83.9 ms that the 22-bit wake counter gives at 50 MHz. That file also sets tstart, tslow, wake and tclk.
 * A cell still on the wrong side of mid-rail when its row is read shows in unsettled_reads, which tells a
 * slow wake from a misread.
-.param tstart=2u
-.param tslow=20m
-.param wake=4
-.param tclk=20n
+.include $ROOT/build/ctrl/macro_stimulus.spice
 .param tfast={tstart + wake*tslow}
 .param tstop={tfast + 19*tclk + 5n}
 
@@ -29,10 +26,9 @@ Xperiph vdd 0 en clk re ra0 ra1 ra2 ra3
 Xarray vdda vdd 0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 bk_array_cross
 
-* controller side: the controller's sources into kit buffers on VDDD
+* controller side: the controller's sources, included above, into kit buffers on VDDD
 * Ven_awake holds EN high for the operating point only. Switching it with alter rather than alterparam
 * avoids a reset, which would parse and expand the whole netlist again.
-.include $ROOT/build/ctrl/macro_stimulus.spice
 .csparam controller_supply={vddd}
 Ven_awake en_s en_c 0
 Rclk clk_s 0 100k
