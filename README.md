@@ -194,28 +194,29 @@ fs_1v40_70c; both are listed.
 
 ### Simulation time
 
-The two-core run above (`taskset -c 0,1 bash .ci/run` on a clean clone with CI=true and an empty HOME) took
-3,358 s of wall time, and its sign-off runs used 6,525 s of CPU (.ci/run prints both, with its core count). The
-fixed reference run (../shared/calibration/run) took 232 s on one core of the same machine just before it, as it
-had twice earlier that day, so the run took 14.5 times the reference against the 11 times that the plan allows;
-this is listed in signoff/pending. Each run's time below is the wall time of its run folder, with two runs at a
-time on the two cores, and the plan's budgets are for the slower machines, where the reference takes about twice
-as long as here.
+The last two-core run (`taskset -c 0,1 bash .ci/run` on a clean clone of commit b20fda4 with CI=true and an empty
+HOME, the machine otherwise idle) took 2,572 s of wall time, and its sign-off runs used 4,994 s of CPU (.ci/run
+prints both, with its core count). It gave the same figures as the run of 1692528 above, which took 3,358 s with
+other work on the machine. The fixed reference run (../shared/calibration/run) took 218 s on one core of the same
+machine just before it (232 s twice earlier that day), so the run took 11.8 times the shorter reference against
+the 11 times that the plan allows; this is listed in signoff/pending. Each run's time below is the wall time of
+its run folder in the run of b20fda4, with two runs at a time on the two cores, and the plan's budgets are for
+the slower machines, where the reference takes about twice as long as here.
 
 | Bench | Runs in CI | Plan's budget each | Measured each | CPU in all |
 |---|---|---|---|---|
-| macro | 20 | 2 min | 171 s median, 223 s at most | 3,496 s |
-| read | 15 | 1.5 min | 38 s median, 49 s at most | 570 s |
-| chain | 1,000 | 1.2 s | 0.5 s median, 1.2 s at most | 530 s |
-| tile_read (tile configuration) | 15 | 15 min for the tile benches | 24 s median, 32 s at most | 357 s |
-| wake | 15 | 1.5 min | 19 s median, 63 s at most (ss_1v40_0c) | 350 s |
-| flow | 1 | 5 min with ctrl | 198 s on two threads | 198 s of wall time |
-| model | 200 | 3 s | 0.7 s median, 1.3 s at most | 138 s |
-| tile (tile configuration) | 65 | (with tile_read) | 1.8 s median | 124 s |
-| power | 3 | 1.5 min | 29 s median, 48 s at most | 107 s |
-| sleep | 5 | 1.5 min | 19 s median | 93 s |
-| ctrl | 1 | (with flow) | 77 s | 77 s |
-| faults: the model's 200 samples, the controller's bench, the replica's 3 power runs | 204 | 20 min | 1.7 s, 89 s and 74 s | 623 s |
+| macro | 20 | 2 min | 134 s median, 154 s at most | 2,715 s |
+| chain | 1,000 | 1.2 s | 0.4 s median, 1.0 s at most | 463 s |
+| read | 15 | 1.5 min | 28 s median, 39 s at most | 427 s |
+| wake | 15 | 1.5 min | 12 s median, 35 s at most (ss_1v40_0c) | 228 s |
+| tile_read (tile configuration) | 15 | 15 min for the tile benches | 14 s median, 19 s at most | 219 s |
+| flow | 1 | 5 min with ctrl | 180 s on two threads | 180 s of wall time |
+| model | 200 | 3 s | 0.6 s median, 1.2 s at most | 131 s |
+| tile (tile configuration) | 65 | (with tile_read) | 1.3 s median | 90 s |
+| ctrl | 1 | (with flow) | 71 s | 71 s |
+| power | 3 | 1.5 min | 22 s median, 23 s at most | 65 s |
+| sleep | 5 | 1.5 min | 12 s median | 58 s |
+| faults: the model's 200 samples, the controller's bench, the replica's 3 power runs | 204 | 20 min | 1.2 s, 68 s and 38 s | 422 s |
 
 The macro bench is over its budget and is half of the CPU. Against the corners work it was cut by writing the
 reference column's shared ports and the cell's NMOS fingers as one kit device with mult and m (the read bench went
