@@ -36,26 +36,29 @@ Xio vddd en_s clk_s re_s ra0_s ra1_s ra2_s ra3_s en clk re ra0 ra1 ra2 ra3
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tb_io
 
 * read window step limit
-* ngspice has no maximum step for part of a run, so five trains put a breakpoint every tlimit through the
-* first 10 ns of every 50 MHz cycle, where the read and the latch decide, and the step can never span more
-* there. At 1 ns vdda_drop_mv read 7% low, and at 2 ns one cell of column 15 was latched wrong.
-.param tlimit=0.5n
+* ngspice has no maximum step for part of a run, so three trains put a breakpoint every tlimit through the
+* first 12 ns of every 50 MHz cycle, where the read and the latch decide and the bitlines start to restore.
+* After a breakpoint ngspice takes a tenth of the gap to the next one and then doubles, so the step there is
+* at most 0.4 ns. With no trains two stand-in bits read wrong at ss_1v40_0c sample 1; the trains at 1 ns give
+* the same bits and VDDA drop as at 0.5 ns over the runs listed in doc/failures.rst, with the 1 ms wake step
+* below, in 8 to 18% fewer Newton iterations.
+.param tlimit=1n
 Vstep0 step0 0 PULSE(0 1 {tfast + tclk} {tlimit} {tlimit} {tlimit} {tclk})
 Vstep1 step1 0 PULSE(0 1 {tfast + tclk + 4*tlimit} {tlimit} {tlimit} {tlimit} {tclk})
 Vstep2 step2 0 PULSE(0 1 {tfast + tclk + 8*tlimit} {tlimit} {tlimit} {tlimit} {tclk})
-Vstep3 step3 0 PULSE(0 1 {tfast + tclk + 12*tlimit} {tlimit} {tlimit} {tlimit} {tclk})
-Vstep4 step4 0 PULSE(0 1 {tfast + tclk + 16*tlimit} {tlimit} {tlimit} {tlimit} {tclk})
 Rstep0 step0 0 1meg
 Rstep1 step1 0 1meg
 Rstep2 step2 0 1meg
-Rstep3 step3 0 1meg
-Rstep4 step4 0 1meg
 
-* the stop time needs more digits than a control line carries, so the transient is a card
-* Gear integration, because with the trapezoidal rule and the wake's 100 us steps a falling chain output
+* The stop time needs more digits than a control line carries, so the transient is a card. Its 1 ms step is
+* also its longest through the wake, where ngspice would otherwise hold it to the 100 us of a shorter
+* printing step. The chains then settle in about 370 steps, and at tt_1v80_27c sample 6 the near-balanced cell
+* of row 14, column 15 reaches the 1.76 V that a transient started from its operating point holds, where the
+* 800 shorter steps had left it at 0.31 V (doc/failures.rst).
+* Gear integration, because with the trapezoidal rule and the wake's long steps a falling chain output
 * rang to -0.27 V and then to 2.35 V when the step shrank for the reads, and was read as a 1.
 .option klu method=gear
-.tran 100u {tstop}
+.tran 1m {tstop}
 
 .control
 set num_threads=1

@@ -185,7 +185,7 @@ Results
 
 The table, written by doc/results.py from that run's sign-off folders, holds every row of the specification at
 every corner, with its source: the schematic with estimated
-wire loads, the extracted 4 by 4 tile, the Python model, the controller's Icarus benches or its routed netlist.
+wire loads, the extracted 4 by 4 tile, the Python model, the controller's logic benches (Icarus and Verilator) or its routed netlist.
 Each cell gives the mean for a yield row (flipped bits, ones, unstable bits, agreement), else the range over the
 samples. The margin is the distance from the worst corner to the limit, negative where the limit is missed.
 

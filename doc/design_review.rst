@@ -179,8 +179,14 @@ part of the project that will, where that part is not built yet.
        now held to 0.5 ns only through the first 10 ns of each 50 MHz cycle, where the read and the latch decide: on
        the macro bench of commit 9d2b105 at tt_1v80_27c sample 1, outside CI, that latched the same bits as the
        limit through whole cycles, gave the same VDDA drop (0.048 mV) and took 3,852 time points against 5,171. In
-       the clean-clone CI run of commit fd8a7f7 the VDDA drop at tt_1v80_27c sample 1 was 0.117 mV. The wake bench's 1 ns train against 0.5 ns left
-       every taken row, wake_ms and the settle figures unchanged at tt_1v80_27c samples 1 and 2.
+       the clean-clone CI run of commit fd8a7f7 the VDDA drop at tt_1v80_27c sample 1 was 0.117 mV. The train is now
+       a breakpoint every 1 ns through the first 12 ns of each cycle, which holds the step to at most 0.4 ns there,
+       and the wake runs with a 1 ms step: on copies of the run folders of the clean-clone CI run of commit b20fda4,
+       outside CI, that latched every bit right and gave the CI run's VDDA drop at tt_1v80_27c samples 1 and 6,
+       ss_1v40_0c samples 1 to 3 and sample 1 of the other three corners, with 8 to 18% fewer Newton iterations;
+       with no train two bits at ss_1v40_0c sample 1 were latched wrong (doc/failures.rst, Bench run time). The
+       wake bench's 1 ns train against 0.5 ns left every taken row, wake_ms and the settle figures unchanged at
+       tt_1v80_27c samples 1 and 2.
    * - DR-22
      - Q swings on VDDP while the controller's flops run on VDDD, 0.55 V higher at fs_1v40_70c, and the benches
        compared Q itself.

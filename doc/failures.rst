@@ -540,6 +540,40 @@ Bench run time
   75 s), as well as freezing the slow wake, so no bench uses it. In the macro bench, a stop and resume at the end
   of the wake, where bypass could have been switched on for the reads alone, stopped with too many iterations
   without convergence even with bypass left off.
+- The macro bench, run outside CI on copies of the run folders of the clean-clone CI run of commit b20fda4, one
+  run a core with eight at once (Newton iterations of the transient, then latched bits against DC-resolved):
+
+  ==================================================  =====================  ===============================
+  wake step, read trains                              iterations             wrong bits
+  ==================================================  =====================  ===============================
+  100 us; five trains of 0.5 ns over 10 ns (before)   19,107 tt s1; 19,176   0; 1 at tt s6 (the near-balanced
+                                                      tt s6; 19,202 to       cell); 0 at ss
+                                                      19,631 ss s1 to s3
+  1 ms; the same trains                               17,831 tt s1; 18,010   0 (tt s1, s6, ss s1)
+                                                      tt s6; 17,974 ss s1
+  1 ms; no trains                                     15,294 tt s1; 18,333   0 at tt; 2 stand-in bits at ss s1
+                                                      ss s1
+  1 ms; three trains of 1 ns over 12 ns (kept)        16,045 tt s1; 15,643   0 at tt s1, s6, ss s1 to s3,
+                                                      tt s6; 16,976 to       fs s1, sf s1, ff s1
+                                                      17,565 ss; 15,341 fs
+  1 ms; two trains of 1.5 ns over 12 ns               16,690 tt s1; 16,421   0 (tt s1, ss s1, s2)
+                                                      to 16,507 ss
+  1 ms; 1 ns trains; trtol 14 in place of 7           13,640 to 13,718 tt;   10 at ss s1; 0 at tt s1, s6,
+                                                      15,261 to 15,337 ss    ss s2, s3, fs s1
+  ==================================================  =====================  ===============================
+
+  With the kept trains the VDDA drop equalled that of the CI run at every run above (0.086 to 0.241 mV); with
+  trtol 14 it moved by up to 0.008 mV. itl4 at 6 or 25 changed no iteration
+  count, so no time point had reached the iteration limit. The wake alone (to the first 50 MHz cycle) took 2,078
+  of the 16,045 iterations at tt s1; each read cycle takes about 140 time points and 5.5 s. That the read at
+  ss_1v40_0c sample 1 latches two to ten stand-in bits wrong when only the integration is made coarser says its
+  margin there is thin against the bench's numerical error; it belongs with read_margin_ratio (DR-4).
+- Replacing the macro bench's 16 kit flops by inverter loads on Q, to take 384 devices out of every time point,
+  made a six-cycle run slower, not faster (over 120 s against 46 s at tt s1); the cause was not looked for and the
+  flops stay.
+- The controller testbench's widest gap, 16.7 million idle cycles, took about 55 of its 70 s in Icarus. It runs
+  alone in Verilator now (10 s, and 9.5 s to build), and every other case stays in Icarus for its four-state
+  values.
 
 Controller testbench
 --------------------
@@ -567,11 +601,20 @@ A near-balanced cell was still between the rails after 80 ms
 
 On the mismatch draw that came with the folded devices, the macro bench at tt_1v80_27c sample 6 read the cell of
 row 14, column 15 as 0 against a DC-resolved 1. Its output stood at 0.315 V when its row was read 80 ms after EN,
-and its first four stages all sit between the rails at the operating point (n1 1.39995, n2 1.3704, n3 1.3713 V),
-so the chain's input-referred offset is a fraction of a microvolt. n1 was still 12 uV from its operating point at
-80 ms and moved by under 10 uV in the last 40 ms, and a rerun with reltol 1e-4 gave the same trajectory, so the
-step control is not the cause. The model's noise estimate at the input is about 90 uV, so such a cell's bit is
-set by noise in silicon. Whether the operating point or the transient is the one that is off by those 12 uV is
-not known: an operating point of the same sample at reltol 1e-5, outside CI, failed gmin and source stepping, and
-its pseudo-transient had not finished after 30 CPU minutes. This is not fixed: function_typical stands in
-signoff/pending with this cause.
+and its first four stages all sit between the rails at the operating point (n0 1.37885, n1 1.39995, n2 1.37039,
+n3 1.36913, n4 1.7806 V), so the chain's input-referred offset is a fraction of a microvolt. n1 was still 12 uV
+from its operating point at 80 ms and moved by under 10 uV in the last 40 ms, and a rerun with reltol 1e-4 gave
+the same trajectory. The model's noise estimate at the input is about 90 uV, so such a cell's bit is set by noise
+in silicon. An operating point of the same sample at reltol 1e-5, outside CI, failed gmin and source stepping, and
+its pseudo-transient had not finished after 30 CPU minutes; one at reltol 1e-4 had not finished after 5 minutes.
+
+Then, outside CI on the run folder of the clean-clone CI run of commit b20fda4, a transient of 600 ms started from
+the operating point, with the macro awake and its clock still, held that cell's n1 within 6 uV of the operating
+point and n4 at 1.757 to 1.766 V: the operating point is a resting state of the circuit at the bench's tolerances,
+and it was the wake's transient that had not reached it. The wake had run at ngspice's longest step of 100 us, the
+bench's printing step, some 800 steps to 80 ms. With a 1 ms printing step, which allows 1 ms steps, the same wake
+took 373 steps and the cell's n4 stood at 1.762 V from 40 ms on, the 1.76 V of the transient from the operating
+point, and the cell read 1 (macro bench with the 1 ms step and the 1 ns read trains, same run folder). That is the
+step that the bench now uses (Bench run time). What made the shorter steps stop short is not known; the finding
+only says that the DC-resolved bit of a cell balanced this finely depends on how the wake is integrated, and the
+same can happen again on another draw.

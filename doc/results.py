@@ -96,7 +96,7 @@ def table(run, tile_run):
             name = row["name"]
             if name not in values:
                 raise ResultsError(f"{folder}: no value for row {name}")
-            source = {"model": "model", "ctrl": "Icarus", "flow": "routed controller"}.get(
+            source = {"model": "model", "ctrl": "Icarus and Verilator", "flow": "routed controller"}.get(
                 row["figure"].split(".")[0], SOURCES.get(netlists[name], netlists[name]))
             lines += [f"   * - {name}", f"     - {limit(row)}", f"     - {source}"]
             lines += [f"     - {figure(row, values[name].get(corner, []))}" for corner in CORNERS]

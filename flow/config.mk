@@ -20,3 +20,8 @@ export HOLD_SLACK_MARGIN = 0.2
 # timing repair after the clock tree, with the tree's own latencies
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(BOBKEY_ROOT)/flow/post_cts.tcl
+
+# Global placement without its timing- and routability-driven passes: they took 43 of the flow's 230 CPU
+# seconds, and without them the routed design has no violation and the same slacks within 0.02 ns.
+export GPL_TIMING_DRIVEN      = 0
+export GPL_ROUTABILITY_DRIVEN = 0

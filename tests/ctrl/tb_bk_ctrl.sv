@@ -224,16 +224,21 @@ module tb_bk_ctrl;
     #1 rst_n = 1'b0;
     macro.settle_ns = SETTLE_NS;
 
-    full_case("voted, gap 0", 1'b0, WAKE_SETTLED, 0);
-    full_case("raw, gap 0", 1'b1, WAKE_SETTLED, 0);
-    full_case("voted, gap 7", 1'b0, WAKE_SETTLED, 7);
-    full_case("raw, gap 7", 1'b1, WAKE_SETTLED, 7);
-    early_wake_case();
-
-    // The widest gap keeps the model settled from the start, so that a short wake serves.
-    macro.settle_ns = 0.0;
-    widest_gap_case();
-    restart();
+    // +widest_gap runs the widest gap alone: its 16.7 million idle cycles take about a minute in Icarus and
+    // ten seconds in Verilator, so tests/ctrl/run_ctrl.sh runs it there and every other case in Icarus, whose
+    // four-state values catch an unknown output.
+    if ($test$plusargs("widest_gap")) begin
+      // The widest gap keeps the model settled from the start, so that a short wake serves.
+      macro.settle_ns = 0.0;
+      widest_gap_case();
+      restart();
+    end else begin
+      full_case("voted, gap 0", 1'b0, WAKE_SETTLED, 0);
+      full_case("raw, gap 0", 1'b1, WAKE_SETTLED, 0);
+      full_case("voted, gap 7", 1'b0, WAKE_SETTLED, 7);
+      full_case("raw, gap 7", 1'b1, WAKE_SETTLED, 7);
+      early_wake_case();
+    end
 
     if (macro.window_violations != 0)
       fail($sformatf("%0d changes of re or ra within 1 ns of a rising clk", macro.window_violations));

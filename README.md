@@ -90,13 +90,15 @@ rising edge and its q is taken one edge later.
 For example, the transistor-level function run uses raw = 1 and gap_cycles = 0, so the first re rises on the
 falling edge after edge w + 1 and the 16 rows come out on edges w + 3 to w + 18, one a cycle.
 
-`make ctrl` runs the testbench and the reset test in Icarus (tests/ctrl/run_ctrl.sh). The testbench drives the
+`make ctrl` runs the testbench and the reset test (tests/ctrl/run_ctrl.sh). The testbench drives the
 controller at 50 MHz against a behavioural macro (tests/ctrl/bk_macro_model.sv) that latches re and ra on the
 rising edge, decodes the row 5 ns later, returns every row inverted until 10 ms after en rises, and has four cells
 that read wrong on two of their five reads. It checks the row and cycle of every read and every word in voted and
 raw mode with gaps of 0 and 7 cycles. It also checks that a wake shorter than the settle time shows in the first
 word, and that the widest gap (2^24 - 1) leaves exactly that many idle cycles between the first two reads of row
-0, where that run stops. The reset test counts unknown output bits with rst_n low and the clock still, and after
+0, where that run stops. Every case runs in Icarus, whose four-state values show an unknown output, except the
+widest gap, which runs alone in Verilator (`+widest_gap`): its 16.7 million idle cycles took about 55 s in Icarus
+and take about 10 s there. The reset test, in Icarus, counts unknown output bits with rst_n low and the clock still, and after
 reset before any start. The planted vote of two of five (tests/faults/ctrl_vote_two_of_five.patch) gives four
 failures.
 
@@ -230,7 +232,8 @@ drop, and a reltol of 2e-3 by 15%; neither is taken, since neither was tried at 
 ## Running it
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice,
-Magic, netgen and KLayout and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is
+Magic, netgen, KLayout, Icarus, Verilator with a C++ compiler, Yosys, OpenROAD with its flow scripts in
+`$FLOW_HOME`, and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is
 signed off. Anything not met yet is listed, with its reason, in `signoff/pending`.
 
 On a fresh machine, set up and run the sign-off of both configurations (the macro's schematic and the drawn
@@ -262,4 +265,4 @@ run.
 | sizing/ | table generators and sizing scripts |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review table, design failures, wake-up attempts, crossings, the plots and their generators (doc/plots, doc/results.py) |
-| tests/ | pytest tests, the controller's Icarus testbenches (tests/ctrl); tests/cases holds their inputs and tests/faults the planted faults |
+| tests/ | pytest tests, the controller's testbenches (tests/ctrl); tests/cases holds their inputs and tests/faults the planted faults |
