@@ -8,8 +8,9 @@ rail, so every cell settles to a bit of its own after power-up. A PMOS header cu
 the supply between authentications. The read controller bk_ctrl wakes the macro, reads every row five times and
 votes each bit.
 
-Every figure on this page comes from the clean-clone CI run of commit 1692528 on two cores, unless a section
-names another run.
+Every figure on this page comes from the clean-clone CI run of commit 263d88b on two cores, unless a section
+names another run. The plots were drawn from the clean-clone CI run of commit 1692528, whose chain, wake and read
+benches and netlists are the same.
 
 Pins
 ----
@@ -177,7 +178,7 @@ samples) and 50.0 to 57.5 ms at ss_1v40_0c (6 samples, `signoff sim signoff/bobk
 ID then takes 64 gaps, about 11.5 s at 50 MHz.
 
 The controller closes timing in the stock OpenROAD flow on sky130hd at 50 MHz with a 5% derate, with 3.63 ns of
-setup and 1.09 ns of hold slack at ss_n40C_1v60 and 5.07 ns and 0.17 ns at ff_n40C_1v95, and routes with no
+setup and 1.10 ns of hold slack at ss_n40C_1v60 and 5.06 ns and 0.16 ns at ff_n40C_1v95, and routes with no
 violation.
 
 Results
@@ -235,8 +236,9 @@ an estimate, since ngspice has no periodic noise analysis. At tt_1v80_27c over t
      -
 
 The smallest offset among the 200 samples is 0.47 mV, 5.3 times its noise estimate, so no sample is unstable. A
-cell whose stages all sit between the rails, like the one that misread in the macro bench, has an offset of a
-fraction of a microvolt and would be unstable, but none is among these 200 samples.
+cell whose stages all sit between the rails, like the one of row 14, column 15 in the macro bench's sample 6 at
+tt_1v80_27c (doc/failures.rst), has an offset of a fraction of a microvolt and would be unstable, but none is among
+these 200 samples.
 
 Supply current
 --------------

@@ -200,9 +200,11 @@ part of the project that will, where that part is not built yet.
      - serious
      - A CPU budget for the whole run of 11 times the fixed reference run on two cores. The reference column's
        and the cell's parallel devices are one kit device with mult and m, the benches fold the read ports they
-       never read, the step is held only through each read's first 10 ns, and the wake bench reads once the
-       row's outputs have crossed.
-     - the two-core clean-clone CI run and the reference run beside it, both in the README's Simulation time
+       never read, the macro bench holds the step only through each read's first 12 ns and lets the wake take 1 ms
+       steps, the wake bench reads once the row's outputs have crossed, and the controller's widest gap runs in
+       Verilator.
+     - the two-core clean-clone CI run of commit 263d88b, 10.2 times the reference run beside it, both in the
+       README's Simulation time
        section; .ci/run prints its core count, wall time and the sign-off runs' CPU time
    * - DR-24
      - A controller counting wake_cycles at 50 MHz through an 80 ms wake needs about 16 million time points, and

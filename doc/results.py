@@ -96,8 +96,10 @@ def table(run, tile_run):
             name = row["name"]
             if name not in values:
                 raise ResultsError(f"{folder}: no value for row {name}")
-            source = {"model": "model", "ctrl": "Icarus and Verilator", "flow": "routed controller"}.get(
-                row["figure"].split(".")[0], SOURCES.get(netlists[name], netlists[name]))
+            # the testbench runs in Icarus and, for its widest gap, Verilator; the reset test in Icarus alone
+            source = {"ctrl.unknown_outputs": "Icarus"}.get(row["figure"], {
+                "model": "model", "ctrl": "Icarus and Verilator", "flow": "routed controller"}.get(
+                row["figure"].split(".")[0], SOURCES.get(netlists[name], netlists[name])))
             lines += [f"   * - {name}", f"     - {limit(row)}", f"     - {source}"]
             lines += [f"     - {figure(row, values[name].get(corner, []))}" for corner in CORNERS]
             lines += [f"     - {margin(row, values[name])}"]

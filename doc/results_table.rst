@@ -1,4 +1,4 @@
-.. Written by doc/results.py from the clean-clone two-core CI run of commit 1692528; do not edit.
+.. Written by doc/results.py from the clean-clone two-core CI run of commit 263d88b; do not edit.
 
 .. list-table::
    :header-rows: 1
@@ -15,12 +15,12 @@
    * - function_typical
      - at most 0
      - schematic
-     - 0 to 1
+     - 0
      - 
      - 
      - 
      - 
-     - -1
+     - 0
    * - function_corners
      - at most 0
      - schematic
@@ -113,7 +113,7 @@
      - 19.7
    * - controller_bench
      - at most 0
-     - Icarus
+     - Icarus and Verilator
      - 0
      - 
      - 
@@ -141,7 +141,7 @@
    * - controller_setup_slow
      - at least 0 ns
      - routed controller
-     - 3.631
+     - 3.626
      - 
      - 
      - 
@@ -150,30 +150,30 @@
    * - controller_hold_slow
      - at least 0 ns
      - routed controller
-     - 1.089
+     - 1.105
      - 
      - 
      - 
      - 
-     - 1.09
+     - 1.1
    * - controller_setup_fast
      - at least 0 ns
      - routed controller
-     - 5.065
+     - 5.061
      - 
      - 
      - 
      - 
-     - 5.07
+     - 5.06
    * - controller_hold_fast
      - at least 0 ns
      - routed controller
-     - 0.172
+     - 0.162
      - 
      - 
      - 
      - 
-     - 0.172
+     - 0.162
    * - tile_flipped_bits
      - at most 8 %
      - extracted tile
