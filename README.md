@@ -183,7 +183,7 @@ stands in signoff/pending with its figures.
 
 The read cycle now counts from the precharge of one read to the latched row of the next, the restore after the
 previous read plus the access from CLK to Q (3.8 and 9.2 ns at ss_1v40_0c). The main function is met at every
-corner and sample, and at tt_1v80_27c over the eight samples of function_typical. One cell of sample 6 there sits
+corner and sample of function_corners, and at tt_1v80_27c over the eight samples of function_typical. One cell of sample 6 there sits
 with its first four stages between the rails, so its offset is a fraction of a microvolt; with the wake's step at
 100 us it had not reached its operating point when its row was read 80 ms after EN, and with the 1 ms step now used
 it has (doc/failures.rst). The wake-up row is now met at every corner, with 9.998 ms at ss_1v40_0c as the worst
