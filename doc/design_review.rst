@@ -180,7 +180,8 @@ part of the project that will, where that part is not built yet.
        the macro bench of commit 9d2b105 at tt_1v80_27c sample 1, outside CI, that latched the same bits as the
        limit through whole cycles, gave the same VDDA drop (0.048 mV) and took 3,852 time points against 5,171. In
        the clean-clone CI run of commit fd8a7f7 the VDDA drop at tt_1v80_27c sample 1 was 0.117 mV. The train is now
-       a breakpoint every 1 ns through the first 12 ns of each cycle, which holds the step to at most 0.4 ns there,
+       a breakpoint every 1 ns from each read's rising CLK to 11 ns after it, where no step was longer than 0.53 ns
+       in the 20 macro runs of the clean-clone CI run of commit 263d88b,
        and the wake runs with a 1 ms step: on copies of the run folders of the clean-clone CI run of commit b20fda4,
        outside CI, that latched every bit right and gave the CI run's VDDA drop at tt_1v80_27c samples 1 and 6,
        ss_1v40_0c samples 1 to 3 and sample 1 of the other three corners, with 8 to 18% fewer Newton iterations;
@@ -200,7 +201,7 @@ part of the project that will, where that part is not built yet.
      - serious
      - A CPU budget for the whole run of 11 times the fixed reference run on two cores. The reference column's
        and the cell's parallel devices are one kit device with mult and m, the benches fold the read ports they
-       never read, the macro bench holds the step only through each read's first 12 ns and lets the wake take 1 ms
+       never read, the macro bench holds the step only from each read's rising CLK to 11 ns after it and lets the wake take 1 ms
        steps, the wake bench reads once the row's outputs have crossed, and the controller's widest gap runs in
        Verilator.
      - the two-core clean-clone CI run of commit 263d88b, 10.2 times the reference run beside it, both in the

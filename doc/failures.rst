@@ -546,17 +546,17 @@ Bench run time
   ==================================================  =====================  ===============================
   wake step, read trains                              iterations             wrong bits
   ==================================================  =====================  ===============================
-  100 us; five trains of 0.5 ns over 10 ns (before)   19,107 tt s1; 19,176   0; 1 at tt s6 (the near-balanced
+  100 us; five trains of 0.5 ns, to 9.5 ns (before)   19,107 tt s1; 19,176   0; 1 at tt s6 (the near-balanced
                                                       tt s6; 19,202 to       cell); 0 at ss
                                                       19,631 ss s1 to s3
   1 ms; the same trains                               17,831 tt s1; 18,010   0 (tt s1, s6, ss s1)
                                                       tt s6; 17,974 ss s1
   1 ms; no trains                                     15,294 tt s1; 18,333   0 at tt; 2 stand-in bits at ss s1
                                                       ss s1
-  1 ms; three trains of 1 ns over 12 ns (kept)        16,045 tt s1; 15,643   0 at tt s1, s6, ss s1 to s3,
+  1 ms; three trains of 1 ns, to 11 ns (kept)         16,045 tt s1; 15,643   0 at tt s1, s6, ss s1 to s3,
                                                       tt s6; 16,976 to       fs s1, sf s1, ff s1
                                                       17,565 ss; 15,341 fs
-  1 ms; two trains of 1.5 ns over 12 ns               16,690 tt s1; 16,421   0 (tt s1, ss s1, s2)
+  1 ms; two trains of 1.5 ns, to 10.5 ns              16,690 tt s1; 16,421   0 (tt s1, ss s1, s2)
                                                       to 16,507 ss
   1 ms; 1 ns trains; trtol 14 in place of 7           13,640 to 13,718 tt;   10 at ss s1; 0 at tt s1, s6,
                                                       15,261 to 15,337 ss    ss s2, s3, fs s1

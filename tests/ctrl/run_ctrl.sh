@@ -12,7 +12,7 @@ sources=(rtl/bk_ctrl.sv tests/ctrl/bk_macro_model.sv tests/ctrl/tb_bk_ctrl.sv)
 iverilog -g2012 -Wall -o "$work/bench.vvp" -s tb_bk_ctrl "${sources[@]}"
 iverilog -g2012 -Wall -o "$work/reset.vvp" -s tb_bk_ctrl_reset \
   rtl/bk_ctrl.sv tests/ctrl/tb_bk_ctrl_reset.sv
-verilator --binary --timing -j 1 -Wno-fatal -Wno-lint -Wno-style --top-module tb_bk_ctrl \
+verilator --binary --timing -j 1 --top-module tb_bk_ctrl \
   --Mdir "$work/widest" "${sources[@]}" > "$work/verilator.log" 2>&1 \
   || { echo "run_ctrl: Verilator failed" >&2; tail -20 "$work/verilator.log" >&2; exit 1; }
 
@@ -31,7 +31,16 @@ for value in "$bench_failures" "$widest_failures" "$unknown"; do
     exit 1
   fi
 done
+# every case ran, each in its own run
+for case in "voted, gap 0" "raw, gap 0" "voted, gap 7" "raw, gap 7" "early wake"; do
+  grep -q -E "^(FAIL at [0-9]+: )?$case: " "$work/bench.log" \
+    || { echo "run_ctrl: the case '$case' did not run" >&2; exit 1; }
+done
 grep -q '^widest gap: ' "$work/widest.log" || { echo "run_ctrl: the widest gap case did not run" >&2; exit 1; }
+if grep -q '^widest gap: ' "$work/bench.log" || grep -q -E '^(voted|raw|early)' "$work/widest.log"; then
+  echo "run_ctrl: a case ran in the wrong simulator" >&2
+  exit 1
+fi
 
 grep -h -v -E '^(failures|unknown_outputs) = ' "$work/bench.log" "$work/widest.log" "$work/reset.log" || true
 echo "failures = $((bench_failures + widest_failures))"

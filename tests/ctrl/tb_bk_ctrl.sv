@@ -2,6 +2,11 @@
 
 // bk_ctrl against the behavioural macro at 50 MHz
 
+// The bench's cycle arithmetic mixes int, longint and narrow logic on purpose; Verilator's width warnings are off
+// for this file only, so that the RTL and the model keep them.
+/* verilator lint_off WIDTHEXPAND */
+/* verilator lint_off WIDTHTRUNC */
+
 module tb_bk_ctrl;
   import bk_macro_data::*;
 
@@ -224,9 +229,7 @@ module tb_bk_ctrl;
     #1 rst_n = 1'b0;
     macro.settle_ns = SETTLE_NS;
 
-    // +widest_gap runs the widest gap alone: its 16.7 million idle cycles take about a minute in Icarus and
-    // ten seconds in Verilator, so tests/ctrl/run_ctrl.sh runs it there and every other case in Icarus, whose
-    // four-state values catch an unknown output.
+    // +widest_gap runs the widest gap alone, and without it every other case runs (tests/ctrl/run_ctrl.sh).
     if ($test$plusargs("widest_gap")) begin
       // The widest gap keeps the model settled from the start, so that a short wake serves.
       macro.settle_ns = 0.0;

@@ -224,8 +224,8 @@ the CPU; this stays in signoff/pending. Against the corners work it was cut by w
 ports and the cell's NMOS fingers as one kit device with mult and m (the read bench went from 108 to 72 s at
 tt_1v80_27c with the same figures without mismatch, and the chain bench from 0.8 to 0.5 s a run), by holding the
 step only in each read's window, by clocking the controller in four slow cycles through the wake, and in the last
-step by letting the wake take 1 ms steps and holding the read window with a breakpoint every 1 ns through its
-first 12 ns in place of every 0.5 ns through 10 ns (8 to 18% fewer Newton iterations, the same bits and VDDA drop
+step by letting the wake take 1 ms steps and holding the read window with a breakpoint every 1 ns from its
+rising CLK to 11 ns after it in place of every 0.5 ns to 9.5 ns (8 to 18% fewer Newton iterations, the same bits and VDDA drop
 on the runs outside CI listed in doc/failures.rst; the macro's median went from 134 to 112 s). The controller's widest gap runs in Verilator
 (ctrl from 71 to 32 s), and global placement runs without its timing- and routability-driven passes (flow from 180
 to 150 s, the same slacks within 0.02 ns). ngspice's bypass froze the slow wake and misread on the read bench, a
