@@ -200,7 +200,12 @@ HOME, the machine otherwise idle) took 2,260 s of wall time, and its sign-off ru
 prints both, with its core count). The fixed reference run (../shared/calibration/run) took 221 s on one core of
 the same machine just before it, so the run took 10.2 times the reference, within the 11 times that the plan
 allows. The run before, of commit b20fda4, took 2,572 s and 4,994 s of CPU against a reference of 218 s, 11.8
-times. Each run's time below is the wall time of its run folder in the run of 263d88b, with two runs at a time on
+times. The next one, of commit 46c9cdf (a review commit that changed only the controller testbench's checks and
+comments), took 2,864 s and 5,538 s of CPU, 13.4 times a reference of 214 s just before it (213 s just after):
+every bench ran 20 to 60% longer on the same Newton iterations (16,045 at tt_1v80_27c sample 1 of the macro in
+both runs), and two copies of that macro run pinned to cores 0 and 1 right after took 112 and 115 s of CPU
+against 140 s a run in that CI run. On this machine, then, the ratio moves from 10.2 to 13.4 on the same work,
+and 11 times is not held with margin; ci_wall_time stays in signoff/pending. Each run's time below is the wall time of its run folder in the run of 263d88b, with two runs at a time on
 the two cores, and the plan's budgets are for the slower machines, where the reference takes about twice as long
 as here.
 
