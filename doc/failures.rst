@@ -553,14 +553,21 @@ Bench run time
                                                       tt s6; 17,974 ss s1
   1 ms; no trains                                     15,294 tt s1; 18,333   0 at tt; 2 stand-in bits at ss s1
                                                       ss s1
-  1 ms; three trains of 1 ns, to 11 ns (kept)         16,045 tt s1; 15,643   0 at tt s1, s6, ss s1 to s3,
+  1 ms; three trains of 1 ns, to 11 ns (before)       16,045 tt s1; 15,643   0 at tt s1, s6, ss s1 to s3,
                                                       tt s6; 16,976 to       fs s1, sf s1, ff s1
                                                       17,565 ss; 15,341 fs
   1 ms; two trains of 1.5 ns, to 10.5 ns              16,690 tt s1; 16,421   0 (tt s1, ss s1, s2)
                                                       to 16,507 ss
   1 ms; 1 ns trains; trtol 14 in place of 7           13,640 to 13,718 tt;   10 at ss s1; 0 at tt s1, s6,
                                                       15,261 to 15,337 ss    ss s2, s3, fs s1
+  1 ms; the 1 ns trains from the first read, not a    15,684 tt s1; 15,815   0 (tt s1, s2, ss s1 to s3)
+  cycle before it, and the run ending 8 ns after the  tt s2; 16,675 to
+  edge that takes row 15, not 25 ns (kept)            17,096 ss
   ==================================================  =====================  ===============================
+
+  The last row was run by `signoff sim` on the sources of this change, outside CI: 2.2% fewer iterations at tt
+  s1. Its VDDA drop is 0.030 to 0.051 mV, against 0.117 to 0.121 mV at
+  tt s1 and s2 with the run 17 ns longer: the largest drop came after the last read.
 
   With the kept trains the VDDA drop equalled that of the CI run at every run above (0.086 to 0.241 mV); with
   trtol 14 it moved by up to 0.008 mV. itl4 at 6 or 25 changed no iteration
@@ -569,8 +576,22 @@ Bench run time
   ss_1v40_0c sample 1 latches two to ten stand-in bits wrong when only the integration is made coarser says its
   margin there is thin against the bench's numerical error; it belongs with read_margin_ratio (DR-4).
 - Replacing the macro bench's 16 kit flops by inverter loads on Q, to take 384 devices out of every time point,
-  made a six-cycle run slower, not faster (over 120 s against 46 s at tt s1); the cause was not looked for and the
-  flops stay.
+  made a six-cycle run slower, not faster (over 120 s against 46 s at tt s1). The cause is KLU: with the flops
+  replaced by 1.8 fF on each Q, or by one kit gate on each Q, or with the flops' D inputs tied low, the wake from
+  1.5 to 2.5 ms took about 56 Newton iterations a time point in place of 5, on the same node voltages as with the
+  flops; Sparse 1.3 (`.option sparse`) took 969 iterations to 2.5 ms against 6,345 on KLU, and KLU with pivrel
+  0.1 took 923. Over the whole run, though, KLU with pivrel 0.1 and no flops took 17,738 iterations against
+  16,045, and about 8% less CPU than the bench as it stands when the two ran side by side, while Sparse took
+  twice as long. The flops stay: they are what DR-22 asks the bench to compare, and 8% of one bench does not pay
+  for an unexplained solver setting.
+- Each macro run holds about 1.5 GB (tt s1 to 1 ms, maximum resident size): the kit's FET subcircuits carry 48
+  binned models each, with parameters that depend on the instance, so every instance has its own copies, and
+  a time point's device evaluation is bound by memory. The same macro run (tt s1, each copy on a core of its own)
+  took 104 s of CPU beside one other ngspice run and 132 s beside two, which is how the same work can take 20 to
+  60% longer from one two-core CI run to the next when the machine's other tenants load its memory.
+- The chain bench measured the offset and the gain at 1.8 V and 27 C as well as at the corner, by a bisection and
+  a sweep that no row uses (offset_nominal_mv and shift_mv). It now takes only the bit there, from the operating
+  point: 20 runs at ss_1v40_0c took 9.7 s in place of 17.6 s, with the same bits and corner offsets.
 - The controller testbench's widest gap, 16.7 million idle cycles, took about 55 of its 70 s in Icarus. It runs
   alone in Verilator now (10 s, and 9.5 s to build), and every other case stays in Icarus for its four-state
   values.
