@@ -1,4 +1,4 @@
-chain: one cell's bit and offset at the corner, and its bit at 1.8 V, 27 C
+chain: one cell's bit and offset at the corner and at 1.8 V, 27 C
 
 * supplies
 Vdda vdda 0 {vdd}
@@ -108,135 +108,131 @@ while condition lt 2
   end
   let half = supply / 2
 
-  * The offset and the gain are measured at the corner only; at 1.8 V and 27 C the bit alone
-  * decides a flip, and the operating point above gives it.
-  if condition = 0
-    * The output rises with the probe current, so the crossing lies between zero and the end of the
-    * probe range on the side that takes the output across mid-rail.
-    if resolved
-      let high_current = 0
-      let high_n0 = node
-      let high_n4 = out
-      let middle = -50e12 * pair
-    else
-      let low_current = 0
-      let low_n0 = node
-      let low_n4 = out
-      let middle = 3e12 * pair
-    end
+  * The output rises with the probe current, so the crossing lies between zero and the end of the
+  * probe range on the side that takes the output across mid-rail.
+  if resolved
+    let high_current = 0
+    let high_n0 = node
+    let high_n4 = out
+    let middle = -50e12 * pair
+  else
+    let low_current = 0
+    let low_n0 = node
+    let low_n4 = out
+    let middle = 3e12 * pair
+  end
+  set current = "$&middle"
+  alter Vcentre dc = $current
+  op
+  let level = v(xcell.n4)
+  let first = v(xcell.n0)
+  if (level gt half) eq resolved
+    echo "chain: output never crosses mid-rail over the probe range"
+    quit 1
+  end
+  if (first lt node) ne resolved
+    echo "chain: the operating point at the end of the probe range moved the first node the wrong way"
+    quit 1
+  end
+  if resolved
+    let low_current = $current
+    let low_n0 = first
+    let low_n4 = level
+  else
+    let high_current = $current
+    let high_n0 = first
+    let high_n4 = level
+  end
+
+  * Bisection on the crossing, down to 0.2 mV on the first node. Close to the crossing an operating
+  * point can fall back to a transient one, which is far too short for these picoamp nodes and leaves
+  * the first node outside the bracket. Such a point is dropped and the next one is taken off centre.
+  let count = 0
+  let share = 0.5
+  let slope = 0
+  while count lt 40 and abs(high_n0 - low_n0) ge 2e-4
+    let middle = low_current + share * (high_current - low_current)
     set current = "$&middle"
     alter Vcentre dc = $current
     op
     let level = v(xcell.n4)
     let first = v(xcell.n0)
-    if (level gt half) eq resolved
-      echo "chain: output never crosses mid-rail over the probe range"
-      quit 1
-    end
-    if (first lt node) ne resolved
-      echo "chain: the operating point at the end of the probe range moved the first node the wrong way"
-      quit 1
-    end
-    if resolved
-      let low_current = $current
-      let low_n0 = first
-      let low_n4 = level
+    if first le low_n0 or first ge high_n0
+      if share eq 0.5
+        let share = 0.3
+      else
+        let share = 1 - share
+      end
     else
-      let high_current = $current
-      let high_n0 = first
-      let high_n4 = level
-    end
-
-    * Bisection on the crossing, down to 0.2 mV on the first node. Close to the crossing an operating
-    * point can fall back to a transient one, which is far too short for these picoamp nodes and leaves
-    * the first node outside the bracket. Such a point is dropped and the next one is taken off centre.
-    let count = 0
-    let share = 0.5
-    let slope = 0
-    while count lt 40 and abs(high_n0 - low_n0) ge 2e-4
-      let middle = low_current + share * (high_current - low_current)
-      set current = "$&middle"
-      alter Vcentre dc = $current
-      op
-      let level = v(xcell.n4)
-      let first = v(xcell.n0)
-      if first le low_n0 or first ge high_n0
-        if share eq 0.5
-          let share = 0.3
-        else
-          let share = 1 - share
-        end
+      let share = 0.5
+      if level gt half
+        let high_current = $current
+        let high_n0 = first
+        let high_n4 = level
       else
-        let share = 0.5
-        if level gt half
-          let high_current = $current
-          let high_n0 = first
-          let high_n4 = level
-        else
-          let low_current = $current
-          let low_n0 = first
-          let low_n4 = level
-        end
-        if slope eq 0 and abs(high_n0 - low_n0) lt 2e-3
-          let slope = (high_n0 - low_n0) / (high_current - low_current)
-        end
+        let low_current = $current
+        let low_n0 = first
+        let low_n4 = level
       end
-      let count = count + 1
+      if slope eq 0 and abs(high_n0 - low_n0) lt 2e-3
+        let slope = (high_n0 - low_n0) / (high_current - low_current)
+      end
     end
-    if abs(high_n0 - low_n0) ge 2e-4 or slope le 0
-      echo "chain: the bisection missed the crossing"
+    let count = count + 1
+  end
+  if abs(high_n0 - low_n0) ge 2e-4 or slope le 0
+    echo "chain: the bisection missed the crossing"
+    quit 1
+  end
+
+  * One sweep through the crossing gives the trip point and the first stage's gain along a single
+  * solution path. It starts 6 mV of first node below the crossing, where the chain has one operating
+  * point, and takes 40 uV steps from 1 mV below to 1 mV above; the fine part is doubled if n1 does
+  * not reach 20 mV either side of the crossing.
+  let span = 1e-3
+  let attempt = 0
+  while attempt lt 2
+    let middle = (low_current + high_current) / 2
+    set current = "$&middle"
+    alter Vcentre dc = $current
+    let width = span / slope
+    alter Vwidth dc = $&width
+    dc Vprobe -2 1 0.04
+    let crossing = 1e9
+    let trip = 1e9
+    let stage_at = 1e9
+    let stage_high = 1e9
+    let stage_low = 1e9
+    meas dc crossing find i(vinjected) when v(xcell.n4)=$&half
+    meas dc trip find v(xcell.n0) when v(xcell.n4)=$&half
+    meas dc stage_at find v(xcell.n1) when v(xcell.n4)=$&half
+    if crossing gt 1e8 or trip gt 1e8 or stage_at gt 1e8
+      echo "chain: the fine sweep missed the crossing"
       quit 1
     end
-
-    * One sweep through the crossing gives the trip point and the first stage's gain along a single
-    * solution path. It starts 6 mV of first node below the crossing, where the chain has one operating
-    * point, and takes 40 uV steps from 1 mV below to 1 mV above; the fine part is doubled if n1 does
-    * not reach 20 mV either side of the crossing.
-    let span = 1e-3
-    let attempt = 0
-    while attempt lt 2
-      let middle = (low_current + high_current) / 2
-      set current = "$&middle"
-      alter Vcentre dc = $current
-      let width = span / slope
-      alter Vwidth dc = $&width
-      dc Vprobe -2 1 0.04
-      let crossing = 1e9
-      let trip = 1e9
-      let stage_at = 1e9
-      let stage_high = 1e9
-      let stage_low = 1e9
-      meas dc crossing find i(vinjected) when v(xcell.n4)=$&half
-      meas dc trip find v(xcell.n0) when v(xcell.n4)=$&half
-      meas dc stage_at find v(xcell.n1) when v(xcell.n4)=$&half
-      if crossing gt 1e8 or trip gt 1e8 or stage_at gt 1e8
-        echo "chain: the fine sweep missed the crossing"
-        quit 1
-      end
-      let above = stage_at + 0.02
-      let below = stage_at - 0.02
-      meas dc stage_high find v(xcell.n0) when v(xcell.n1)=$&above
-      meas dc stage_low find v(xcell.n0) when v(xcell.n1)=$&below
-      if stage_high lt 1e8 and stage_low lt 1e8
-        let attempt = 2
-      else
-        let span = 2 * span
-        let attempt = attempt + 1
-      end
+    let above = stage_at + 0.02
+    let below = stage_at - 0.02
+    meas dc stage_high find v(xcell.n0) when v(xcell.n1)=$&above
+    meas dc stage_low find v(xcell.n0) when v(xcell.n1)=$&below
+    if stage_high lt 1e8 and stage_low lt 1e8
+      let attempt = 2
+    else
+      let span = 2 * span
+      let attempt = attempt + 1
     end
-    if stage_high gt 1e8 or stage_low gt 1e8
-      echo "chain: the first stage's gain could not be measured"
+  end
+  if stage_high gt 1e8 or stage_low gt 1e8
+    echo "chain: the first stage's gain could not be measured"
+    quit 1
+  end
+  let offset = node - trip
+  let gain = 0.04 / abs(stage_low - stage_high)
+
+  * the offset's sign must agree with the bit that the operating point resolved
+  if abs(offset) gt 1e-4
+    if (offset gt 0) ne resolved
+      echo "chain: offset sign disagrees with the resolved bit"
       quit 1
-    end
-    let offset = node - trip
-    let gain = 0.04 / abs(stage_low - stage_high)
-
-    * the offset's sign must agree with the bit that the operating point resolved
-    if abs(offset) gt 1e-4
-      if (offset gt 0) ne resolved
-        echo "chain: offset sign disagrees with the resolved bit"
-        quit 1
-      end
     end
   end
 
@@ -250,6 +246,7 @@ while condition lt 2
     set corner_leak = "$&leak"
     set corner_vth = "$&port_vth"
   else
+    set nominal_offset = "$&offset"
     set nominal_bit = "$&resolved"
     set nominal_headroom = "$&headroom"
   end
@@ -267,6 +264,8 @@ let gmin_pa = 1e12 * $corner_leak
 let gmin_ratio = $corner_pair / $corner_leak
 let gain = $corner_gain
 let offset_mv = 1000 * $corner_offset
+let offset_nominal_mv = 1000 * $nominal_offset
+let shift_mv = 1000 * ($corner_offset - $nominal_offset)
 echo "flip_pct = $&flip_pct"
 echo "one_pct = $&one_pct"
 echo "vout_v = $&vout_v"
@@ -278,5 +277,7 @@ echo "gmin_pa = $&gmin_pa"
 echo "gmin_ratio = $&gmin_ratio"
 echo "gain = $&gain"
 echo "offset_mv = $&offset_mv"
+echo "offset_nominal_mv = $&offset_nominal_mv"
+echo "shift_mv = $&shift_mv"
 .endc
 .end

@@ -589,9 +589,9 @@ Bench run time
   a time point's device evaluation is bound by memory. The same macro run (tt s1, each copy on a core of its own)
   took 104 s of CPU beside one other ngspice run and 132 s beside two, which is how the same work can take 20 to
   60% longer from one two-core CI run to the next when the machine's other tenants load its memory.
-- The chain bench measured the offset and the gain at 1.8 V and 27 C as well as at the corner, by a bisection and
-  a sweep that no row uses (offset_nominal_mv and shift_mv). It now takes only the bit there, from the operating
-  point: 20 runs at ss_1v40_0c took 9.7 s in place of 17.6 s, with the same bits and corner offsets.
+- The chain bench's bisection and sweep at 1.8 V and 27 C cost about 45% of its run (20 runs at ss_1v40_0c took
+  9.7 s without them against 17.6 s, with the same bits and corner offsets), but they give the offset shift that
+  DR-13 is checked by, so they stay.
 - The controller testbench's widest gap, 16.7 million idle cycles, took about 55 of its 70 s in Icarus. It runs
   alone in Verilator now (10 s, and 9.5 s to build), and every other case stays in Icarus for its four-state
   values.
