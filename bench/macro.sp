@@ -43,8 +43,8 @@ Xio vddd en_s clk_s re_s ra0_s ra1_s ra2_s ra3_s en clk re ra0 ra1 ra2 ra3
 * ngspice has no maximum step for part of a run, so three trains put a breakpoint every tlimit from each read's
 * rising CLK to 11 ns after it, where the read and the latch decide and the bitlines start to restore. After a
 * breakpoint ngspice takes a tenth of the gap to the next one and then lets the step grow, and with the source
-* edges' own breakpoints among them no step there was longer than 0.53 ns in the 20 macro runs of the
-* clean-clone CI run of commit 263d88b. With no trains two stand-in bits read wrong at ss_1v40_0c sample 1; the trains at 1 ns give
+* edges' own breakpoints among them no step there was longer than 0.533 ns in the 20 macro runs of
+* each of the clean-clone CI runs of commits 263d88b and 4a9eef0. With no trains two stand-in bits read wrong at ss_1v40_0c sample 1; the trains at 1 ns give
 * the same bits and VDDA drop as at 0.5 ns over the runs listed in doc/failures.rst, with the 1 ms wake step
 * below, in 8 to 18% fewer Newton iterations.
 .param tlimit=1n

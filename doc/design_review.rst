@@ -181,7 +181,10 @@ part of the project that will, where that part is not built yet.
        limit through whole cycles, gave the same VDDA drop (0.048 mV) and took 3,852 time points against 5,171. In
        the clean-clone CI run of commit fd8a7f7 the VDDA drop at tt_1v80_27c sample 1 was 0.117 mV. The train is now
        a breakpoint every 1 ns from each read's rising CLK to 11 ns after it, where no step was longer than 0.53 ns
-       in the 20 macro runs of the clean-clone CI run of commit 263d88b,
+       in the 20 macro runs of the clean-clone CI run of commit 263d88b, nor than 0.533 ns in those of commit
+       4a9eef0, where the trains start at the first read and the run ends 8 ns after the edge that takes row 15;
+       there every bit was latched right and the VDDA drop from the first read to the end was 0.030 to 0.162 mV
+       (0.047 mV at tt_1v80_27c sample 1, against 0.117 mV before, whose largest drop came after the last read);
        and the wake runs with a 1 ms step: on copies of the run folders of the clean-clone CI run of commit b20fda4,
        outside CI, that latched every bit right and gave the CI run's VDDA drop at tt_1v80_27c samples 1 and 6,
        ss_1v40_0c samples 1 to 3 and sample 1 of the other three corners, with 8 to 18% fewer Newton iterations;
@@ -204,9 +207,9 @@ part of the project that will, where that part is not built yet.
        never read, the macro bench holds the step only from each read's rising CLK to 11 ns after it and lets the wake take 1 ms
        steps, the wake bench reads once the row's outputs have crossed, and the controller's widest gap runs in
        Verilator.
-     - the two-core clean-clone CI runs of commits 263d88b and 46c9cdf, 10.2 and 13.4 times the reference run
-       beside each on the same work, in the README's Simulation time; not held with margin, so ci_wall_time stays
-       listed
+     - the two-core clean-clone CI runs of commits 263d88b, 46c9cdf and 4a9eef0, 10.2, 13.4 and 11.8 times the
+       reference run timed beside each on nearly the same work, in the README's Simulation time; not held, so
+       ci_wall_time stays listed
        section; .ci/run prints its core count, wall time and the sign-off runs' CPU time
    * - DR-24
      - A controller counting wake_cycles at 50 MHz through an 80 ms wake needs about 16 million time points, and

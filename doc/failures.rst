@@ -587,8 +587,9 @@ Bench run time
 - Each macro run holds about 1.5 GB (tt s1 to 1 ms, maximum resident size): the kit's FET subcircuits carry 48
   binned models each, with parameters that depend on the instance, so every instance has its own copies, and
   a time point's device evaluation is bound by memory. The same macro run (tt s1, each copy on a core of its own)
-  took 104 s of CPU beside one other ngspice run and 132 s beside two, which is how the same work can take 20 to
-  60% longer from one two-core CI run to the next when the machine's other tenants load its memory.
+  took 104 s of CPU beside one other ngspice run and 132 s beside two. That is the likeliest cause, not proven, of
+  the same work taking 10.2, 13.4 and 11.8 times the reference run in three two-core CI runs (README, Simulation
+  time), since the reference runs alone on one core.
 - The chain bench's bisection and sweep at 1.8 V and 27 C cost about 45% of its run (20 runs at ss_1v40_0c took
   9.7 s without them against 17.6 s, with the same bits and corner offsets), but they give the offset shift that
   DR-13 is checked by, so they stay.

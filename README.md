@@ -159,7 +159,7 @@ block, the area and the main plots.
 
 ## Results
 
-Every figure below comes from the clean-clone run of .ci/run on commit 263d88b (2026-12-23) on two cores, from the
+Every figure below comes from the clean-clone run of .ci/run on commit 4a9eef0 (2026-12-23) on two cores, from the
 schematic except the tile rows, which are from the extracted tile, and the model's and the controller's rows. doc/datasheet.rst gives every row at every corner with its margin. Each open row
 stands in signoff/pending with its figures.
 
@@ -195,36 +195,36 @@ fs_1v40_70c; both are listed.
 
 ### Simulation time
 
-The last two-core run (`taskset -c 0,1 bash .ci/run` on a clean clone of commit 263d88b with CI=true and an empty
-HOME, the machine otherwise idle) took 2,260 s of wall time, and its sign-off runs used 4,340 s of CPU (.ci/run
-prints both, with its core count). The fixed reference run (../shared/calibration/run) took 221 s on one core of
-the same machine just before it, so the run took 10.2 times the reference, within the 11 times that the plan
-allows. The run before, of commit b20fda4, took 2,572 s and 4,994 s of CPU against a reference of 218 s, 11.8
-times. The next one, of commit 46c9cdf (a review commit that changed only the controller testbench's checks and
-comments), took 2,864 s and 5,538 s of CPU, 13.4 times a reference of 214 s just before it (213 s just after):
-every bench ran 20 to 60% longer on the same Newton iterations (16,045 at tt_1v80_27c sample 1 of the macro in
-both runs), and two copies of that macro run pinned to cores 0 and 1 right after took 112 and 115 s of CPU
-against 140 s a run in that CI run. On this machine, then, the ratio moves from 10.2 to 13.4 on the same work,
-and 11 times is not held with margin; ci_wall_time stays in signoff/pending. Each run's time below is the wall time of its run folder in the run of 263d88b, with two runs at a time on
-the two cores, and the plan's budgets are for the slower machines, where the reference takes about twice as long
-as here.
+The last two-core run (`taskset -c 0,1 bash .ci/run` on a clean clone of commit 4a9eef0 with CI=true and an empty
+HOME, the machine otherwise idle) was green and took 2,689 s of wall time, and its sign-off runs used 5,163 s of
+CPU (.ci/run prints both, with its core count). The fixed reference run (../shared/calibration/run) took 228 s on
+one core of the same machine just before it (223 s just after), so the run took 11.8 times the reference, over the
+11 times that the plan allows. The two runs before it: commit 263d88b took 2,260 s, 10.2 times a
+reference of 221 s; commit 46c9cdf, which changed only the controller testbench's checks, took 2,864 s, 13.4 times
+a reference of 214 s. Commit 4a9eef0 does about 2% fewer Newton iterations in each macro run than those (15,684 against 16,045 at
+tt_1v80_27c sample 1). The ratio moves by a third on nearly the same work. The likeliest cause, not proven, is that
+the benches run two at a time and are bound by memory while the reference runs alone (doc/failures.rst, Bench run
+time: a macro run holds about 1.5 GB, and the same run took 104 s of CPU beside one other run and 132 s beside two);
+ci_wall_time stays in signoff/pending. Each run's time below is the
+wall time of its run folder in the run of 4a9eef0, with two runs at a time on the two cores, and the plan's budgets
+are for the slower machines, where the reference takes about twice as long as here.
 
 | Bench | Runs in CI | Plan's budget each | Measured each | CPU in all |
 |---|---|---|---|---|
-| macro | 20 | 2 min | 112 s median, 140 s at most | 2,298 s |
-| chain | 1,000 | 1.2 s | 0.4 s median, 0.8 s at most | 431 s |
-| read | 15 | 1.5 min | 22 s median, 25 s at most | 335 s |
-| wake | 15 | 1.5 min | 12 s median, 36 s at most (ss_1v40_0c) | 233 s |
-| tile_read (tile configuration) | 15 | 15 min for the tile benches | 15 s median, 23 s at most | 229 s |
-| flow | 1 | 5 min | 150 s on two threads | 150 s of wall time |
-| model | 200 | 3 s | 0.6 s median, 0.9 s at most | 118 s |
-| tile (tile configuration) | 65 | (with tile_read) | 1.3 s median | 91 s |
-| ctrl | 1 | 5 min | 32 s | 32 s |
-| power | 3 | 1.5 min | 21 s median, 24 s at most | 65 s |
-| sleep | 5 | 1.5 min | 11 s median | 54 s |
-| faults: the model's 200 samples, the controller's bench, the replica's 3 power runs | 204 | 20 min | 1.2 s, 34 s and 37 s | 379 s |
+| macro | 20 | 2 min | 131 s median, 158 s at most | 2,536 s |
+| chain | 1,000 | 1.2 s | 0.5 s median, 1.2 s at most | 602 s |
+| read | 15 | 1.5 min | 35 s median, 42 s at most | 516 s |
+| wake | 15 | 1.5 min | 16 s median, 56 s at most (ss_1v40_0c) | 311 s |
+| tile_read (tile configuration) | 15 | 15 min for the tile benches | 17 s median, 25 s at most | 268 s |
+| flow | 1 | 5 min | 163 s on two threads | 163 s of wall time |
+| model | 200 | 3 s | 0.6 s median, 1.2 s at most | 140 s |
+| tile (tile configuration) | 65 | (with tile_read) | 1.6 s median | 113 s |
+| ctrl | 1 | 5 min | 39 s | 39 s |
+| power | 3 | 1.5 min | 24 s median, 27 s at most | 72 s |
+| sleep | 5 | 1.5 min | 13 s median | 66 s |
+| faults: the model's 200 samples, the controller's bench, the replica's 3 power runs | 204 | 20 min | 1.3 s, 36 s and 37 s | 416 s |
 
-The macro bench is over its budget, at about 224 s a run on the slower machines against 2 minutes, and is half of
+The macro bench is over its budget, at about 260 s a run on the slower machines against 2 minutes, and is half of
 the CPU; this stays in signoff/pending. Against the corners work it was cut by writing the reference column's shared
 ports and the cell's NMOS fingers as one kit device with mult and m (the read bench went from 108 to 72 s at
 tt_1v80_27c with the same figures without mismatch, and the chain bench from 0.8 to 0.5 s a run), by holding the
@@ -236,7 +236,11 @@ on the runs outside CI listed in doc/failures.rst; the macro's median went from 
 to 150 s, the same slacks within 0.02 ns). ngspice's bypass froze the slow wake and misread on the read bench, a
 stop and resume at the end of the wake did not converge, and the controller inside d_cosim made the run slower.
 A larger trtol (14) cut the macro's iterations by another 10 to 16% but latched 10 bits wrong at ss_1v40_0c
-sample 1, so it is not taken (doc/failures.rst, Bench run time).
+sample 1, so it is not taken (doc/failures.rst, Bench run time). In commit a36a37b the read trains start at the
+first read rather than a cycle before it and the run ends 8 ns after the edge that takes row 15 rather than 25 ns
+(2.2% fewer iterations). Taking the 16 kit flops off Q stalled KLU in the wake, and with pivrel 0.1 it saved about 8%
+of a macro run; the flops stay, since DR-22 asks for them. The chain bench's bisection and sweep at 1.8 V and 27 C
+are 45% of its run but give DR-13's offset shift, so they stay too.
 
 ## Running it
 
