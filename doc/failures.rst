@@ -590,6 +590,12 @@ Bench run time
   took 104 s of CPU beside one other ngspice run and 132 s beside two. That is the likeliest cause, not proven, of
   the same work taking 10.2, 13.4 and 11.8 times the reference run in three two-core CI runs (README, Simulation
   time), since the reference runs alone on one core.
+- The read bench holds its step with breakpoints every 0.2 ns through the first 10 ns of the reads that are not
+  timed and every 0.1 ns in the two that are. At 0.5 ns in the untimed reads (outside CI, `signoff sim` at
+  ss_1v40_0c and fs_1v40_70c, samples 1 and 2) it took 16 to 20% fewer Newton iterations, but read_ns moved by up
+  to 0.09 ns (13.09 to 13.00 ns at ss_1v40_0c sample 2), restore_ns, which is taken in the read before the timed
+  one, by up to 0.10 ns, and the lowest bitline by up to 9 mV (340 to 331 mV at fs_1v40_70c sample 1). The step
+  stays at 0.2 ns.
 - The chain bench's bisection and sweep at 1.8 V and 27 C cost about 45% of its run (20 runs at ss_1v40_0c took
   9.7 s without them against 17.6 s, with the same bits and corner offsets), but they give the offset shift that
   DR-13 is checked by, so they stay.
