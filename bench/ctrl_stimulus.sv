@@ -39,6 +39,15 @@ module ctrl_stimulus;
       points[index] = {points[index], $sformatf(" %.4fn {vddd} %.4fn 0", $realtime, $realtime + EDGE)};
   endtask
 
+  // the first and the last rising clk with re high, the macro's first and last reads, for the deck's
+  // step trains and stop time
+  real first_read = -1.0, last_read = -1.0;
+  always @(posedge clk)
+    if (re) begin
+      if (first_read < 0.0) first_read = $realtime;
+      last_read = $realtime;
+    end
+
   always @(clk) mark(0, clk);
   always @(en) mark(1, en);
   always @(re) mark(2, re);
@@ -68,7 +77,12 @@ module ctrl_stimulus;
 
     deck = $fopen("macro_stimulus.spice", "w");
     $fdisplay(deck, "* clk, en, re and ra of bk_ctrl for bench/macro.sp (written by bench/ctrl_stimulus.sv, do not edit)");
+    if (first_read < 0.0) begin
+      $display("ctrl_stimulus: the controller raised re on no rising clk");
+      $fatal(1);
+    end
     $fdisplay(deck, ".param tstart=%.4fn tslow=%.4fn wake=%0d tclk=%.4fn", START, SLOW, WAKE, FAST);
+    $fdisplay(deck, ".param tfirst=%.4fn tlast=%.4fn", first_read, last_read);
     $fdisplay(deck, "Vclk clk_s 0 PWL(%s)", points[0]);
     $fdisplay(deck, "Ven en_c 0 PWL(%s)", points[1]);
     $fdisplay(deck, "Vre re_s 0 PWL(%s)", points[2]);

@@ -7,16 +7,14 @@ bobkey macro: the read controller's clock, enable, read enable and address wake 
 * high: a clock that is slow through the wake and 50 MHz from one cycle before the first read, EN raised on
 * the first edge, four slow cycles of 20 ms of wake and rows 0 to 15 read back to back. The 80 ms wait is what
 * ss_1v40_0c needs (the slowest cell measured there reached its side of mid-rail 37.7 ms after EN), within
-* the 83.9 ms that the 22-bit wake counter gives at 50 MHz. That file also sets tstart, tslow, wake and tclk.
+* the 83.9 ms that the 22-bit wake counter gives at 50 MHz. That file also sets tstart, tslow, wake and tclk,
+* and tfirst and tlast, the rising CLK edges of the first and the last read in the controller's run.
 * A cell still on the wrong side of mid-rail when its row is read shows in unsettled_reads, which tells a
 * slow wake from a misread.
 .include $ROOT/build/ctrl/macro_stimulus.spice
-.param tfast={tstart + wake*tslow}
-* The fast clock rises at tfast and every tclk after it; RE rises on the falling edge after the second, so
-* row 0 is read on the edge at tfast + 2*tclk and row 15 on the one at tfast + 17*tclk. The run ends 8 ns
-* after the edge that takes row 15, past the 5 ns at which the readout samples the flops.
-.param tread={tfast + 2*tclk}
-.param tstop={tfast + 18*tclk + 8n}
+* The run ends 8 ns after the edge that takes the last read's row, past the 5 ns at which the readout samples
+* the flops.
+.param tstop={tlast + tclk + 8n}
 
 * supplies
 VDD vdd 0 {vdd}
@@ -48,9 +46,9 @@ Xio vddd en_s clk_s re_s ra0_s ra1_s ra2_s ra3_s en clk re ra0 ra1 ra2 ra3
 * the same bits and VDDA drop as at 0.5 ns over the runs listed in doc/failures.rst, with the 1 ms wake step
 * below, in 8 to 18% fewer Newton iterations.
 .param tlimit=1n
-Vstep0 step0 0 PULSE(0 1 {tread} {tlimit} {tlimit} {tlimit} {tclk})
-Vstep1 step1 0 PULSE(0 1 {tread + 4*tlimit} {tlimit} {tlimit} {tlimit} {tclk})
-Vstep2 step2 0 PULSE(0 1 {tread + 8*tlimit} {tlimit} {tlimit} {tlimit} {tclk})
+Vstep0 step0 0 PULSE(0 1 {tfirst} {tlimit} {tlimit} {tlimit} {tclk})
+Vstep1 step1 0 PULSE(0 1 {tfirst + 4*tlimit} {tlimit} {tlimit} {tlimit} {tclk})
+Vstep2 step2 0 PULSE(0 1 {tfirst + 8*tlimit} {tlimit} {tlimit} {tlimit} {tclk})
 Rstep0 step0 0 1meg
 Rstep1 step1 0 1meg
 Rstep2 step2 0 1meg
