@@ -8,9 +8,9 @@ rail, so every cell settles to a bit of its own after power-up. A PMOS header cu
 the supply between authentications. The read controller bk_ctrl wakes the macro, reads every row five times and
 votes each bit.
 
-Every figure on this page comes from the clean-clone CI run of commit 4a9eef0 on two cores, unless a section names
-another run; every row gave the same figures in the run of commit 263d88b. The plots were drawn from the
-clean-clone CI run of commit 1692528, whose chain, wake and read benches and netlists are the same.
+Every figure on this page comes from the clean-clone CI run of commit da3f45a on two cores, unless a section names
+another run; every row gave the same figures in the runs of commits 4a9eef0 and 263d88b. The plots were drawn from
+the clean-clone CI run of commit 1692528, whose chain, wake and read benches and netlists are the same.
 
 Pins
 ----

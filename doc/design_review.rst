@@ -207,9 +207,9 @@ part of the project that will, where that part is not built yet.
        never read, the macro bench holds the step only from each read's rising CLK to 11 ns after it and lets the wake take 1 ms
        steps, the wake bench reads once the row's outputs have crossed, and the controller's widest gap runs in
        Verilator.
-     - the two-core clean-clone CI runs of commits 263d88b, 46c9cdf and 4a9eef0, 10.2, 13.4 and 11.8 times the
-       reference run timed beside each on nearly the same work, in the README's Simulation time; not held, so
-       ci_wall_time stays listed
+     - the two-core clean-clone CI runs of commits 263d88b, 46c9cdf, 4a9eef0 and da3f45a, 10.2, 13.4, 11.8 and
+       10.5 times the reference run timed just before each on nearly the same work, in the README's Simulation
+       time; the last is within 11 times, but the ratio is not held with margin, so ci_wall_time stays listed
        section; .ci/run prints its core count, wall time and the sign-off runs' CPU time
    * - DR-24
      - A controller counting wake_cycles at 50 MHz through an 80 ms wake needs about 16 million time points, and

@@ -1,4 +1,4 @@
-.. Written by doc/results.py from the clean-clone two-core CI run of commit 4a9eef0; do not edit.
+.. Written by doc/results.py from the clean-clone two-core CI run of commit da3f45a; do not edit.
 
 .. list-table::
    :header-rows: 1

@@ -159,7 +159,7 @@ block, the area and the main plots.
 
 ## Results
 
-Every figure below comes from the clean-clone run of .ci/run on commit 4a9eef0 (2026-12-23) on two cores, from the
+Every figure below comes from the clean-clone run of .ci/run on commit da3f45a (2026-12-24) on two cores, from the
 schematic except the tile rows, which are from the extracted tile, and the model's and the controller's rows. doc/datasheet.rst gives every row at every corner with its margin. Each open row
 stands in signoff/pending with its figures.
 
@@ -195,36 +195,37 @@ fs_1v40_70c; both are listed.
 
 ### Simulation time
 
-The last two-core run (`taskset -c 0,1 bash .ci/run` on a clean clone of commit 4a9eef0 with CI=true and an empty
-HOME, the machine otherwise idle) was green and took 2,689 s of wall time, and its sign-off runs used 5,163 s of
-CPU (.ci/run prints both, with its core count). The fixed reference run (../shared/calibration/run) took 228 s on
-one core of the same machine just before it (223 s just after), so the run took 11.8 times the reference, over the
-11 times that the plan allows. The two runs before it: commit 263d88b took 2,260 s, 10.2 times a
-reference of 221 s; commit 46c9cdf, which changed only the controller testbench's checks, took 2,864 s, 13.4 times
-a reference of 214 s. Commit 4a9eef0 does about 2% fewer Newton iterations in each macro run than those (15,684 against 16,045 at
-tt_1v80_27c sample 1). The ratio moves by a third on nearly the same work. The likeliest cause, not proven, is that
-the benches run two at a time and are bound by memory while the reference runs alone (doc/failures.rst, Bench run
-time: a macro run holds about 1.5 GB, and the same run took 104 s of CPU beside one other run and 132 s beside two);
-ci_wall_time stays in signoff/pending. Each run's time below is the
-wall time of its run folder in the run of 4a9eef0, with two runs at a time on the two cores, and the plan's budgets
-are for the slower machines, where the reference takes about twice as long as here.
+The last two-core run (`git clone -q . ../ci-check && cd ../ci-check && CI=true HOME=$(mktemp -d) taskset -c 0,1
+bash .ci/run`, on commit da3f45a, the machine otherwise idle) was green and took 2,205 s of wall time, and its
+sign-off runs used 4,225 s of CPU (.ci/run prints both, with its core count). The fixed reference run
+(../shared/calibration/run) took 210 s on one core of the same machine just before it (216 s just after), so the run took 10.5 times
+the reference, within the 11 times that the plan allows. The three runs before it, on nearly the same work, each
+with the reference timed just before: commit 263d88b took 2,260 s, 10.2 times 221 s; commit 46c9cdf, which changed
+only the controller testbench's checks, 2,864 s, 13.4 times 214 s; commit 4a9eef0, 2,689 s, 11.8 times 228 s.
+Commits 4a9eef0 and da3f45a do about 2% fewer Newton iterations in each macro run than the first two (15,684
+against 16,045 at tt_1v80_27c sample 1). The ratio moves by a third on nearly the same work. The likeliest cause,
+not proven, is that the benches run two at a time and are bound by memory while the reference runs alone
+(doc/failures.rst, Bench run time: a macro run holds about 1.5 GB, and the same run took 104 s of CPU beside one
+other run and 132 s beside two); so 11 times is not held with margin and ci_wall_time stays in signoff/pending.
+Each run's time below is the wall time of its run folder in the run of da3f45a, with two runs at a time on the two
+cores, and the plan's budgets are for the slower machines, where the reference takes about twice as long as here.
 
 | Bench | Runs in CI | Plan's budget each | Measured each | CPU in all |
 |---|---|---|---|---|
-| macro | 20 | 2 min | 131 s median, 158 s at most | 2,536 s |
-| chain | 1,000 | 1.2 s | 0.5 s median, 1.2 s at most | 602 s |
-| read | 15 | 1.5 min | 35 s median, 42 s at most | 516 s |
-| wake | 15 | 1.5 min | 16 s median, 56 s at most (ss_1v40_0c) | 311 s |
-| tile_read (tile configuration) | 15 | 15 min for the tile benches | 17 s median, 25 s at most | 268 s |
-| flow | 1 | 5 min | 163 s on two threads | 163 s of wall time |
-| model | 200 | 3 s | 0.6 s median, 1.2 s at most | 140 s |
-| tile (tile configuration) | 65 | (with tile_read) | 1.6 s median | 113 s |
-| ctrl | 1 | 5 min | 39 s | 39 s |
-| power | 3 | 1.5 min | 24 s median, 27 s at most | 72 s |
-| sleep | 5 | 1.5 min | 13 s median | 66 s |
-| faults: the model's 200 samples, the controller's bench, the replica's 3 power runs | 204 | 20 min | 1.3 s, 36 s and 37 s | 416 s |
+| macro | 20 | 2 min | 99 s median, 131 s at most | 2,024 s |
+| chain | 1,000 | 1.2 s | 0.4 s median, 0.9 s at most | 463 s |
+| read | 15 | 1.5 min | 26 s median, 34 s at most | 384 s |
+| wake | 15 | 1.5 min | 12 s median, 36 s at most (ss_1v40_0c) | 230 s |
+| tile_read (tile configuration) | 15 | 15 min for the tile benches | 14 s median, 22 s at most | 224 s |
+| flow | 1 | 5 min | 166 s on two threads | 166 s of wall time |
+| model | 200 | 3 s | 0.7 s median, 1.3 s at most | 154 s |
+| tile (tile configuration) | 65 | (with tile_read) | 1.4 s median | 93 s |
+| ctrl | 1 | 5 min | 34 s | 34 s |
+| power | 3 | 1.5 min | 23 s median, 28 s at most | 73 s |
+| sleep | 5 | 1.5 min | 13 s median | 65 s |
+| faults: the model's 200 samples, the controller's bench, the replica's 3 power runs | 204 | 20 min | 1.2 s, 32 s and 38 s | 379 s |
 
-The macro bench is over its budget, at about 260 s a run on the slower machines against 2 minutes, and is half of
+The macro bench is over its budget, at about 200 to 260 s a run on the slower machines against 2 minutes, and is half of
 the CPU; this stays in signoff/pending. Against the corners work it was cut by writing the reference column's shared
 ports and the cell's NMOS fingers as one kit device with mult and m (the read bench went from 108 to 72 s at
 tt_1v80_27c with the same figures without mismatch, and the chain bench from 0.8 to 0.5 s a run), by holding the
@@ -238,7 +239,7 @@ stop and resume at the end of the wake did not converge, and the controller insi
 A larger trtol (14) cut the macro's iterations by another 10 to 16% but latched 10 bits wrong at ss_1v40_0c
 sample 1, so it is not taken (doc/failures.rst, Bench run time). In commit a36a37b the read trains start at the
 first read rather than a cycle before it and the run ends 8 ns after the edge that takes row 15 rather than 25 ns
-(2.2% fewer iterations). Taking the 16 kit flops off Q stalled KLU in the wake, and with pivrel 0.1 it saved about 8%
+(2.2% fewer iterations); since commit da3f45a both follow the first and last reads of the controller's own run, written by the stimulus generator. Taking the 16 kit flops off Q stalled KLU in the wake, and with pivrel 0.1 it saved about 8%
 of a macro run; the flops stay, since DR-22 asks for them. The chain bench's bisection and sweep at 1.8 V and 27 C
 are 45% of its run but give DR-13's offset shift, so they stay too.
 
