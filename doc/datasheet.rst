@@ -192,8 +192,8 @@ samples. The margin is the distance from the worst corner to the limit, negative
 
 .. include:: results_table.rst
 
-Two rows miss. The read current is 66.9 to 67.9 uA against 60 uA, and every smaller read path tried misread at
-ss_1v40_0c with mismatch (doc/failures.rst). One bit of the 248 read at tt_1v80_27c differs from its cell's
+Two rows miss. The read current is 66.9 to 67.9 uA against 60 uA on one row read over and over, and every
+smaller read path tried misread at ss_1v40_0c with mismatch (doc/failures.rst). One bit of the 248 read at tt_1v80_27c differs from its cell's
 DC-resolved output: that cell's first four stages all sit between the rails at its operating point, so its
 offset is a fraction of a microvolt and it had not settled 80 ms after EN. The stretch row of 4% flipped bits is
 met. The wake bench reads on a 1 ms grid once every output of its row has crossed to its DC side, so wake_ms
@@ -243,8 +243,10 @@ these 200 samples.
 Supply current
 --------------
 
-Reading back to back at 50 MHz on the pattern that discharges every bitline, at tt_1v80_27c over three samples,
-the macro draws 66.9 to 67.9 uA from VDD. By block, from each block's own supply branch:
+Reading one row over and over, back to back at 50 MHz, on the pattern that discharges every bitline, at
+tt_1v80_27c over three samples, the macro draws 66.9 to 67.9 uA from VDD. The address never steps in that run and
+no Q pin toggles. Reads that step the row address, as the controller's do, with the Q pins following the data,
+draw more. By block, from each block's own supply branch:
 
 .. list-table::
    :header-rows: 1
@@ -264,7 +266,9 @@ the macro draws 66.9 to 67.9 uA from VDD. By block, from each block's own supply
    * - header and array
      - 0.3 to 1.8 uA
 
-In sleep the macro draws at most 0.30 nA (ff_1v95_70c) against the specification's 20 nA.
+In sleep the schematic macro draws at most 0.30 nA (ff_1v95_70c) against the specification's 20 nA. At 70 C
+nearly all of it is the cell diffusions' leakage into the n-wells on VNW, and the drawn cells' diffusions leak
+more into VNW than the schematic's estimated junctions, so the drawn array will draw more than this figure.
 
 Area
 ----

@@ -250,3 +250,9 @@ part of the project that will, where that part is not built yet.
      - The macro bench uses no bridge: the controller's PWL sources swing 0 to the corner's vddd into the kit
        buffers, and kit flops on VDDD take Q.
      - function_corners at ff_1v95_70c and fs_1v40_70c
+   * - DOC-1
+     - The sleep and read currents were stated as if general: the first is the schematic's, the second one row
+       read over and over.
+     - minor
+     - The datasheet, README and pending say so.
+     - none needed

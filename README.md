@@ -188,7 +188,8 @@ with its first four stages between the rails, so its offset is a fraction of a m
 100 us it had not reached its operating point when its row was read 80 ms after EN, and with the 1 ms step now used
 it has (doc/failures.rst). The wake-up row is now met at every corner, with 9.998 ms at ss_1v40_0c as the worst
 (doc/wake_up.rst). The read current is over its limit because every smaller read path misread at ss_1v40_0c with
-mismatch. The replica fault raises it to about 93 uA, but since the row already fails it catches nothing yet. The
+mismatch. Its figure is for one row read over and over, so the address never steps and no Q pin toggles. Reads
+that step the row address, as the controller's do, draw more. The replica fault raises it to about 93 uA, but since the row already fails it catches nothing yet. The
 model's and the controller's faults are caught. On the read bench the BL-to-REF margins for a 0 and a 1 are 0.69 to
 1.51 of each other, and the lowest bitline reaches 340 to 536 mV below VDDP, under the 400 mV aimed at at
 fs_1v40_70c; both are listed.
