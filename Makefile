@@ -10,13 +10,16 @@ SAMPLES ?= 0
 
 all: netlists layout stimulus
 
-netlists: spice/bk_array.spice spice/bk_array_bench.spice bench/read.sp bench/wake_steps.spice spice/bk_tile4.spice
+netlists: spice/bk_array.spice spice/bk_array_bench.spice bench/read.sp bench/read_array.sp bench/wake_steps.spice spice/bk_tile4.spice
 
 spice/bk_array.spice spice/bk_array_bench.spice: spice/gen_array.py spice/bk_port.spice
 	$(PYTHON) spice/gen_array.py
 
 bench/read.sp: bench/gen_read.py
 	$(PYTHON) bench/gen_read.py
+
+bench/read_array.sp: bench/gen_read_array.py bench/gen_read.py spice/gen_array.py
+	$(PYTHON) bench/gen_read_array.py
 
 bench/wake_steps.spice: bench/gen_steps.py
 	$(PYTHON) bench/gen_steps.py
