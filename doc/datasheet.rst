@@ -77,14 +77,14 @@ other in every cycle.
     CLK     ___/~~~~~\_____/~~~~~\_____/~~~~~\_____
     RE, RA  ====X== row r ====X== row r+1 =X========     launched on the falling edge
     PCH_B   ~~~~\__/~~~~~~~~~~\__/~~~~~~~~~~~~~~~~~~     precharge released for the read
-    WL r    ____/~\_________________________________     rises with WLR, ends at DONE
-    BL      ~~~~\_/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~     a 1 falls about 0.4 V, REF half as far
+    WL r    ____/~\_________________________________     ends at DONE, which its own replica ports trip
+    BL      ~~~~\_/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~     a 1 falls about 0.5 V, REF 3/8 as far
     SAE     _____/~\________________________________     fired by DONE
     Q       ======X==== row r ==========X== row r+1      taken by the controller here ^
 
-Within the cycle the precharge is released, the addressed wordline and the replica wordline rise together, and
-the replica bitline, which falls six times as fast as a bitline read as 1, trips DONE. DONE drops the wordlines
-in one gate and fires the 16 sense latches, which compare each bitline with REF, a line that falls at half the
+Within the cycle the precharge is released and the addressed wordline rises. Its six replica ports discharge the
+replica bitline, about three times as fast as a bitline read as 1, which trips DONE. DONE drops the wordlines in
+one gate and fires the 16 sense latches, which compare each bitline with REF, a line that falls at 3/8 of the
 rate of a 1. A NOR latch holds Q, and the precharge returns once a replica latch on REF has resolved. The read
 cycle of the specification runs from the precharge of one read to the latched row of the next: the restore after
 the previous read plus the access from CLK to Q.

@@ -256,3 +256,9 @@ part of the project that will, where that part is not built yet.
      - minor
      - The datasheet, README and pending say so.
      - none needed
+   * - RD-1
+     - A wordline driver weaker than the replica's cut its row's swing, so a 1 stood 44 mV below REF and
+       misread at ss_1v40_0c.
+     - serious
+     - Replica ports on every wordline, REF at 3/8 of a 1.
+     - read_every_row

@@ -646,3 +646,42 @@ point, and the cell read 1 (macro bench with the 1 ms step and the 1 ns read tra
 step that the bench now uses (Bench run time). What made the shorter steps stop short is not known; the finding
 only says that the DC-resolved bit of a cell balanced this finely depends on how the wake is integrated, and the
 same can happen again on another draw.
+
+A weak wordline driver left a 1 read as 0 at ss_1v40_0c
+--------------------------------------------------------
+
+The wake bench's sample 6 at ss_1v40_0c (13 samples, commit fe69a8c) read row 15, column 2 as 0 on every read
+although its cell stood at 1.40 V. The row's wordline peaked at 0.93 V when DONE ended it, against 1.02 V on the
+replica wordline, because its driver was weaker by mismatch than the replica's, and the replica timing could not
+see it. REF had fallen only 77 mV and the bitline stood 44 mV below it. The read port runs near threshold there,
+so every bitline swing of a row scales with its wordline's peak, and the ports' own mismatch spreads the 1s of a
+row further (in one row, 110 to 212 mV of fall against 94 mV on REF).
+
+The read_array bench reads all 16 rows of an array of 256 read ports back to back and found the same fault: with
+the replica wordline, sample 12 of 12 at ss_1v40_0c misread 2 bits, and the smallest margin of a 1 per sample
+was 17 to 90 mV (REF drops of 94 to 174 mV between rows of one sample). At tt_1v40_0c it misread one bit, with 21
+to 84 mV for the 1s. Variants measured on it at ss_1v40_0c,
+12 samples unless noted, with `signoff sim` on commit fe69a8c with each change:
+
+==============================================================  ===============  ===============  ==============
+Read path                                                       smallest 1 (mV)  smallest 0 (mV)  misread bits
+==============================================================  ===============  ===============  ==============
+replica wordline, REF at half (as it was)                       17 to 90         103 to 177       2 in sample 12
+port WL device 1 um long                                        43 to 112        89 to 151        none
+replica ports on every wordline, REF at half                    113 to 156       241 to 261       none (10 samples)
+and REF at 3/8 of a 1, three replica precharge devices (kept)   158 to 220       182 to 200       none
+==============================================================  ===============  ===============  ==============
+
+The kept read path gave 159 to 211 mV for the 1s and 174 to 188 mV for the 0s at tt_1v40_0c. Replica ports on
+every wordline make DONE wait for the addressed wordline itself, which removed the spread between
+rows (REF drops of 230 to 266 mV within a sample). The longer port cut the spread of the 1s as well but changes
+the drawn cell and leaves the rows' spread, so it was not taken. The replica bitline now carries 96 port drains,
+falls only about three times as fast as a bitline read as 1 and runs to ground, so the swing grew from about
+0.36 to 0.56 V at tt_1v80_27c and the read current rose by about 2 uA. Eight or nine ports a row, a detector
+PMOS twice as wide, a DONE pull-down twice as wide and a stronger last detector stage each moved the swing by
+under 10%, because most of the fall now comes after the trip, in the detector and the wordline's turn-off. With
+REF at half, the 0s had twice the margin of the worst 1, so REF now takes six ports a wordline.
+
+The first run of the read_array bench also latched a held 1 as 0 where SAE fell in a 0.7 ns step at the end of a
+read, with the hold latch's output ringing from step to step. Its longest step is now 0.5 ns, which read that
+sample right at the same cost.

@@ -12,21 +12,24 @@ BITLINE_WIRE = 21e-15
 CELLS_PER_LINE = 16
 PRECHARGE_DRAIN = 0.4e-15
 
-# WL device length of the read port. Its gate charge on the wordline and on WLR is paid on every read,
+# WL device length of the read port. Its gate charge on the wordline is paid on every read,
 # while a shorter device lets the bitline run further past the wanted swing in the gate delay after DONE.
 PORT_LENGTH = 0.5
 
 # REF is built as this many bitlines in one, one for each latch input that it carries, so that the
 # kick of the latch inputs moves REF and a bitline alike. Every wordline drives a reference port of
-# REF_PORTS ports' width, so REF falls at half the rate of a bitline read as 1 on the same wordline.
-# The other port junctions come eight to a device.
+# REF_PORTS ports' width, so REF falls at 3/8 of the rate of a bitline read as 1 on the same wordline,
+# below the midpoint because the ports' mismatch spreads the 1s and not the 0s. The other port junctions
+# come eight to a device.
 REF_BITLINES = 16
-REF_PORTS = REF_BITLINES // 2
+REF_PORTS = 6
 IDLE_PER_DEVICE = 8
 
-# Six of the replica bitline's 16 ports discharge it, with WLR loaded and driven exactly like a
-# wordline, so the replica trips the detector while a bitline read as 1 has fallen a sixth as far.
+# Every wordline carries this many replica ports on the replica bitline, so the replica trips the detector
+# on the addressed wordline's own rise. Adjacent rows share their replica drains, so each port puts half
+# its off capacitance on the replica bitline, and three precharge devices restore it.
 REPLICA_PORTS = 6
+REPLICA_PRECHARGES = 3
 REFCOL = Path(__file__).resolve().parent.parent / "spice" / "bk_refcol.spice"
 
 # The DONE detector trips about this share of VDDP below the rail.
@@ -117,7 +120,7 @@ def reference_capacitance(corner, length, precharges=4):
 
 
 def reference_rate(corner, length):
-    """REF's fall rate over that of a bitline read as 1, which should be one half."""
+    """REF's fall rate over that of a bitline read as 1, which should be 3/8."""
     return (REF_PORTS / reference_capacitance(corner, length)) / (1 / bitline_capacitance(corner, length))
 
 
@@ -129,9 +132,21 @@ def idle_devices():
     return idle // IDLE_PER_DEVICE
 
 
-def drop_at_done(vdd):
+def replica_capacitance(corner, length):
+    """The replica bitline: a bitline's wire, half the off capacitance of every row's replica ports, and its
+    precharge drains."""
+    ports = CELLS_PER_LINE * REPLICA_PORTS
+    return BITLINE_WIRE + ports * off_capacitance(corner, length) / 2 + REPLICA_PRECHARGES * PRECHARGE_DRAIN
+
+
+def replica_rate(corner, length):
+    """The replica bitline's fall rate over that of a bitline read as 1."""
+    return REPLICA_PORTS * bitline_capacitance(corner, length) / replica_capacitance(corner, length)
+
+
+def drop_at_done(corner, length):
     """Fall of a bitline read as 1 when the replica reaches the detector's trip."""
-    return vdd * DETECTOR_TRIP / REPLICA_PORTS
+    return corner["vdd"] * DETECTOR_TRIP / replica_rate(corner, length)
 
 
 def precharge_width(tables, capacitance, time=CYCLE - READ_AT_SS):
@@ -141,7 +156,7 @@ def precharge_width(tables, capacitance, time=CYCLE - READ_AT_SS):
 
 
 def main():
-    drawn = drawn_copies("XMreplica_wl")
+    drawn = drawn_copies("XMreplica0_wl")
     if drawn != REPLICA_PORTS:
         raise ValueError(f"{REFCOL.name} has {drawn} replica ports, the sizing {REPLICA_PORTS}")
     tables = load()
@@ -149,13 +164,14 @@ def main():
     bitline = bitline_capacitance(typical, PORT_LENGTH)
     reference = reference_capacitance(typical, PORT_LENGTH)
     print(f"port WL device           w=0.42 l={PORT_LENGTH} um")
-    print(f"replica ports            {REPLICA_PORTS}, REF ports {REF_PORTS}, REF idle devices {idle_devices()}")
+    print(f"replica ports            {REPLICA_PORTS} a wordline, REF ports {REF_PORTS}, REF idle devices {idle_devices()}")
     print(f"bitline capacitance      {bitline * 1e15:.1f} fF, REF {reference * 1e15:.1f} fF at tt")
     print(f"bitline precharge        w={precharge_width(tables, bitline):.2f} um")
     for name, corner in sorted(tables.items()):
         current = current_at(corner, PORT_LENGTH)
         print(f"  {name:12s} port {current * 1e6:5.1f} uA, bitline {current / bitline_capacitance(corner, PORT_LENGTH) * 1e-9:.2f} V/ns, "
-              f"drop at DONE {drop_at_done(corner['vdd']) * 1e3:.0f} mV, REF rate {reference_rate(corner, PORT_LENGTH):.3f}")
+              f"replica rate {replica_rate(corner, PORT_LENGTH):.2f}, drop at DONE {drop_at_done(corner, PORT_LENGTH) * 1e3:.0f} mV, "
+              f"REF rate {reference_rate(corner, PORT_LENGTH):.3f}")
 
 
 if __name__ == "__main__":

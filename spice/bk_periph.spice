@@ -13,8 +13,8 @@ Xread VDDP VDDP VDDP VDDP VDDP VSS CLK RE RA0 RA1 RA2 RA3 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q
 
 * sequencing and rows
 Xtiming VDDT VSS CLK RE RA0 RA1 RA2 RA3 DONE REF RAL0 RAL1 RAL2 RAL3 PCH_B WLE SAE bk_timing
-Xrowdec VDDR VSS RAL0 RAL1 RAL2 RAL3 WLE DONE WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLR bk_rowdec
-Xrefcol VDDC VSS PCH_B WLR WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 REF DONE bk_refcol
+Xrowdec VDDR VSS RAL0 RAL1 RAL2 RAL3 WLE DONE WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 bk_rowdec
+Xrefcol VDDC VSS PCH_B WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 REF DONE bk_refcol
 
 * columns
 Xprecharge0 VDDPC PCH_B BL0 bk_precharge

@@ -1,5 +1,5 @@
-* bk_rowdec: 4 to 16 row decoder with wordline and replica drivers
-.subckt bk_rowdec VDDP VSS RAL0 RAL1 RAL2 RAL3 WLE DONE WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLR
+* bk_rowdec: 4 to 16 row decoder with wordline drivers
+.subckt bk_rowdec VDDP VSS RAL0 RAL1 RAL2 RAL3 WLE DONE WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 
 * address complements
 Xinv0 RAL0 VSS VSS VDDP VDDP ral0_b sky130_fd_sc_hd__inv_1
@@ -20,7 +20,6 @@ Xhigh0 RAL2 RAL3 wle_b VSS VSS VDDP VDDP high0 sky130_fd_sc_hd__nor3_1
 Xhigh1 ral2_b RAL3 wle_b VSS VSS VDDP VDDP high1 sky130_fd_sc_hd__nor3_1
 Xhigh2 RAL2 ral3_b wle_b VSS VSS VDDP VDDP high2 sky130_fd_sc_hd__nor3_1
 Xhigh3 ral2_b ral3_b wle_b VSS VSS VDDP VDDP high3 sky130_fd_sc_hd__nor3_1
-Xhigh_replica VSS VSS wle_b VSS VSS VDDP VDDP high_replica sky130_fd_sc_hd__nor3_1
 
 * row select
 Xsel0 low0 high0 VSS VSS VDDP VDDP wl0_b sky130_fd_sc_hd__nand2_1
@@ -39,18 +38,12 @@ Xsel12 low0 high3 VSS VSS VDDP VDDP wl12_b sky130_fd_sc_hd__nand2_1
 Xsel13 low1 high3 VSS VSS VDDP VDDP wl13_b sky130_fd_sc_hd__nand2_1
 Xsel14 low2 high3 VSS VSS VDDP VDDP wl14_b sky130_fd_sc_hd__nand2_1
 Xsel15 low3 high3 VSS VSS VDDP VDDP wl15_b sky130_fd_sc_hd__nand2_1
-Xsel_replica VDDP high_replica VSS VSS VDDP VDDP wlr_b sky130_fd_sc_hd__nand2_1
-* three more select inputs on the replica's predecode line, as on every high predecode line, so that the
-* replica select switches with the addressed row's
-Xsel_replica_load0 VSS high_replica VSS VSS VDDP VDDP load0_b sky130_fd_sc_hd__nand2_1
-Xsel_replica_load1 VSS high_replica VSS VSS VDDP VDDP load1_b sky130_fd_sc_hd__nand2_1
-Xsel_replica_load2 VSS high_replica VSS VSS VDDP VDDP load2_b sky130_fd_sc_hd__nand2_1
 
-* wordline drivers and the replica driver
+* wordline drivers
 * Each is a NOR of its select and DONE, so that DONE turns the wordline off in one gate: every gate between
-* DONE and the wordline lets the bitlines fall further. The wide DONE NMOS pulls it down fast. WLR carries a
-* wordline's load (see bk_refcol) and has the same driver, so the replica tracks the addressed wordline
-* when the drawn wordline load changes.
+* DONE and the wordline lets the bitlines fall further. The wide DONE NMOS pulls it down fast. Every
+* wordline carries its own replica ports (see bk_refcol), so a driver weaker than the others only delays
+* DONE for its row.
 * Both PMOS are 0.84/0.15 um, so that at ss_1v40_0c the wordline is well above the ports' threshold before the
 * bitlines have moved. A weaker driver left the ports near threshold when DONE fired, and their mismatch then
 * spread the bitlines far enough to misread.
@@ -118,8 +111,4 @@ XMdone_p15 up15 DONE VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as
 XMsel_p15 WL15 wl15_b up15 VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=1.14
 XMsel_n15 WL15 wl15_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMdone_n15 WL15 DONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMdone_p_replica up_replica DONE VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.244 pd=1.14 ps=2.26
-XMsel_p_replica WLR wlr_b up_replica VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.126 pd=2.26 ps=1.14
-XMsel_n_replica WLR wlr_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMdone_n_replica WLR DONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 .ends bk_rowdec

@@ -35,12 +35,12 @@ def test_capacitances(tables):
     assert reference == pytest.approx(16 * (21e-15 + 2e-15) + 256 * 0.25e-15 + 4 * 0.4e-15)
 
 
-def test_reference_falls_near_half_rate(tables):
+def test_reference_falls_near_three_eighths(tables):
     corner = tables["tt_1v80_27c"]
-    # sixteen bitlines in one less twelve precharge drains, so slightly over one half
+    # sixteen bitlines in one less twelve precharge drains, so slightly over 3/8
     rate = size_read.reference_rate(corner, 1.0)
-    assert rate == pytest.approx(8 * 27.4 / (16 * 27.4 - 12 * 0.4), rel=1e-9)
-    assert 0.5 < rate < 0.51
+    assert rate == pytest.approx(6 * 27.4 / (16 * 27.4 - 12 * 0.4), rel=1e-9)
+    assert 0.375 < rate < 0.38
 
 
 def test_reference_rate_grows_with_fewer_precharges(tables):
@@ -67,25 +67,35 @@ def test_idle_devices_that_do_not_divide_fail(monkeypatch):
 
 
 def test_replica_ports_match_the_netlist():
-    assert size_read.REPLICA_PORTS == size_read.drawn_copies("XMreplica_wl")
+    # every wordline's replica ports are one kit device with m
+    for row in range(16):
+        assert size_read.REPLICA_PORTS == size_read.drawn_copies(f"XMreplica{row}_wl")
 
 
 def test_missing_device_fails(tmp_path):
     netlist = tmp_path / "refcol.spice"
     netlist.write_text("* no replica here\n.subckt x A\n.ends x\n")
-    with pytest.raises(ValueError, match="no XMreplica_wl"):
-        size_read.drawn_copies("XMreplica_wl", netlist)
+    with pytest.raises(ValueError, match="no XMreplica0_wl"):
+        size_read.drawn_copies("XMreplica0_wl", netlist)
 
 
-def test_drop_at_done_falls_with_more_replica_ports(monkeypatch):
+def test_replica_capacitance(tables):
+    corner = tables["tt_1v80_27c"]
+    # wire, 96 ports at half their 0.25 fF, three precharge drains
+    assert size_read.replica_capacitance(corner, 1.0) == pytest.approx(21e-15 + 96 * 0.125e-15 + 3 * 0.4e-15)
+
+
+def test_drop_at_done_falls_with_more_replica_ports(tables, monkeypatch):
+    corner = tables["tt_1v80_27c"]
     monkeypatch.setattr(size_read, "DETECTOR_TRIP", 0.5)
     monkeypatch.setattr(size_read, "REPLICA_PORTS", 4)
-    four = size_read.drop_at_done(1.8)
+    four = size_read.drop_at_done(corner, 1.0)
     monkeypatch.setattr(size_read, "REPLICA_PORTS", 6)
-    six = size_read.drop_at_done(1.8)
-    assert four == pytest.approx(0.225)
-    assert six == pytest.approx(0.15)
-    assert size_read.drop_at_done(1.4) < six
+    six = size_read.drop_at_done(corner, 1.0)
+    # 0.9 V over the rate: ports times 27.4 fF over 22.2 + ports x 2 fF
+    assert four == pytest.approx(0.9 * (22.2 + 4 * 2) / (4 * 27.4), rel=1e-9)
+    assert six == pytest.approx(0.9 * (22.2 + 6 * 2) / (6 * 27.4), rel=1e-9)
+    assert six < four
 
 
 def test_precharge_width_scales_with_load_and_time(tables):

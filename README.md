@@ -11,7 +11,7 @@ macro runs from 1.40 to 1.95 V at 0 to 70 C and sleeps behind a PMOS header betw
                    | bk_header        |
           EN --> [driver on VDD] --> VDDA leg (array)    VDDP leg + decap (periphery)
                                       |                       |
- CLK, RE, RA[3:0] -> bk_timing -> RAL[3:0], PCH_B, WLE, SAE -> bk_rowdec -> WL[15:0], WLR
+ CLK, RE, RA[3:0] -> bk_timing -> RAL[3:0], PCH_B, WLE, SAE -> bk_rowdec -> WL[15:0]
                                       |                       |
                     16 x 16 bk_cell array --> BL[15:0]   bk_refcol --> REF, DONE
                     bk_precharge on every BL
@@ -33,13 +33,14 @@ never reach the picoamp nodes.
 
 A read takes one CLK cycle. The bitlines, REF and the replica bitline are held precharged whenever no read is in
 progress. On the rising CLK the flop that raises WLE takes RE. WLE releases the precharge, enables the addressed
-group of row drivers and closes the four RA latches, which follow RA between reads. The addressed wordline and
-the replica wordline WLR rise together through the same driver cell, and WLR carries a wordline's load (24 port
-gates and the drawn wire). The replica bitline falls six times as fast as a bitline read as 1, and when it trips
-DONE, the wordline drivers (NOR gates of the row select and DONE) drop the wordlines in one gate and SAE fires the
-16 sense latches. REF is built as 16 bitlines in one, with eight port copies on every wordline, so it falls at
-half the rate of a 1 on the addressed wordline itself. Every latch compares its bitline with that midpoint, and a
-NOR latch behind two inverters holds Q until the next read. A replica latch on REF keeps the precharge off until
+group of row drivers and closes the four RA latches, which follow RA between reads. Every wordline carries six
+replica ports on the replica bitline besides its 16 cells, so the addressed wordline discharges the replica
+itself, about three times as fast as a bitline read as 1. A row whose driver is weaker than the others therefore
+reads later with the same swing. When the replica trips DONE, the wordline drivers (NOR gates of the row select
+and DONE) drop the wordlines in one gate and SAE fires the 16 sense latches. REF is built as 16 bitlines in one,
+with six port copies on every wordline, so it falls at 3/8 of the rate of a 1 on the addressed wordline itself.
+It sits below the midpoint because the ports' mismatch spreads the bitlines read as 1, while a 0 barely moves.
+Every latch compares its bitline with REF, and a NOR latch behind two inverters holds Q until the next read. A replica latch on REF keeps the precharge off until
 the latches have resolved. A cell whose output is high reads as Q = 1.
 
 The header cuts both rails in sleep. Its array leg (VDDA) carries only the cells' static current and is clamped to
@@ -51,9 +52,9 @@ ground in sleep, and its periphery leg (VDDP) carries the read current with a 9 
 | bk_port | spice/bk_port.spice | G WL BL VSS |
 | bk_header | spice/bk_header.spice | VDD EN VDDA VDDP VSS |
 | bk_precharge | spice/bk_precharge.spice | VDDP PCH_B BL |
-| bk_refcol | spice/bk_refcol.spice | VDDP VSS PCH_B WLR WL0..WL15 REF DONE |
+| bk_refcol | spice/bk_refcol.spice | VDDP VSS PCH_B WL0..WL15 REF DONE |
 | bk_sense | spice/bk_sense.spice | VDDP VSS BL REF SAE Q |
-| bk_rowdec | spice/bk_rowdec.spice | VDDP VSS RAL0..RAL3 WLE DONE WL0..WL15 WLR |
+| bk_rowdec | spice/bk_rowdec.spice | VDDP VSS RAL0..RAL3 WLE DONE WL0..WL15 |
 | bk_timing | spice/bk_timing.spice | VDDP VSS CLK RE RA0..RA3 DONE REF RAL0..RAL3 PCH_B WLE SAE |
 | bk_readpath | spice/bk_periph.spice | the read path, each block on its own supply pin for the power bench |
 | bk_periph | spice/bk_periph.spice | VDD VSS EN CLK RE RA0..RA3 Q0..Q15 VDDA WL0..WL15 BL0..BL15 |
