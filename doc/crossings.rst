@@ -94,21 +94,21 @@ kit capacitor on this path, and it changes no sleep current.
 Read path and wake-up
 ---------------------
 
-The read bench was run once without mismatch at each crossing on commit db3d862 (`signoff sim`, one run each),
-with the sense latch's wider cross-coupled NMOS. It read every bit, including the read after the idle gap, at
-all four:
+The read bench was run once without mismatch at each crossing on commit 769d931 (`signoff sim`, one run each),
+with replica ports on every wordline and REF at 3/8 of a 1. It read every bit, including the read after the idle
+gap, at all four:
 
-=====================  ========  ============  ============  ===========
-Crossing               read_ns   read_idle_ns  margin_ratio  bl_low_mv
-=====================  ========  ============  ============  ===========
-ss_1v95_0c             3.48      3.52          1.08          432
-ff_1v40_70c            4.63      4.71          1.08          301
-tt_1v80_27c_rc_high    3.31      3.35          1.09          392
-tt_1v80_27c_rc_low     3.32      3.36          1.08          388
-=====================  ========  ============  ============  ===========
+=====================  ========  ============  ============  ============  ===========
+Crossing               read_ns   read_idle_ns  0 margin, mV  1 margin, mV  bl_low_mv
+=====================  ========  ============  ============  ============  ===========
+ss_1v95_0c             5.27      5.26          238           374           625
+ff_1v40_70c            6.63      6.70          170           266           435
+tt_1v80_27c_rc_high    4.93      4.94          217           339           569
+tt_1v80_27c_rc_low     4.94      4.97          217           340           561
+=====================  ========  ============  ============  ============  ===========
 
-Every read is well inside 20 ns and the margins for a 0 and a 1 stay balanced. The lowest bitline at ss_1v95_0c
-is 432 mV down, as at the fast locked corners.
+Every read is well inside 20 ns. The margin of a 0 is about 0.64 of that of a 1 at every crossing, as at the
+locked corners, because REF sits at 3/8 of a 1.
 
 The wake bench was run with two mismatch samples at each crossing on the same commit (`signoff sim -j 2
 signoff/bobkey.toml wake --corner C --samples 2`; without mismatch the cells sit at balance and no row comes
