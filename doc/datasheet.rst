@@ -170,7 +170,11 @@ Rising edges are counted from the one that takes start (edge 0), with w = wake_c
      - edge w + 19
      - edge w + 83 + 64g
 
-Settings. wake_cycles = 4,000,000 (80 ms at 50 MHz) covers the slowest wake measured at ss_1v40_0c. The five
+Settings. wake_cycles = 4,000,000 (80 ms at 50 MHz) covers the slowest wake measured at ss_1v40_0c, 67.4 ms for a
+cell whose stages all rest on the rails at its operating point (doc/wake_up.rst). A cell with a stage between the
+rails there is balanced to a fraction of a microvolt, so noise sets its bit in silicon and it can take longer; one
+such cell at ss_1v40_0c still stood on its other side at 80 ms. The raw reads of production test find these
+cells as unstable. The five
 reads of a row only help against noise if they see independent noise samples, so gap_cycles must span about three
 noise correlation times of the chain at the slowest corner. The model gives 2.7 to 6.6 ms at tt_1v80_27c (200
 samples) and 50.0 to 57.5 ms at ss_1v40_0c (6 samples, `signoff sim signoff/bobkey.toml model --corner ss_1v40_0c

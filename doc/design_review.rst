@@ -262,3 +262,9 @@ part of the project that will, where that part is not built yet.
      - serious
      - Replica ports on every wordline, REF at 3/8 of a 1.
      - read_every_row
+   * - WK-1
+     - Three samples a corner hid the wake-up miss at 0 C. Over 13 samples rows take over 10 ms at ss_1v40_0c
+       and tt_1v40_0c.
+     - serious
+     - None buildable; out of reach after attempts 5 to 7, listed.
+     - wake_up_cold

@@ -187,8 +187,10 @@ previous read plus the access from CLK to Q (3.8 and 9.2 ns at ss_1v40_0c). The 
 corner and sample of function_corners, and at tt_1v80_27c over the eight samples of function_typical. One cell of sample 6 there sits
 with its first four stages between the rails, so its offset is a fraction of a microvolt; with the wake's step at
 100 us it had not reached its operating point when its row was read 80 ms after EN, and with the 1 ms step now used
-it has (doc/failures.rst). The wake-up row is now met at every corner, with 9.998 ms at ss_1v40_0c as the worst
-(doc/wake_up.rst). The read current is over its limit because every smaller read path misread at ss_1v40_0c with
+it has (doc/failures.rst). The wake-up row is missed at ss_1v40_0c, and over the 200-sample set (wake_up_cold, 13
+samples) at ss_1v40_0c and at typical transistors, 1.40 V, 0 C. After three recorded attempts it is out of reach
+there, because a chain near balance leaves a wrong start only at gm times its offset, with a stage time constant
+of about 24 ms at ss_1v40_0c (doc/wake_up.rst). It is met at the other corners. The read current is over its limit because every smaller read path misread at ss_1v40_0c with
 mismatch. Its figure is for one row read over and over, so the address never steps and no Q pin toggles. Reads
 that step the row address, as the controller's do, draw more. The replica fault raises it to about 93 uA, but since the row already fails it catches nothing yet. The
 model's and the controller's faults are caught. On the read bench the BL-to-REF margins for a 0 and a 1 are 0.69 to
