@@ -110,6 +110,30 @@ def restore(name, read_index, column):
             f"let {name} = tback_{name} - tpch_{name}"]
 
 
+def controller_side(edges, reads):
+    """EN, CLK, RE and RA through kit buffers on VDDD for the reads at the given rising edges, a kit gate's
+    input on every Q, and the sequencer's starting state."""
+    lines = ["VEN en_s 0 {vddd}",
+             f"VCLK clk_s 0 pwl({clock_pwl(edges)})",
+             f"VRE re_s 0 pwl(0 0 {edges[1] - PERIOD_NS / 2:g}n 0 {edges[1] - PERIOD_NS / 2 + EDGE_NS:g}n {{vddd}})"]
+    for bit in range(4):
+        levels = [(row >> bit) & 1 for row in [reads[0]] + reads]
+        lines.append(f"VRA{bit} ra{bit}_s 0 pwl({address_pwl(levels, edges)})")
+    lines += ["", "* The stimulus nodes carry a resistor each. With only a gate on it, a source's branch current sits",
+              "* near abstol, and ngspice can stop with its time step too small on that branch.",
+              "Ren en_s 0 100k", "Rclk clk_s 0 100k", "Rre re_s 0 100k"]
+    lines += [f"Rra{bit} ra{bit}_s 0 100k" for bit in range(4)]
+    lines += ["", "* kit buffers on VDDD drive the pins; each Q sees the input of a kit gate on VDDD, the size of the",
+              "* controller flop's D input, in place of the whole flop"]
+    lines += ["Xbuf_en en_s 0 0 vddd vddd en sky130_fd_sc_hd__buf_2",
+              "Xbuf_clk clk_s 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2",
+              "Xbuf_re re_s 0 0 vddd vddd re sky130_fd_sc_hd__buf_2"]
+    lines += [f"Xbuf_ra{bit} ra{bit}_s 0 0 vddd vddd ra{bit} sky130_fd_sc_hd__buf_2" for bit in range(4)]
+    lines += [f"Xload_q{column} q{column} 0 0 vddd vddd taken{column} sky130_fd_sc_hd__inv_1" for column in range(COLUMNS)]
+    lines += [""] + ["* The read sequencer's loop (precharge, replica bitline, DONE, replica latch) has more than one operating", '* point with the precharge off, and at ss_1v40_0c the operating point can land on one even with a nodeset. The', '* initial condition starts it from the state that every read ends in.'] + [".ic v(xperiph.xread.pch_b)=0 v(xperiph.xread.done)=0 v(xperiph.xread.sae)=0 v(xperiph.xread.xrefcol.rbl)={vdd} v(xperiph.xread.ref)={vdd} v(xperiph.xread.xtiming.robl)={vdd} v(xperiph.xread.xtiming.roref)={vdd}"]
+    return lines
+
+
 def deck():
     edges = clock_edges()
     reads = BACK_TO_BACK + [IDLE_ROW]
@@ -137,25 +161,8 @@ def deck():
         f"Xarray vdda vdd 0 {wordlines} {bitlines} bk_array_read",
         "",
         "* controller side, awake from the start",
-        "VEN en_s 0 {vddd}",
-        f"VCLK clk_s 0 pwl({clock_pwl(edges)})",
-        f"VRE re_s 0 pwl(0 0 {edges[1] - PERIOD_NS / 2:g}n 0 {edges[1] - PERIOD_NS / 2 + EDGE_NS:g}n {{vddd}})",
     ]
-    for bit in range(4):
-        levels = [(row >> bit) & 1 for row in [reads[0]] + reads]
-        lines.append(f"VRA{bit} ra{bit}_s 0 pwl({address_pwl(levels, edges)})")
-    lines += ["", "* The stimulus nodes carry a resistor each. With only a gate on it, a source's branch current sits",
-              "* near abstol, and ngspice can stop with its time step too small on that branch.",
-              "Ren en_s 0 100k", "Rclk clk_s 0 100k", "Rre re_s 0 100k"]
-    lines += [f"Rra{bit} ra{bit}_s 0 100k" for bit in range(4)]
-    lines += ["", "* kit buffers on VDDD drive the pins; each Q sees the input of a kit gate on VDDD, the size of the",
-              "* controller flop's D input, in place of the whole flop"]
-    lines += ["Xbuf_en en_s 0 0 vddd vddd en sky130_fd_sc_hd__buf_2",
-              "Xbuf_clk clk_s 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2",
-              "Xbuf_re re_s 0 0 vddd vddd re sky130_fd_sc_hd__buf_2"]
-    lines += [f"Xbuf_ra{bit} ra{bit}_s 0 0 vddd vddd ra{bit} sky130_fd_sc_hd__buf_2" for bit in range(4)]
-    lines += [f"Xload_q{column} q{column} 0 0 vddd vddd taken{column} sky130_fd_sc_hd__inv_1" for column in range(COLUMNS)]
-    lines += [""] + ["* The read sequencer's loop (precharge, replica bitline, DONE, replica latch) has more than one operating", '* point with the precharge off, and at ss_1v40_0c the operating point can land on one even with a nodeset. The', '* initial condition starts it from the state that every read ends in.'] + [".ic v(xperiph.xread.pch_b)=0 v(xperiph.xread.done)=0 v(xperiph.xread.sae)=0 v(xperiph.xread.xrefcol.rbl)={vdd} v(xperiph.xread.ref)={vdd} v(xperiph.xread.xtiming.robl)={vdd} v(xperiph.xread.xtiming.roref)={vdd}"]
+    lines += controller_side(edges, reads)
     folded = gen_array.folded_ports("bk_array_read", "", set(reads),
                                     lambda row, column: "VDDA" if data(row, column) else "VSS").splitlines()
     lines += ["", "* array: read ports of the rows read, the others folded"] + folded[1:]

@@ -82,27 +82,8 @@ def deck():
         f"Xarray vdda vdd 0 {wordlines} {bitlines} bk_array_ports",
         "",
         "* controller side, awake from the start; rows 0 to 15 in turn, as the controller's raw reads",
-        "VEN en_s 0 {vddd}",
-        f"VCLK clk_s 0 pwl({gen_read.clock_pwl(edges)})",
-        f"VRE re_s 0 pwl(0 0 {edges[1] - PERIOD_NS / 2:g}n 0 {edges[1] - PERIOD_NS / 2 + EDGE_NS:g}n {{vddd}})",
     ]
-    for bit in range(4):
-        levels = [(row >> bit) & 1 for row in [READS[0]] + READS]
-        lines.append(f"VRA{bit} ra{bit}_s 0 pwl({gen_read.address_pwl(levels, edges)})")
-    lines += ["", "* a resistor on every stimulus node keeps its branch current off abstol",
-              "Ren en_s 0 100k", "Rclk clk_s 0 100k", "Rre re_s 0 100k"]
-    lines += [f"Rra{bit} ra{bit}_s 0 100k" for bit in range(4)]
-    lines += ["", "* kit buffers on VDDD drive the pins, and each Q sees a kit gate's input on VDDD",
-              "Xbuf_en en_s 0 0 vddd vddd en sky130_fd_sc_hd__buf_2",
-              "Xbuf_clk clk_s 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2",
-              "Xbuf_re re_s 0 0 vddd vddd re sky130_fd_sc_hd__buf_2"]
-    lines += [f"Xbuf_ra{bit} ra{bit}_s 0 0 vddd vddd ra{bit} sky130_fd_sc_hd__buf_2" for bit in range(4)]
-    lines += [f"Xload_q{column} q{column} 0 0 vddd vddd taken{column} sky130_fd_sc_hd__inv_1"
-              for column in range(COLUMNS)]
-    lines += ["", "* the sequencer starts from the state that every read ends in (doc/failures.rst)",
-              ".ic v(xperiph.xread.pch_b)=0 v(xperiph.xread.done)=0 v(xperiph.xread.sae)=0 "
-              "v(xperiph.xread.xrefcol.rbl)={vdd} v(xperiph.xread.ref)={vdd} "
-              "v(xperiph.xread.xtiming.robl)={vdd} v(xperiph.xread.xtiming.roref)={vdd}"]
+    lines += gen_read.controller_side(edges, READS)
     lines += ["", "* step limit in the read windows", f"VSTEP step 0 pwl({step_pwl(edges)})", "RSTEP step 0 1k",
               "", ".option klu"]
     lines += [""] + array_netlist()
