@@ -8,9 +8,8 @@ rail, so every cell settles to a bit of its own after power-up. A PMOS header cu
 the supply between authentications. The read controller bk_ctrl wakes the macro, reads every row five times and
 votes each bit.
 
-Every figure on this page comes from the clean-clone CI run of commit da3f45a on two cores, unless a section names
-another run; every row gave the same figures in the runs of commits 4a9eef0 and 263d88b. The plots were drawn from
-the clean-clone CI run of commit 1692528, whose chain, wake and read benches and netlists are the same.
+Every figure on this page comes from the clean-clone CI run of commit 9465c3f on two cores, unless a section names
+another run, and the plots were drawn from that run.
 
 Pins
 ----
@@ -196,12 +195,16 @@ samples. The margin is the distance from the worst corner to the limit, negative
 
 .. include:: results_table.rst
 
-Two rows miss. The read current is 66.9 to 67.9 uA against 60 uA on one row read over and over, and every
-smaller read path tried misread at ss_1v40_0c with mismatch (doc/failures.rst). One bit of the 248 read at tt_1v80_27c differs from its cell's
-DC-resolved output: that cell's first four stages all sit between the rails at its operating point, so its
-offset is a fraction of a microvolt and it had not settled 80 ms after EN. The stretch row of 4% flipped bits is
-met. The wake bench reads on a 1 ms grid once every output of its row has crossed to its DC side, so wake_ms
-falls on that grid: the worst, 9.998 ms at ss_1v40_0c, is the first read of that sample that came right.
+Three rows miss. The read current is 67.9 to 69.8 uA against 60 uA on one row read over and over, and every
+smaller read path tried misread at ss_1v40_0c with mismatch (doc/failures.rst). Wake-up misses 10 ms at
+ss_1v40_0c on the locked samples, and over the 200-sample set (wake_up_cold, 13 samples) at ss_1v40_0c and
+at tt_1v40_0c (typical transistors, 1.40 V, 0 C): there a cell near balance whose stages start on the wrong rails
+crawls back with a stage time constant of about 24 ms, and three recorded attempts left the row out of reach
+(doc/wake_up.rst). A figure of 19.998 ms is the window's end, reached with no right row. The wake bench reads on a
+1 ms grid once every output of its row has crossed to its DC side, so wake_ms falls on that grid. The stretch row
+of 4% flipped bits is met. Every one of 24 whole arrays of read ports (read_every_row, 12 samples at ss_1v40_0c
+and at tt_1v40_0c) reads every bit, with the smallest margin of a 1 at 158 to 220 mV and of a 0 at 174 to
+200 mV per sample.
 
 Model against the transistors
 -----------------------------
@@ -248,7 +251,7 @@ Supply current
 --------------
 
 Reading one row over and over, back to back at 50 MHz, on the pattern that discharges every bitline, at
-tt_1v80_27c over three samples, the macro draws 66.9 to 67.9 uA from VDD. The address never steps in that run and
+tt_1v80_27c over three samples, the macro draws 67.9 to 69.8 uA from VDD. The address never steps in that run and
 no Q pin toggles. Reads that step the row address, as the controller's do, with the Q pins following the data,
 draw more. By block, from each block's own supply branch:
 
@@ -258,17 +261,17 @@ draw more. By block, from each block's own supply branch:
    * - Block
      - Current
    * - bk_timing (sequencer and replica latch)
-     - 16.8 to 17.8 uA
+     - 17.5 to 18.0 uA
    * - bk_sense (16 sense latches)
-     - 17.8 to 18.1 uA
+     - 17.6 to 17.7 uA
    * - bk_rowdec (decoder and wordline drivers)
-     - 12.6 to 12.9 uA
+     - 7.5 to 7.8 uA
    * - bk_refcol (reference and replica columns)
-     - 11.7 to 12.4 uA
+     - 13.9 to 14.4 uA
    * - bk_precharge (16 bitlines)
-     - 6.2 to 6.7 uA
+     - 10.7 to 11.6 uA
    * - header and array
-     - 0.3 to 1.8 uA
+     - under 1 uA
 
 In sleep the schematic macro draws at most 0.30 nA (ff_1v95_70c) against the specification's 20 nA. At 70 C
 nearly all of it is the cell diffusions' leakage into the n-wells on VNW, and the drawn cells' diffusions leak

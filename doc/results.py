@@ -10,7 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = ("bobkey", "bobkey_tile")
-CORNERS = ("tt_1v80_27c", "ss_1v40_0c", "ff_1v95_70c", "sf_1v95_0c", "fs_1v40_70c")
+CORNERS = ("tt_1v80_27c", "ss_1v40_0c", "ff_1v95_70c", "sf_1v95_0c", "fs_1v40_70c", "tt_1v40_0c")
 SOURCES = {"schematic": "schematic", "extracted": "extracted tile", "layout": "extracted tile"}
 
 

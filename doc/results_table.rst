@@ -1,4 +1,4 @@
-.. Written by doc/results.py from the clean-clone two-core CI run of commit da3f45a; do not edit.
+.. Written by doc/results.py from the clean-clone two-core CI run of commit 9465c3f; do not edit.
 
 .. list-table::
    :header-rows: 1
@@ -11,11 +11,13 @@
      - ff_1v95_70c
      - sf_1v95_0c
      - fs_1v40_70c
+     - tt_1v40_0c
      - Margin
    * - function_typical
      - at most 0
      - schematic
      - 0
+     - 
      - 
      - 
      - 
@@ -29,6 +31,7 @@
      - 0
      - 0
      - 0
+     - 
      - 0
    * - flipped_bits
      - at most 8 %
@@ -38,6 +41,7 @@
      - 0.5
      - 0.5
      - 0
+     - 
      - 7.5
    * - flipped_bits_stretch
      - at most 4 %
@@ -47,6 +51,7 @@
      - 0.5
      - 0.5
      - 0
+     - 
      - 3.5
    * - fraction_of_ones
      - 40 to 60 %
@@ -56,11 +61,13 @@
      - 49
      - 49.5
      - 49.5
+     - 
      - 9
    * - unstable_bits
      - at most 6 %
      - model
      - 0
+     - 
      - 
      - 
      - 
@@ -74,47 +81,53 @@
      - 
      - 
      - 
+     - 
      - 3
    * - read_cycle
      - at most 20 ns
      - schematic
-     - 4.878 to 4.953
-     - 12.75 to 13.09
-     - 3.575 to 3.59
-     - 4.634 to 4.7
-     - 7.18 to 7.218
-     - 6.91
+     - 4.915 to 4.927
+     - 13.18 to 13.26
+     - 3.602 to 3.617
+     - 4.623 to 4.641
+     - 7.897 to 7.918
+     - 
+     - 6.74
    * - wake_up
      - at most 10 ms
      - schematic
+     - 1.998 to 4.998
+     - 19 to 20
      - 0.998
-     - 0.998 to 9.998
-     - 0.998
+     - 2.998 to 7.998
      - 0.998 to 1.998
-     - 0.998
-     - 0.002
+     - 
+     - -10
    * - read_current
      - at most 60 uA
      - schematic
-     - 66.85 to 67.94
+     - 67.92 to 69.78
      - 
      - 
      - 
      - 
-     - -7.94
+     - 
+     - -9.78
    * - power_down_current
      - at most 20 nA
      - schematic
-     - 0.004812
+     - 0.004817
      - 0.0005678
      - 0.3005
-     - 0.003985
+     - 0.003942
      - 0.2743
+     - 
      - 19.7
    * - controller_bench
      - at most 0
      - Icarus and Verilator
      - 0
+     - 
      - 
      - 
      - 
@@ -128,11 +141,13 @@
      - 
      - 
      - 
+     - 
      - 0
    * - controller_route
      - at most 0
      - routed controller
      - 0
+     - 
      - 
      - 
      - 
@@ -146,11 +161,13 @@
      - 
      - 
      - 
+     - 
      - 3.63
    * - controller_hold_slow
      - at least 0 ns
      - routed controller
      - 1.105
+     - 
      - 
      - 
      - 
@@ -164,6 +181,7 @@
      - 
      - 
      - 
+     - 
      - 5.06
    * - controller_hold_fast
      - at least 0 ns
@@ -173,7 +191,28 @@
      - 
      - 
      - 
+     - 
      - 0.162
+   * - read_every_row
+     - at most 0
+     - schematic
+     - 
+     - 0
+     - 
+     - 
+     - 
+     - 0
+     - 0
+   * - wake_up_cold
+     - at most 10 ms
+     - schematic
+     - 
+     - 0.998 to 20
+     - 
+     - 
+     - 
+     - 0.998 to 20
+     - -10
    * - tile_flipped_bits
      - at most 8 %
      - extracted tile
@@ -182,6 +221,7 @@
      - 0.9615
      - 0.4808
      - 0
+     - 
      - 7.04
    * - tile_flipped_bits_stretch
      - at most 4 %
@@ -191,6 +231,7 @@
      - 0.9615
      - 0.4808
      - 0
+     - 
      - 3.04
    * - tile_fraction_of_ones
      - 40 to 60 %
@@ -200,16 +241,18 @@
      - 48.08
      - 47.12
      - 47.12
+     - 
      - 7.12
    * - tile_read_cycle
      - at most 20 ns
      - extracted tile
-     - 5.286 to 5.355
-     - 14.12 to 14.93
-     - 3.885 to 3.959
-     - 4.98 to 5.089
-     - 7.978 to 8.36
-     - 5.07
+     - 5.341 to 5.417
+     - 14.46 to 14.71
+     - 4.001 to 4.013
+     - 5.051 to 5.094
+     - 8.638 to 8.871
+     - 
+     - 5.29
    * - tile_first_node_coupling
      - at most 10 aF
      - extracted tile
@@ -218,4 +261,5 @@
      - 1.33
      - 1.33
      - 1.33
+     - 
      - 8.67

@@ -160,76 +160,83 @@ block, the area and the main plots.
 
 ## Results
 
-Every figure below comes from the clean-clone run of .ci/run on commit da3f45a (2026-12-24) on two cores, from the
-schematic except the tile rows, which are from the extracted tile, and the model's and the controller's rows. doc/datasheet.rst gives every row at every corner with its margin. Each open row
-stands in signoff/pending with its figures.
+Every figure below comes from the clean-clone run of .ci/run on commit 9465c3f (2026-12-24) on two cores, from the
+schematic except the tile rows, which are from the extracted tile, and the model's and the controller's rows.
+doc/datasheet.rst gives every row at every corner with its margin. Each open row stands in signoff/pending with
+its figures. tt_1v40_0c (typical transistors, 1.40 V, 0 C) is a corner of the project's own rows.
 
-| Row (limit) | tt_1v80_27c | ss_1v40_0c | ff_1v95_70c | sf_1v95_0c | fs_1v40_70c | Met |
-|---|---|---|---|---|---|---|
-| function_typical, wrong bits (0) | 0 in each of 8 samples | | | | | yes |
-| function_corners, wrong bits (0) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | yes |
-| flipped_bits (8%) | 0% | 0.5% | 0.5% | 0.5% | 0% | yes |
-| fraction_of_ones (40 to 60%) | 49.5% | 50.0% | 49.0% | 49.5% | 49.5% | yes |
-| unstable_bits (6%, model) | 0% | | | | | yes |
-| model_agreement (97%, model) | 100% | | | | | yes |
-| read_cycle (20 ns) | 4.88 to 4.95 ns | 12.7 to 13.1 ns | 3.57 to 3.59 ns | 4.63 to 4.70 ns | 7.18 to 7.22 ns | yes |
-| wake_up (10 ms) | 1.0 ms | 1.0 to 10.0 ms | 1.0 ms | 1.0 to 2.0 ms | 1.0 ms | yes |
-| read_current (60 uA) | 66.9 to 67.9 uA | | | | | no |
-| power_down_current (20 nA) | 0.0048 nA | 0.0006 nA | 0.30 nA | 0.0040 nA | 0.27 nA | yes |
-| controller bench and reset test (0) | 0 failures, 0 unknown outputs | | | | | yes |
-| controller flow (0 violations, slack at least 0) | 0 violations; setup 3.63 and 5.06 ns, hold 1.10 and 0.16 ns at the slow and fast corners | | | | | yes |
-| tile_flipped_bits, tile_fraction_of_ones (extracted) | 0%, 47.1% | 0%, 47.1% | 0.96%, 48.1% | 0.48%, 47.1% | 0%, 47.1% | yes |
-| tile_read_cycle (extracted, 20 ns) | 5.29 to 5.35 ns | 14.1 to 14.9 ns | 3.88 to 3.96 ns | 4.98 to 5.09 ns | 7.98 to 8.36 ns | yes |
-| tile_first_node_coupling (extracted, 10 aF) | 1.33 aF | | | | | yes |
+| Row (limit) | tt_1v80_27c | ss_1v40_0c | ff_1v95_70c | sf_1v95_0c | fs_1v40_70c | tt_1v40_0c | Met |
+|---|---|---|---|---|---|---|---|
+| function_typical, wrong bits (0) | 0 in each of 8 samples | | | | | | yes |
+| function_corners, wrong bits (0) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | | yes |
+| flipped_bits (8%) | 0% | 0.5% | 0.5% | 0.5% | 0% | | yes |
+| fraction_of_ones (40 to 60%) | 49.5% | 50.0% | 49.0% | 49.5% | 49.5% | | yes |
+| unstable_bits (6%, model) | 0% | | | | | | yes |
+| model_agreement (97%, model) | 100% | | | | | | yes |
+| read_cycle (20 ns) | 4.91 to 4.93 ns | 13.2 to 13.3 ns | 3.60 to 3.62 ns | 4.62 to 4.64 ns | 7.90 to 7.92 ns | | yes |
+| read_every_row, misread bits over 12 arrays (0) | | 0 | | | | 0 | yes |
+| wake_up (10 ms) | 2.0 to 5.0 ms | 19.0 to 20.0 ms | 1.0 ms | 3.0 to 8.0 ms | 1.0 to 2.0 ms | | no, at ss_1v40_0c |
+| wake_up_cold, 13 samples (10 ms) | | 1.0 to 20.0 ms, 9 over | | | | 1.0 to 20.0 ms, 8 over | no |
+| read_current (60 uA) | 67.9 to 69.8 uA | | | | | | no |
+| power_down_current (20 nA) | 0.0048 nA | 0.0006 nA | 0.30 nA | 0.0039 nA | 0.27 nA | | yes |
+| controller bench and reset test (0) | 0 failures, 0 unknown outputs | | | | | | yes |
+| controller flow (0 violations, slack at least 0) | 0 violations; setup 3.63 and 5.06 ns, hold 1.10 and 0.16 ns at the slow and fast corners | | | | | | yes |
+| tile_flipped_bits, tile_fraction_of_ones (extracted) | 0%, 47.1% | 0%, 47.1% | 0.96%, 48.1% | 0.48%, 47.1% | 0%, 47.1% | | yes |
+| tile_read_cycle (extracted, 20 ns) | 5.34 to 5.42 ns | 14.5 to 14.7 ns | 4.00 to 4.01 ns | 5.05 to 5.09 ns | 8.64 to 8.87 ns | | yes |
+| tile_first_node_coupling (extracted, 10 aF) | 1.33 aF | | | | | | yes |
 
-The read cycle now counts from the precharge of one read to the latched row of the next, the restore after the
-previous read plus the access from CLK to Q (3.8 and 9.2 ns at ss_1v40_0c). The main function is met at every
-corner and sample of function_corners, and at tt_1v80_27c over the eight samples of function_typical. One cell of sample 6 there sits
-with its first four stages between the rails, so its offset is a fraction of a microvolt; with the wake's step at
-100 us it had not reached its operating point when its row was read 80 ms after EN, and with the 1 ms step now used
-it has (doc/failures.rst). The wake-up row is missed at ss_1v40_0c, and over the 200-sample set (wake_up_cold, 13
-samples) at ss_1v40_0c and at typical transistors, 1.40 V, 0 C. After three recorded attempts it is out of reach
-there, because a chain near balance leaves a wrong start only at gm times its offset, with a stage time constant
-of about 24 ms at ss_1v40_0c (doc/wake_up.rst). It is met at the other corners. The read current is over its limit because every smaller read path misread at ss_1v40_0c with
-mismatch. Its figure is for one row read over and over, so the address never steps and no Q pin toggles. Reads
-that step the row address, as the controller's do, draw more. The replica fault raises it to about 93 uA, but since the row already fails it catches nothing yet. The
-model's and the controller's faults are caught. On the read bench the BL-to-REF margins for a 0 and a 1 are 0.69 to
-1.51 of each other, and the lowest bitline reaches 340 to 536 mV below VDDP, under the 400 mV aimed at at
-fs_1v40_70c; both are listed.
+The read cycle counts from the precharge of one read to the latched row of the next, the restore after the
+previous read plus the access from CLK to Q (3.5 and 9.7 ns at ss_1v40_0c). The main function is met at every
+corner and sample of function_corners, and at tt_1v80_27c over the eight samples of function_typical. Every one of
+the 24 whole arrays of read_every_row reads every bit, with the smallest margin of a 1 at 158 to 220 mV and of a 0
+at 174 to 200 mV per sample. The wake-up row is missed at ss_1v40_0c, and over the 200-sample set (wake_up_cold)
+at ss_1v40_0c and at tt_1v40_0c, where 20.0 ms is the window's end with no right row. After three recorded
+attempts it is out of reach there, because a chain near balance leaves a wrong start only at gm times its offset,
+with a stage time constant of about 24 ms at ss_1v40_0c (doc/wake_up.rst). It is met at the other corners. The
+read current is over its limit because every smaller read path misread at ss_1v40_0c with mismatch. Its figure is
+for one row read over and over, so the address never steps and no Q pin toggles. Reads that step the row address,
+as the controller's do, draw more. The replica fault raises it to 93 to 94 uA, but since the row already fails it
+catches nothing yet. The model's and the controller's faults are caught. On the read bench the BL-to-REF margin
+of a 0 is 0.51 to 0.67 of that of a 1, because REF sits at 3/8 of a 1, and the lowest bitline reaches 499 to 713
+mV below VDDP, over the 400 mV aimed at; both are listed.
 
 ### Simulation time
 
 The last two-core run (`git clone -q . ../ci-check && cd ../ci-check && CI=true HOME=$(mktemp -d) taskset -c 0,1
-bash .ci/run`, on commit da3f45a, the machine otherwise idle) was green and took 2,205 s of wall time, and its
-sign-off runs used 4,225 s of CPU (.ci/run prints both, with its core count). The fixed reference run
-(../shared/calibration/run) took 210 s on one core of the same machine just before it (216 s just after), so the run took 10.5 times
-the reference, within the 11 times that the plan allows. The three runs before it, on nearly the same work, each
-with the reference timed just before: commit 263d88b took 2,260 s, 10.2 times 221 s; commit 46c9cdf, which changed
-only the controller testbench's checks, 2,864 s, 13.4 times 214 s; commit 4a9eef0, 2,689 s, 11.8 times 228 s.
-Commits 4a9eef0 and da3f45a do about 2% fewer Newton iterations in each macro run than the first two (15,684
-against 16,045 at tt_1v80_27c sample 1). The ratio moves by a third on nearly the same work. The likeliest cause,
-not proven, is that the benches run two at a time and are bound by memory while the reference runs alone
-(doc/failures.rst, Bench run time: a macro run holds about 1.5 GB, and the same run took 104 s of CPU beside one
-other run and 132 s beside two); so 11 times is not held with margin and ci_wall_time stays in signoff/pending.
-Each run's time below is the wall time of its run folder in the run of da3f45a, with two runs at a time on the two
-cores, and the plan's budgets are for the slower machines, where the reference takes about twice as long as here.
+bash .ci/run`, on commit 9465c3f) was green and took 5,057 s of wall time, and its sign-off runs used 9,920 s of
+CPU (.ci/run prints both, with its core count). The fixed reference run (../shared/calibration/run) took 257 s on
+one core of the same machine just before it and 311 s just after, while another job ran on other cores, so the
+run took 16 to 20 times the reference, over the 11 times that the plan allows. Against the run of commit da3f45a
+(2,205 s, 10.5 times 210 s) it adds two rows that the specification's sets call for: read_every_row (24 runs of
+256 read ports, about 2,200 s of CPU) and wake_up_cold (26 wake runs, of which 23 are new, about 1,700 s of CPU,
+since the samples that miss run the whole 20 ms window). The macro runs also took about 1.5 times as long as in
+that run, 1.2 times against the reference. Both the ratio and the benches' times stay in signoff/pending. On machines whose reference takes
+twice as long, the two-core run would pass the 120 minutes within which CI must end, so CI wants more than two
+cores there. Each run's time below is the wall time of its run folder in the run of 9465c3f, with two runs at a
+time on the two cores, and the plan's budgets are for the slower machines, where the reference takes about twice
+as long as here.
 
 | Bench | Runs in CI | Plan's budget each | Measured each | CPU in all |
 |---|---|---|---|---|
-| macro | 20 | 2 min | 99 s median, 131 s at most | 2,024 s |
-| chain | 1,000 | 1.2 s | 0.4 s median, 0.9 s at most | 463 s |
-| read | 15 | 1.5 min | 26 s median, 34 s at most | 384 s |
-| wake | 15 | 1.5 min | 12 s median, 36 s at most (ss_1v40_0c) | 230 s |
-| tile_read (tile configuration) | 15 | 15 min for the tile benches | 14 s median, 22 s at most | 224 s |
-| flow | 1 | 5 min | 166 s on two threads | 166 s of wall time |
-| model | 200 | 3 s | 0.7 s median, 1.3 s at most | 154 s |
-| tile (tile configuration) | 65 | (with tile_read) | 1.4 s median | 93 s |
-| ctrl | 1 | 5 min | 34 s | 34 s |
-| power | 3 | 1.5 min | 23 s median, 28 s at most | 73 s |
-| sleep | 5 | 1.5 min | 13 s median | 65 s |
-| faults: the model's 200 samples, the controller's bench, the replica's 3 power runs | 204 | 20 min | 1.2 s, 32 s and 38 s | 379 s |
+| macro | 20 | 2 min | 149 s median, 164 s at most | 2,942 s |
+| read_array | 24 | none in the plan | 91 s median, 117 s at most | 2,212 s |
+| wake | 38 | 1.5 min | 41 s median, 106 s at most (ss_1v40_0c) | 1,960 s |
+| chain | 1,000 | 1.2 s | 0.6 s median, 1.2 s at most | 620 s |
+| read | 15 | 1.5 min | 41 s median, 57 s at most | 632 s |
+| tile_read (tile configuration) | 15 | 15 min for the tile benches | 24 s median, 29 s at most | 373 s |
+| flow | 1 | 5 min | 285 s on two threads | 285 s of wall time |
+| model | 200 | 3 s | 0.9 s median, 1.2 s at most | 173 s |
+| tile (tile configuration) | 65 | (with tile_read) | 1.9 s median | 132 s |
+| ctrl | 1 | 5 min | 51 s | 51 s |
+| power | 3 | 1.5 min | 29 s median | 82 s |
+| sleep | 5 | 1.5 min | 18 s median | 92 s |
+| faults: the model's 200 samples, the controller's bench, the replica's 3 power runs | 204 | 20 min | 189 s, 45 s and 96 s in all | 330 s |
 
-The macro bench is over its budget, at about 200 to 260 s a run on the slower machines against 2 minutes, and is half of
+The read_array bench keeps a breakpoint every 0.2 ns through the first 10 ns of each of its 16 reads. Without
+them it took 51 s in place of 82 s on one sample outside CI, but the smallest margins moved from 158 and 193 mV to
+129 and 153 mV, so they stay.
+
+The macro bench is over its budget, at about 300 s a run on the slower machines against 2 minutes, and is a third of
 the CPU; this stays in signoff/pending. Against the corners work it was cut by writing the reference column's shared
 ports and the cell's NMOS fingers as one kit device with mult and m (the read bench went from 108 to 72 s at
 tt_1v80_27c with the same figures without mismatch, and the chain bench from 0.8 to 0.5 s a run), by holding the
