@@ -110,6 +110,17 @@ def restore(name, read_index, column):
             f"let {name} = tback_{name} - tpch_{name}"]
 
 
+def head(title, comment, array):
+    """Title, includes, supplies, and the periphery and the array of read ports on their pins."""
+    wordlines = " ".join(f"wl{row}" for row in range(16))
+    bitlines = " ".join(f"bl{column}" for column in range(COLUMNS))
+    outputs = " ".join(f"q{column}" for column in range(COLUMNS))
+    return [title, ".include $ROOT/spice/bk_periph.spice", ".include $ROOT/spice/bk_port.spice", "",
+            "* supplies", "VDD vdd 0 {vdd}", "VDDD vddd 0 {vddd}", "", f"* {comment}",
+            f"Xperiph vdd 0 en clk re ra0 ra1 ra2 ra3 {outputs} vdda {wordlines} {bitlines} bk_periph",
+            f"Xarray vdda vdd 0 {wordlines} {bitlines} {array}", ""]
+
+
 def controller_side(edges, reads):
     """EN, CLK, RE and RA through kit buffers on VDDD for the reads at the given rising edges, a kit gate's
     input on every Q, and the sequencer's starting state."""
@@ -144,24 +155,10 @@ def deck():
     one_column = words[last - 1].index(1)
     stop_ns = edges[-1] + PERIOD_NS
 
-    wordlines = " ".join(f"wl{row}" for row in range(16))
-    bitlines = " ".join(f"bl{column}" for column in range(COLUMNS))
-    outputs = " ".join(f"q{column}" for column in range(COLUMNS))
-    lines = [
-        "read cycle of one row, five back-to-back reads at 50 MHz and one after an idle gap (written by bench/gen_read.py)",
-        ".include $ROOT/spice/bk_periph.spice",
-        ".include $ROOT/spice/bk_port.spice",
-        "",
-        "* supplies",
-        "VDD vdd 0 {vdd}",
-        "VDDD vddd 0 {vddd}",
-        "",
-        "* macro: periphery and an array of read ports holding known data",
-        f"Xperiph vdd 0 en clk re ra0 ra1 ra2 ra3 {outputs} vdda {wordlines} {bitlines} bk_periph",
-        f"Xarray vdda vdd 0 {wordlines} {bitlines} bk_array_read",
-        "",
-        "* controller side, awake from the start",
-    ]
+    lines = head("read cycle of one row, five back-to-back reads at 50 MHz and one after an idle gap "
+                 "(written by bench/gen_read.py)",
+                 "macro: periphery and an array of read ports holding known data", "bk_array_read")
+    lines.append("* controller side, awake from the start")
     lines += controller_side(edges, reads)
     folded = gen_array.folded_ports("bk_array_read", "", set(reads),
                                     lambda row, column: "VDDA" if data(row, column) else "VSS").splitlines()

@@ -64,25 +64,10 @@ def array_netlist():
 def deck():
     edges = clock_edges()
     stop_ns = edges[-1] + PERIOD_NS
-    wordlines = " ".join(f"wl{row}" for row in range(ROWS))
-    bitlines = " ".join(f"bl{column}" for column in range(COLUMNS))
-    outputs = " ".join(f"q{column}" for column in range(COLUMNS))
-
-    lines = [
-        "bobkey read_array: all 16 rows of an array of read ports, back to back at 50 MHz (written by bench/gen_read_array.py)",
-        ".include $ROOT/spice/bk_periph.spice",
-        ".include $ROOT/spice/bk_port.spice",
-        "",
-        "* supplies",
-        "VDD vdd 0 {vdd}",
-        "VDDD vddd 0 {vddd}",
-        "",
-        "* macro: periphery and 256 read ports, each with its own mismatch draw",
-        f"Xperiph vdd 0 en clk re ra0 ra1 ra2 ra3 {outputs} vdda {wordlines} {bitlines} bk_periph",
-        f"Xarray vdda vdd 0 {wordlines} {bitlines} bk_array_ports",
-        "",
-        "* controller side, awake from the start; rows 0 to 15 in turn, as the controller's raw reads",
-    ]
+    lines = gen_read.head("bobkey read_array: all 16 rows of an array of read ports, back to back at 50 MHz "
+                          "(written by bench/gen_read_array.py)",
+                          "macro: periphery and 256 read ports, each with its own mismatch draw", "bk_array_ports")
+    lines.append("* controller side, awake from the start; rows 0 to 15 in turn, as the controller's raw reads")
     lines += gen_read.controller_side(edges, READS)
     lines += ["", "* step limit in the read windows", f"VSTEP step 0 pwl({step_pwl(edges)})", "RSTEP step 0 1k",
               "", ".option klu"]

@@ -62,9 +62,9 @@ XMd3n DONE trip_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 * bitlines, and six ports with their gates high on every wordline. REF then falls at 3/8 of the rate of a
 * bitline read as 1 on the same wordline, however fast that wordline rises. That leaves a 1 more room
 * than a 0, because the ports' mismatch spreads the bitlines read as 1 while a 0 barely moves. The charge
-* that every latch input kicks into its line when SAE fires moves REF and a bitline by the same voltage. The wire is drawn
-* as dummy bitline wire, so that it tracks the bitlines over the corners. The replica sense latch in
-* bk_timing adds a 17th input, so SAE kicks REF a sixteenth further than a bitline.
+* that every latch input kicks into its line when SAE fires moves REF and a bitline by the same voltage.
+* The wire is drawn as dummy bitline wire, so that it tracks the bitlines over the corners. The replica
+* sense latch in bk_timing adds a 17th input, so SAE kicks REF a sixteenth further than a bitline.
 * six ports on every wordline
 XMref0_wl REF WL0 ref0_mid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.063 pd=1.42 ps=0.72 mult=6 m=6
 XMref0_g ref0_mid VDDP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.72 ps=1.42 mult=6 m=6

@@ -124,3 +124,9 @@ def test_truncated_tables_fail():
 def test_missing_tables_fail():
     with pytest.raises(OSError):
         size_read.load(CASES / "no_such_file.json")
+
+
+def test_replica_precharges_match_the_netlist():
+    text = size_read.REFCOL.read_text()
+    drawn = sum(1 for line in text.splitlines() if line.split()[:1] and line.split()[0].startswith("Xreplica_pre"))
+    assert drawn == size_read.REPLICA_PRECHARGES
