@@ -685,3 +685,14 @@ REF at half, the 0s had twice the margin of the worst 1, so REF now takes six po
 The first run of the read_array bench also latched a held 1 as 0 where SAE fell in a 0.7 ns step at the end of a
 read, with the hold latch's output ringing from step to step. Its longest step is now 0.5 ns, which read that
 sample right at the same cost.
+
+The tile broke two front-end rules that the sign-off's DRC does not flag
+------------------------------------------------------------------------
+
+A KLayout DRC run on commit c77db70, reported in an issue, found the tile breaking psd.5a (8 places) and licon.15
+(32 places); Magic's DRC in the sign-off passed it, and of the kit's KLayout decks only sky130A.lydrc, with its
+front-end rules turned on, flagged the npc. The substrate tap ran to both sides of each cell with its psdm flush,
+so at the tile's ends psdm enclosed the tap by nothing; and the npc over each cell's NMOS gate bar enclosed its two
+end contacts by 0.095 um, under the 0.1 um rule. The tap now stops 0.135 um short of each side (half the diffusion
+spacing, so neighbouring taps keep it), and the gate bar's npc encloses its contacts by 0.1 um and runs on to the
+port's XMG pad npc, which would otherwise stand 0.265 um off, under the 0.27 um npc spacing.

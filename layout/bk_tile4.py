@@ -43,6 +43,7 @@ VIA = 0.15
 HEIGHT = 8.10
 VSS_RAIL = (0.10, 0.53)
 PTAP = (0.15, 0.48)
+TAP_INSET = 0.135               # half the 0.27 um diffusion spacing, over the 0.125 um psdm enclosure
 GATE_BAR = (0.62, 1.00)
 NMOS_BOTTOM = 1.20
 DRAIN_BAR = (4.40, 4.57)
@@ -68,6 +69,7 @@ PMOS_SPAN = 2 * END + PMOS_L
 MAIN_X = 0.15                   # stage PMOS within its column
 DUMMY_X = MAIN_X + PMOS_SPAN + 0.30
 PORT_X = MARGIN + (STAGES - 1) * PITCH + NMOS_SPAN + 0.97
+PORT_NPC_RIGHT = -0.30          # right edge of the npc over the port's XMG pad, from PORT_X
 STRAP = 0.30
 STRAP_SPACE = 0.30
 BITLINE_X = PORT_X + PORT_GATE_W / 2
@@ -210,7 +212,7 @@ def port():
     box(cell, "poly", -0.65, gate_low, width + 0.13, gate_high)
     box(cell, "poly", -0.65, pad_y - 0.17, -0.32, pad_y + 0.17)
     square(cell, "licon", -0.485, pad_y, CONTACT)
-    box(cell, "npc", -0.67, pad_y - 0.185, -0.30, pad_y + 0.185)
+    box(cell, "npc", -0.67, pad_y - 0.185, PORT_NPC_RIGHT, pad_y + 0.185)
     box(cell, "li", -0.57, pad_y - 0.165, -0.40, LEVEL_B[1])
 
     # XMB, pad to the right near its top for the wordline
@@ -263,8 +265,12 @@ def bk_cell():
     left = columns[0]
     right = columns[-1] + NMOS_SPAN
     box(cell, "nsdm", left - 0.125, NMOS_BOTTOM - 0.125, right + 0.125, NMOS_BOTTOM + NMOS_W + 0.125)
+    # npc encloses the gate-bar contacts by 0.1 um; it runs on to the port's XMG pad, whose npc would
+    # otherwise stand 0.265 um off, under the 0.27 um spacing.
     middle = (GATE_BAR[0] + GATE_BAR[1]) / 2
-    box(cell, "npc", left - 0.03, middle - CONTACT / 2 - 0.1, right + 0.03, middle + CONTACT / 2 + 0.1)
+    first = nmos_contacts()[0]
+    box(cell, "npc", left + first - CONTACT / 2 - 0.1, middle - CONTACT / 2 - 0.1,
+        PORT_X + PORT_NPC_RIGHT, middle + CONTACT / 2 + 0.1)
     box(cell, "lvtn", left - 0.18, NMOS_BOTTOM - 0.18, right + 0.18, NMOS_BOTTOM + NMOS_W + 0.18)
     pmos_left = left + MAIN_X
     pmos_right = columns[-1] + MAIN_X + PMOS_SPAN
@@ -279,11 +285,12 @@ def bk_cell():
     box(cell, "li", pmos_left + 0.04, tap_y - 0.17, pmos_right - 0.04, tap_y + 0.17)
     row_of(cell, "mcon", tap_y, pmos_left + 0.12, pmos_right - 0.12, CONTACT, MCON_SPACE)
 
-    # substrate tap under VSS, the cell's only substrate tie
-    box(cell, "tap", 0, PTAP[0], WIDTH, PTAP[1])
+    # substrate tap under VSS, the cell's only substrate tie; it stops TAP_INSET short of the cell's sides so
+    # that psdm encloses it at the array's ends and neighbouring taps keep the diffusion spacing
+    box(cell, "tap", TAP_INSET, PTAP[0], WIDTH - TAP_INSET, PTAP[1])
     box(cell, "psdm", 0, PTAP[0] - 0.125, WIDTH, PTAP[1] + 0.125)
     tap_y = (PTAP[0] + PTAP[1]) / 2
-    row_of(cell, "licon", tap_y, 0.12, WIDTH - 0.12, CONTACT, CONTACT_SPACE)
+    row_of(cell, "licon", tap_y, TAP_INSET + 0.12, WIDTH - TAP_INSET - 0.12, CONTACT, CONTACT_SPACE)
     box(cell, "li", 0, PTAP[0], WIDTH, PTAP[1])
     row_of(cell, "mcon", tap_y, 0.12, WIDTH - 0.12, CONTACT, MCON_SPACE)
 

@@ -142,15 +142,19 @@ bit is compared with the chain's own DC-resolved output in the same run.
 
 ## Layout
 
-The 4 by 4 tile is drawn by layout/bk_tile4.py with gdstk; `make layout` writes build/gds/bk_tile4.gds. Each
-cell lays its five stages side by side in the same orientation, so the generator and the first stage are drawn
+The 4 by 4 tile is drawn by layout/bk_tile4.py with gdstk; `make layout` writes build/gds/bk_tile4.gds. Each cell
+lays its five stages side by side in the same orientation, so the generator and the first stage are drawn
 identically, with every chain wire on li. Wordlines run on met1 and bitlines on met2, and the VSS, VDDA and VNW
 straps abut between tiles. A cell is 151 um2 (8,958 F2 with F = 130 nm), well over the 40 um2 that the plan aimed
-at. The tile is clean in Magic and KLayout DRC and matches spice/bk_tile4.spice in netgen LVS, and its extraction
-gives 1.7 fF of wire on every chain node, about 15 fF on a wordline and 5 fF on a bitline over four cells, and at
-most 1.33 aF from any wordline or bitline to n0 or n1. Stepping all four bitlines of the extracted tile 0.6 V
-down and back sixteen times at ss_1v40_0c moved no first node by more than 0.44 uV and no output across mid-rail
-(bench/tile_step.sp, run outside CI; doc/design_review.rst, DR-8).
+at. The tile is clean in Magic DRC and matches spice/bk_tile4.spice in netgen LVS in the sign-off. Outside CI, the
+kit's two KLayout decks (sky130A_mr.drc with feol=true, and sky130A.lydrc with its front-end rules turned on in a
+copy) report nothing on it; as those decks pass an implant edge that lies on a tap edge, the psdm enclosure of the
+substrate taps (0.135 um at the array's ends) and the npc enclosure of the poly contacts (0.1 um) were also
+measured on the flattened tile with KLayout's region operations. Its extraction gives 1.7 fF of wire on every chain
+node, about 15 fF on a wordline and 5 fF on a bitline over four cells, and at most 1.33 aF from any wordline or
+bitline to n0 or n1. Stepping all four bitlines of the extracted tile 0.6 V down and back sixteen times at
+ss_1v40_0c moved no first node by more than 0.44 uV and no output across mid-rail (bench/tile_step.sp, run outside
+CI; doc/design_review.rst, DR-8).
 
 ![bk_tile4](doc/tile.png)
 
